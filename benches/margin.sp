@@ -1,0 +1,43 @@
+margin: 500 kOhm cell current over the normal reference current at the sense amplifier's inputs
+* Column fixture (column.inc), both reads in the normal range:
+* - read 1 reads a 500 kOhm cell (row 1) straight out of a long idle (the operating point: BL
+*   parked by its bleed); ratio_500k_idle is taken at its release (E2, 40 ns);
+* - read 2 reads the 500 kOhm cell of row 0 right after it; ratio_500k at its release (140 ns).
+* The other 14 cells are unprogrammed (1 GOhm): their leakage would only help a "1", so this is
+* the margin's worst case. Each ratio is the drain current of the column clamp (cell side) over
+* that of the SA's dummy clamp (reference side, k_n * I_ref): the two transistors that feed the
+* latch's inputs. Also printed at read 2's release: the cell current, k_n * I_ref, V_BL and the
+* selected BT's overdrive V_GS - V_T (R5); and DOUT after each read (both must read 1).
+.param r1=500k runs=1G vrs1=0 vrs=0
+.include $ROOT/benches/column.inc
+ROX0 af0 0 500k
+.control
+set num_threads=1
+save v(dout) v(xs.bl) v(vbt) v(af0) @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id]
++ @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth]
+tran 0.5n 200n
+meas tran icell1 FIND @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] AT=39.9n
+meas tran iref1 FIND @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] AT=39.9n
+meas tran vdout1 FIND v(dout) AT=85n
+meas tran icell FIND @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] AT=139.9n
+meas tran iref FIND @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] AT=139.9n
+meas tran vbl FIND v(xs.bl) AT=139.9n
+meas tran vaf FIND v(af0) AT=139.9n
+meas tran vbtg FIND v(vbt) AT=139.9n
+meas tran vthbt FIND @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth] AT=139.9n
+meas tran vdout FIND v(dout) AT=185n
+let ratio1 = icell1 / iref1
+let ratio = icell / iref
+let ov = vbtg - vaf - vthbt
+let icell_ua = icell * 1e6
+let iref_ua = iref * 1e6
+echo "ratio_500k = $&ratio"
+echo "ratio_500k_idle = $&ratio1"
+echo "i_cell_ua = $&icell_ua"
+echo "i_ref_n_ua = $&iref_ua"
+echo "v_bl_v = $&vbl"
+echo "bt_overdrive_v = $&ov"
+echo "dout_idle_read_v = $&vdout1"
+echo "dout_v = $&vdout"
+.endc
+.end

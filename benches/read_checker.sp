@@ -1,0 +1,39 @@
+read_checker: the whole macro reads the checker pattern, 16 words in each range, from power-up
+* The macro fixture (macro.inc) from power-up, the pattern tests/cases/checker.pat as the oxide
+* resistors (build/cases/checker_rox.sp) and the reads of tests/cases/read_checker.sched as RD, A and
+* VERIFY (build/cases/read_checker_stim.sp), one every 10 cycles (10 MHz), the first right after
+* warm-up. The deck writes VALID and DOUT; tools/pattern.tcl (the bench's post command) checks
+* each word against the pattern and prints errors. The deck itself prints the settling time of
+* the bias nodes from the start of the supply ramp (the last time each was below 99 % of its value
+* at the first read), and ready_ns, the time at which BUSY falls after the warm-up count.
+.option klu
+.include $ROOT/benches/macro.inc
+.include $ROOT/build/cases/checker_rox.sp
+.include $ROOT/build/cases/read_checker_stim.sp
+.control
+set num_threads=1
+save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
++ v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
++ v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
+tran 1n 4.9u
+wrdata read_checker.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
++ v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+meas tran vrefn_f FIND v(xtop.xcore.vrefn) AT=1685n
+meas tran vclamp_f FIND v(xtop.xcore.vclamp) AT=1685n
+meas tran vbt_f FIND v(xtop.xcore.vbt) AT=1685n
+meas tran t_vrefn WHEN v(xtop.xcore.vrefn)=$&vrefn_f*0.99 RISE=LAST
+meas tran t_vclamp WHEN v(xtop.xcore.vclamp)=$&vclamp_f*0.99 RISE=LAST
+meas tran t_vbt WHEN v(xtop.xcore.vbt)=$&vbt_f*0.99 RISE=LAST
+meas tran vdd_f FIND v(vddm) AT=1685n
+let vhalf = vdd_f / 2
+meas tran t_busy WHEN v(busy)=$&vhalf FALL=1
+let settle_vrefn_ns = t_vrefn * 1e9
+let settle_vclamp_ns = t_vclamp * 1e9
+let settle_vbt_ns = t_vbt * 1e9
+let ready_ns = t_busy * 1e9
+echo "settle_vrefn_ns = $&settle_vrefn_ns"
+echo "settle_vclamp_ns = $&settle_vclamp_ns"
+echo "settle_vbt_ns = $&settle_vbt_ns"
+echo "ready_ns = $&ready_ns"
+.endc
+.end

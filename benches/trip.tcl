@@ -1,0 +1,130 @@
+# Bench trip: the verify range's trip resistance, one sample at one corner.
+#
+#   tclsh benches/trip.tcl [BODY]        from the project's root, as signoff runs it
+#
+# signoff runs this once for each corner and mismatch sample, with SIGNOFF_DIR (work folder),
+# SIGNOFF_HEADER (models, .temp, .option seed, .params vdd and vpp), SIGNOFF_NETLIST (the leaf
+# cells' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for a mismatch sample,
+# SIGNOFF_SEED set. The circuit is the body BODY (default benches/trip_circuit.sp), whose "*@"
+# lines declare the decision, so that the circuit changes without touching this file:
+#
+#   *@ measure meas tran NAME ...   the decision value after each transient (ngspice .control)
+#   *@ threshold EXPR               volts; a number or an expression in vdd, e.g. 0.5*vdd
+#   *@ one above|below              the side of the threshold where a read is "1" (low R)
+#   *@ tran tran TSTEP TSTOP ...    the transient of one read
+#   *@ save NODE ...                the nodes the measure needs, and no others
+#   *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
+#
+# The search runs in one ngspice run (tools/tripsearch.tcl): 20 kOhm to 1 MOhm, bisected on
+# log(R) until the last bracket is narrower than 0.5 %. It prints "r_trip_kohm = X" and exits 0,
+# or prints the reason on stderr and exits 1 with no figure.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+# The benches' shared fixtures include the project's files as $ROOT/..., which signoff expands in
+# its own decks; ngspice expands it from the environment here.
+set ::env(ROOT) $root
+source [file join $root tools tripsearch.tcl]
+
+proc fail {msg} {
+    puts stderr "trip: $msg"
+    exit 1
+}
+
+# Search bracket and resolution (last bracket hi/lo - 1).
+set lo 20e3
+set hi 1e6
+set resolution 0.005
+set steps [expr {int(ceil(log(log($hi / $lo) / log(1 + $resolution)) / log(2)))}]
+
+if {[llength $argv] > 1} {
+    fail "usage: tclsh benches/trip.tcl \[BODY\]"
+}
+set body [expr {[llength $argv] ? [lindex $argv 0] : [file join $root benches trip_circuit.sp]}]
+
+# SIGNOFF_SEED comes with each mismatch sample, which every trip row takes; signoff's nominal
+# run (--samples 0) sets none and its header switches mismatch off, so a missing seed is logged
+# as a nominal run.
+set env_needed {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP}
+set missing {}
+foreach v $env_needed {
+    if {![info exists ::env($v)] || $::env($v) eq ""} {
+        lappend missing $v
+    }
+}
+if {[llength $missing]} {
+    fail "environment variable(s) not set: [join $missing {, }] (signoff sets them for a command bench)"
+}
+set vdd $::env(SIGNOFF_VDD)
+if {![tripsearch::finite $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+}
+
+# The body's declarations.
+if {![file isfile $body] || ![file readable $body]} {
+    fail "circuit body not found or not readable: $body"
+}
+set f [open $body r]
+set text [read $f]
+close $f
+set decl [dict create]
+set n 0
+foreach line [split $text \n] {
+    incr n
+    if {![regexp {^\*@} $line]} continue
+    if {![regexp {^\*@\s+([a-z]+)\s*(.*?)\s*$} $line -> key value]} {
+        fail "$body line $n: a declaration reads '*@ KEY VALUE', not '$line'"
+    }
+    if {$key ni {measure threshold one tran save placeholder}} {
+        fail "$body line $n: unknown declaration '$key'"
+    }
+    if {[dict exists $decl $key]} {
+        fail "$body line $n: '$key' declared twice"
+    }
+    if {$value eq ""} {
+        fail "$body line $n: '$key' has no value"
+    }
+    dict set decl $key $value
+}
+foreach key {measure threshold tran save} {
+    if {![dict exists $decl $key]} {
+        fail "$body declares no '*@ $key'"
+    }
+}
+if {![dict exists $decl one]} {
+    dict set decl one above
+}
+if {[dict exists $decl placeholder]} {
+    set why [dict get $decl placeholder]
+    if {![info exists ::env(TRIP_ALLOW_PLACEHOLDER)] || $::env(TRIP_ALLOW_PLACEHOLDER) ne "1"} {
+        fail "$body is a placeholder ($why): its trip is not the product's; TRIP_ALLOW_PLACEHOLDER=1 runs it only to exercise the bench"
+    }
+    puts stderr "trip: warning: $body is a placeholder ($why); its figure is not the product's"
+}
+
+# Threshold: a number, or arithmetic in vdd.
+set thexpr [dict get $decl threshold]
+set thnum [regsub -all {\mvdd\M} $thexpr "($vdd)"]
+if {![regexp {^[-+*/(). 0-9eE]+$} $thnum] || [catch {expr "double($thnum)"} threshold]
+        || ![tripsearch::finite $threshold]} {
+    fail "$body: threshold '$thexpr' is not a number or an expression in vdd"
+}
+
+if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+    set sample "mismatch sample, seed $::env(SIGNOFF_SEED)"
+} else {
+    set sample "nominal run, no SIGNOFF_SEED"
+}
+set loglines [list \
+    "bench trip: corner $::env(SIGNOFF_CORNER), vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, $sample" \
+    "body [file normalize $body]; threshold $thexpr = $threshold V"]
+if {[catch {
+    tripsearch::run \
+        -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST) -body $body \
+        -measure [dict get $decl measure] -threshold $threshold -one [dict get $decl one] \
+        -tran [dict get $decl tran] -save [dict get $decl save] \
+        -lo $lo -hi $hi -steps $steps -workdir $::env(SIGNOFF_DIR) -log $loglines
+} r]} {
+    fail $r
+}
+puts [format "r_trip_kohm = %.3f" [expr {$r / 1e3}]]
+exit 0

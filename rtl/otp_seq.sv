@@ -1,0 +1,136 @@
+// otp_seq: read sequencer of the Otptrim macro (16 words x 16 bits, antifuse OTP).
+//
+// One clock (100 MHz, 10 ns a state), asynchronous active-low reset rst_n. Every output is a
+// flip-flop, so the control lines into the array never glitch.
+//
+// Edges are counted from E0, the rising edge at which rd = 1 is sampled while idle (busy = 0):
+//   E0         a_q <= a, rsel <= verify, busy <= 1, valid <= 0
+//   E(T_WL)    wlen <= 1, park <= 0          word line up; the bit-line bleed stops
+//   E(T_REL)   pre_n <= 1                    sense amplifier released: its nodes integrate
+//   E(T_SAE)   sae <= 1                      regenerative latch enabled
+//   E(T_LATON) lat <= 1                      output latch transparent, once the SA has resolved
+//   E(T_LATOFF) lat <= 0                     output latch holds DOUT before anything is released
+//   E(T_END)   wlen <= 0, sae <= 0, pre_n <= 0, park <= 1, valid <= 1, busy <= 0
+// A read takes T_END + 1 cycles: the next rd is accepted at E(T_END + 1) at the earliest.
+//
+// Idle: wlen 0, park 1, csel 1, pre_n 0, sae 0, lat 0; a_q and rsel keep their last values;
+// valid stays 1 until the next read is accepted.
+// In reset (rst_n low): all of the idle levels, except csel = 0 (array isolated), busy = 1,
+// valid = 0, rsel = 0, a_q = 0.
+// After rst_n rises, csel goes to 1 at the first rising edge, and busy stays 1 while the bias
+// nodes settle: rd is ignored at the first WARMUP rising edges, busy falls at the WARMUP-th, and
+// the first read can start at edge WARMUP + 1. rd during warm-up or during a read is ignored
+// (no queueing).
+//
+// Safety: LAT falls at least one cycle before WLEN, SAE and PRE_N are released, for any legal
+// parameter values; the order T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END is checked at
+// elaboration. LAT opens after SAE: the output latch's input gates sit on the SA's nodes, and
+// opening it while they integrate kicks them by tens of millivolts, data-dependently.
+// rst_n is used as it comes (no synchroniser here): its release must meet the flip-flops'
+// recovery and removal times, as the benches' reset edges, placed between clock edges, do.
+`timescale 1ns / 1ps
+
+module otp_seq #(
+    parameter int WARMUP   = 128,  // cycles after reset with busy = 1 and rd ignored (>= 1)
+    parameter int T_WL     = 1,    // edge after E0 at which the word line rises (>= 1)
+    parameter int T_REL    = 2,    // edge at which PRE_N rises (the SA's nodes integrate)
+    parameter int T_SAE    = 3,    // edge at which the sense amplifier's latch is enabled
+    parameter int T_LATON  = 4,    // edge at which the output latch opens
+    parameter int T_LATOFF = 6,    // edge at which the output latch closes
+    parameter int T_END    = 7     // edge at which everything is released and valid rises
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       rd,
+    input  logic       verify,
+    input  logic [3:0] a,
+    output logic [3:0] a_q,
+    output logic       wlen,
+    output logic       park,
+    output logic       csel,
+    output logic       pre_n,
+    output logic       sae,
+    output logic       lat,
+    output logic       rsel,
+    output logic       busy,
+    output logic       valid
+);
+
+  // Elaboration-time checks of the parameters (one string each: Icarus takes no format here).
+  if (!(T_WL >= 1 && T_WL < T_REL && T_REL < T_SAE && T_SAE < T_LATON && T_LATON < T_LATOFF &&
+        T_LATOFF < T_END))
+    begin : g_bad_order
+      $error("otp_seq: the parameters must satisfy 1 <= T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END");
+    end
+  if (WARMUP < 1) begin : g_bad_warmup
+    $error("otp_seq: WARMUP must be at least 1");
+  end
+
+  localparam int WW = (WARMUP < 2) ? 1 : $clog2(WARMUP + 1);  // warm-up counter width
+  localparam int SW = $clog2(T_END + 1);                       // read step counter width
+
+  localparam logic [WW-1:0] WARM_INIT = WW'(WARMUP);
+  localparam logic [SW-1:0] S_WL      = SW'(T_WL);
+  localparam logic [SW-1:0] S_REL     = SW'(T_REL);
+  localparam logic [SW-1:0] S_SAE     = SW'(T_SAE);
+  localparam logic [SW-1:0] S_LATON   = SW'(T_LATON);
+  localparam logic [SW-1:0] S_LATOFF  = SW'(T_LATOFF);
+  localparam logic [SW-1:0] S_END     = SW'(T_END);
+
+  logic [WW-1:0] warm;  // warm-up edges still to come; 0 once warmed up
+  logic [SW-1:0] step;  // index of the next edge of the read in progress (E1 .. E(T_END))
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      warm  <= WARM_INIT;
+      step  <= '0;
+      a_q   <= '0;
+      wlen  <= 1'b0;
+      park  <= 1'b1;
+      csel  <= 1'b0;
+      pre_n <= 1'b0;
+      sae   <= 1'b0;
+      lat   <= 1'b0;
+      rsel  <= 1'b0;
+      busy  <= 1'b1;
+      valid <= 1'b0;
+    end else begin
+      csel <= 1'b1;
+      if (warm != '0) begin
+        // Warm-up: rd is ignored; busy falls at the WARMUP-th edge after reset.
+        warm <= warm - 1'b1;
+        if (warm == WW'(1)) busy <= 1'b0;
+      end else if (!busy) begin
+        // Idle: E0 when rd is sampled high.
+        if (rd) begin
+          a_q   <= a;
+          rsel  <= verify;
+          busy  <= 1'b1;
+          valid <= 1'b0;
+          step  <= SW'(1);
+        end
+      end else begin
+        // A read in progress: rd is ignored.
+        step <= step + 1'b1;
+        if (step == S_WL) begin
+          wlen <= 1'b1;
+          park <= 1'b0;
+        end
+        if (step == S_REL) pre_n <= 1'b1;
+        if (step == S_SAE) sae <= 1'b1;
+        if (step == S_LATON) lat <= 1'b1;
+        if (step == S_LATOFF) lat <= 1'b0;
+        if (step == S_END) begin
+          wlen  <= 1'b0;
+          sae   <= 1'b0;
+          pre_n <= 1'b0;
+          park  <= 1'b1;
+          valid <= 1'b1;
+          busy  <= 1'b0;
+          step  <= '0;
+        end
+      end
+    end
+  end
+
+endmodule

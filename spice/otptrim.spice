@@ -1,0 +1,64 @@
+* otptrim: the macro, core and read sequencer. The sequencer runs here as its RTL inside ngspice
+* (XSPICE d_cosim, spice/otp_seq_cosim.spice), whose outputs reach the core through kit buffer
+* cells simulated as transistors; the logic itself draws no supply current in this view.
+* Ports: CLK RST_N RD VERIFY A0..A3 (inputs), DOUT0..DOUT15 BUSY VALID (outputs), AF0..AF255
+* (each cell's antifuse node, for the bench's oxide resistors), VPPM VDDM VSS.
+* RST_N must stay low until VDD and VPP are both in range; BUSY then holds for the warm-up count
+* while VREFN, VCLAMP and VBT settle.
+* Supply ports are VDDM, VPPM and VSS: in a long subcircuit call ngspice takes a node named vdd or
+* vpp for the .param of that name (design note N4), so no hand-written level uses those names.
+.include $ROOT/spice/otp_seq_cosim.spice
+.include $ROOT/spice/otp_core.spice
+.include $ROOT/spice/otp_slice.spice
+.subckt otptrim CLK RST_N RD VERIFY A0 A1 A2 A3
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ BUSY VALID
++ AF0 AF1 AF2 AF3 AF4 AF5 AF6 AF7 AF8 AF9 AF10 AF11 AF12 AF13 AF14 AF15
++ AF16 AF17 AF18 AF19 AF20 AF21 AF22 AF23 AF24 AF25 AF26 AF27 AF28 AF29 AF30 AF31
++ AF32 AF33 AF34 AF35 AF36 AF37 AF38 AF39 AF40 AF41 AF42 AF43 AF44 AF45 AF46 AF47
++ AF48 AF49 AF50 AF51 AF52 AF53 AF54 AF55 AF56 AF57 AF58 AF59 AF60 AF61 AF62 AF63
++ AF64 AF65 AF66 AF67 AF68 AF69 AF70 AF71 AF72 AF73 AF74 AF75 AF76 AF77 AF78 AF79
++ AF80 AF81 AF82 AF83 AF84 AF85 AF86 AF87 AF88 AF89 AF90 AF91 AF92 AF93 AF94 AF95
++ AF96 AF97 AF98 AF99 AF100 AF101 AF102 AF103 AF104 AF105 AF106 AF107 AF108 AF109 AF110 AF111
++ AF112 AF113 AF114 AF115 AF116 AF117 AF118 AF119 AF120 AF121 AF122 AF123 AF124 AF125 AF126 AF127
++ AF128 AF129 AF130 AF131 AF132 AF133 AF134 AF135 AF136 AF137 AF138 AF139 AF140 AF141 AF142 AF143
++ AF144 AF145 AF146 AF147 AF148 AF149 AF150 AF151 AF152 AF153 AF154 AF155 AF156 AF157 AF158 AF159
++ AF160 AF161 AF162 AF163 AF164 AF165 AF166 AF167 AF168 AF169 AF170 AF171 AF172 AF173 AF174 AF175
++ AF176 AF177 AF178 AF179 AF180 AF181 AF182 AF183 AF184 AF185 AF186 AF187 AF188 AF189 AF190 AF191
++ AF192 AF193 AF194 AF195 AF196 AF197 AF198 AF199 AF200 AF201 AF202 AF203 AF204 AF205 AF206 AF207
++ AF208 AF209 AF210 AF211 AF212 AF213 AF214 AF215 AF216 AF217 AF218 AF219 AF220 AF221 AF222 AF223
++ AF224 AF225 AF226 AF227 AF228 AF229 AF230 AF231 AF232 AF233 AF234 AF235 AF236 AF237 AF238 AF239
++ AF240 AF241 AF242 AF243 AF244 AF245 AF246 AF247 AF248 AF249 AF250 AF251 AF252 AF253 AF254 AF255
++ VPPM VDDM VSS
+* Input pins: each through a kit buffer (the input buffer a synthesised block puts on its ports),
+* which loads the pin and gives the sequencer a real edge.
+XIBCLK CLK VSS VSS VDDM VDDM CLK_I sky130_fd_sc_hd__buf_2
+XIBRST RST_N VSS VSS VDDM VDDM RST_N_I sky130_fd_sc_hd__buf_2
+XIBRD RD VSS VSS VDDM VDDM RD_I sky130_fd_sc_hd__buf_2
+XIBVER VERIFY VSS VSS VDDM VDDM VERIFY_I sky130_fd_sc_hd__buf_2
+XIBA0 A0 VSS VSS VDDM VDDM A0_I sky130_fd_sc_hd__buf_2
+XIBA1 A1 VSS VSS VDDM VDDM A1_I sky130_fd_sc_hd__buf_2
+XIBA2 A2 VSS VSS VDDM VDDM A2_I sky130_fd_sc_hd__buf_2
+XIBA3 A3 VSS VSS VDDM VDDM A3_I sky130_fd_sc_hd__buf_2
+XSEQ CLK_I RST_N_I RD_I VERIFY_I A0_I A1_I A2_I A3_I A_Q0 A_Q1 A_Q2 A_Q3 WLEN PARK CSEL PRE_N SAE LAT RSEL
++ BUSY VALID VDDM VSS otp_seq_cosim
+XCORE A_Q0 A_Q1 A_Q2 A_Q3 WLEN CSEL PARK PRE_N SAE LAT RSEL
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ AF0 AF1 AF2 AF3 AF4 AF5 AF6 AF7 AF8 AF9 AF10 AF11 AF12 AF13 AF14 AF15
++ AF16 AF17 AF18 AF19 AF20 AF21 AF22 AF23 AF24 AF25 AF26 AF27 AF28 AF29 AF30 AF31
++ AF32 AF33 AF34 AF35 AF36 AF37 AF38 AF39 AF40 AF41 AF42 AF43 AF44 AF45 AF46 AF47
++ AF48 AF49 AF50 AF51 AF52 AF53 AF54 AF55 AF56 AF57 AF58 AF59 AF60 AF61 AF62 AF63
++ AF64 AF65 AF66 AF67 AF68 AF69 AF70 AF71 AF72 AF73 AF74 AF75 AF76 AF77 AF78 AF79
++ AF80 AF81 AF82 AF83 AF84 AF85 AF86 AF87 AF88 AF89 AF90 AF91 AF92 AF93 AF94 AF95
++ AF96 AF97 AF98 AF99 AF100 AF101 AF102 AF103 AF104 AF105 AF106 AF107 AF108 AF109 AF110 AF111
++ AF112 AF113 AF114 AF115 AF116 AF117 AF118 AF119 AF120 AF121 AF122 AF123 AF124 AF125 AF126 AF127
++ AF128 AF129 AF130 AF131 AF132 AF133 AF134 AF135 AF136 AF137 AF138 AF139 AF140 AF141 AF142 AF143
++ AF144 AF145 AF146 AF147 AF148 AF149 AF150 AF151 AF152 AF153 AF154 AF155 AF156 AF157 AF158 AF159
++ AF160 AF161 AF162 AF163 AF164 AF165 AF166 AF167 AF168 AF169 AF170 AF171 AF172 AF173 AF174 AF175
++ AF176 AF177 AF178 AF179 AF180 AF181 AF182 AF183 AF184 AF185 AF186 AF187 AF188 AF189 AF190 AF191
++ AF192 AF193 AF194 AF195 AF196 AF197 AF198 AF199 AF200 AF201 AF202 AF203 AF204 AF205 AF206 AF207
++ AF208 AF209 AF210 AF211 AF212 AF213 AF214 AF215 AF216 AF217 AF218 AF219 AF220 AF221 AF222 AF223
++ AF224 AF225 AF226 AF227 AF228 AF229 AF230 AF231 AF232 AF233 AF234 AF235 AF236 AF237 AF238 AF239
++ AF240 AF241 AF242 AF243 AF244 AF245 AF246 AF247 AF248 AF249 AF250 AF251 AF252 AF253 AF254 AF255
++ VPPM VDDM VSS otp_core
+.ends

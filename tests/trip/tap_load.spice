@@ -1,0 +1,2 @@
+* The tap's load, included by low47_inc.sp.
+Ctap tap 0 1f

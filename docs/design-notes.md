@@ -1,0 +1,138 @@
+# Otptrim design notes
+
+Each design failure met on the way, with its cause and its fix, a few lines each. Figures are from
+`signoff sim signoff/otptrim.toml BENCH --corner tt --samples 0` unless a note names another run;
+the first notes were found on a scratch prototype of the column (one column, refgen, btdiv, ideal
+PWL controls) before the schematics existed.
+
+## Circuit
+
+**N1. Verify reads came out inverted (80 kOhm read 0, 120 kOhm read 1).** Cause: the first sense
+amplifier was the plan's cross-coupled current latch, whose nfet sources are the current inputs.
+Verify currents are 16 times the normal ones (about 2 uA), so both latch nodes fell 0.6 V in
+2-3 ns; the source node of the side that fell faster (SN follows the other node through its
+cross-coupled gate) reached BL, the clamp left saturation, that side's current collapsed and it
+lost the race. Fix: integrate, then regenerate. The input nfets became cascodes with a fixed gate
+(ISO, high while the nodes integrate), which hold SN and SR near VDD - V_GS whatever A and B do;
+SAE one cycle after release cuts the cascodes and fires a separate latch (MP1/MP2 with
+MNA/MNB and a tail). Verify capacitors (N3) keep the verify swing in one cycle similar to the
+normal one.
+
+**N2. A 1 GOhm read started with the differential the wrong way round.** Cause: the output
+latch was transparent from release (the plan's cycle 2); opening it kicked A and B through the
+input gates' overlap capacitance by 40-120 mV, in a direction set by the previous word. Fix: LAT
+rises one cycle after SAE (sequencer parameter T_LATON = 4), when the latch has resolved.
+Access is then about 31 ns at tt, inside the 35 ns stretch.
+
+**N3. The verify capacitor loaded the latch node in the normal range.** Cause: a MOS capacitor
+whose channel node is left floating by its switch still couples the node to the substrate
+through the channel's depletion capacitance (A fell 90 mV instead of 180 mV). Fix: MIM
+capacitors (5 x 5 um, about 50 fF).
+
+**N4. In the whole core, VBT sat at 0 V and every read failed.** Cause: ngspice, in a long
+subcircuit call, took the nodes named vpp and vdd for the .params of the same names (the corner's
+supply values), so the core's VPP and VDD ports were not connected to the sources. Shown on a
+300-port test subcircuit of resistors: ports 283 (vpp) and 284 (vdd) were left open, every other
+port connected; renaming the two nodes cured it. The same happened one level down, in otptrim's
+call of the core (its formal ports VPP and VDD): the first supply run read 64 wrong bits with no
+current from VPP. Fix: the benches' supply nodes are vddm and vppm, and the hand-written levels
+(otp_slice, otp_core, otptrim) name their supply ports VDDM and VPPM; a comment in each says why.
+
+**N5. A 500 kOhm read read 0 with 0.4 V of the right differential at SAE.** Cause: the tail was
+driven by SAE directly, while the cascodes were cut by ISO, one gate later. As the tail pulled
+both nodes down, the node that had integrated more (A) fell below SN first and took charge back
+from SN through its still-open cascode; B won. Fix: the tail's gate is TEN = not ISO, so the
+cascodes are off before the latch pulls (MEP/MEN).
+
+**N6. With the MIM in place, the latch still flipped the wrong way.** Cause: the MIM's switch
+sat between its lower plate and VSS. Off, the plate floated; when a node fell by more than a
+diode drop the switch's drain junction clamped the plate, and the full 50 fF hung on the node
+that had fallen further: the faster node was slowed and lost. Fix: the switch is a pfet between
+the latch node and the MIM's upper plate (on when RSEL is high; a pfet passes the 1-1.8 V that
+the node holds), the lower plate is at VSS. Off, only the switch's drain loads the node.
+
+**N7. After a range change the reference was 4-7 % off (the verify trip moved from 95.6 to
+102.0 kOhm).** Cause: in the normal range MRS cut the 15 verify units' drains, which then fell to
+0 V; their gate charge changed and VREFN dipped 13 mV (about 12 % of a unit's current in
+moderate inversion), recovering with a time constant of 100 ns and more. Fix: current steering.
+In the normal range MRD sends the 15 units' current to a dump clamp (MDD, the clamp's twin with
+its drain at VDD), so their drains stay near V_BL in both ranges. Cost: about 1.6 uA a column.
+
+**N8. VREFN dipped 13 mV in every latch phase and had not recovered by the next read.** Cause:
+with the cascodes cut, SR floated; the dummy clamp drained it to M, the mirror units' drains
+collapsed and their gate charge kicked VREFN. Fix: MSR holds SR at VDD while ISO is low, so the
+dummy clamp and the units stay saturated. After both fixes VREFN moves by under 1 mV through a
+read, and the reference current after a range change differs from the one without by 0.3 %.
+
+## Benches and tools
+
+**N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
+0.2 ns; KLU was off. Fix: `tran 1n` (the edges are breakpoints of the PWL sources, so the step
+still shrinks there; the access figures were unchanged to 0.1 ps) and `.option klu` in the
+whole-macro decks: 20 s for the same run.
+
+**N10. The trip bench's circuit body could not find the fixture.** Cause: the fixture names the
+project's files as $ROOT/..., which the sign-off tool expands in its own decks only; the trip
+search runs ngspice itself. Fix: benches/trip.tcl exports ROOT to ngspice's environment.
+
+**N11. The trip search's test driver saw stale environment variables.** Cause: `array unset
+::env` unlinks Tcl's env array from the process, so later runs kept old variables. Fix: set and
+unset env elements one by one.
+
+**N12. A malformed instance line passed the trip search silently.** Cause: ngspice drops such a
+line with a warning and exits 0. Fix: tools/tripsearch.tcl treats "... is not a valid ...
+ignored" as an error; covered by test `body_line_ignored`.
+
+**N13. Nominal runs of the trip bench were refused.** Cause: `signoff sim --samples 0` sets no
+SIGNOFF_SEED, and `--samples 1` is not accepted. Fix: the bench accepts a missing seed and logs
+"nominal run"; the other variables are still required.
+
+**N14. A trip-search test read 55.78 kOhm instead of 47.** Cause: the test set SIGNOFF_VDD to
+1.62 V against a 1.8 V header. Fix: a 1.62 V test header; the mismatched pair stays as a
+known-answer test (55.889 kOhm by hand) that the threshold follows SIGNOFF_VDD.
+
+**N15. Relative includes followed the caller's folder, and kit runs left bsim4v5.out in the
+project's root.** Cause: ngspice resolves includes and writes by-products from its working
+folder. Fix: the searches and the decoder's bench run ngspice in their work folders.
+
+**N16. d_cosim could not open the sequencer's build in a folder with capitals.** Cause: ngspice
+lowers the case of a sim_args path and still exits 0, with the outputs stuck. Fix: the
+sim_args path is literal ($ROOT/build/rtl/otp_seq.vvp), which the sign-off tool rewrites and
+links into each run's folder; the smoke test makes the same link, and its checks turn a missing
+.vvp into a failure.
+
+**N17. d_cosim's ports came out in reverse.** Cause: d_cosim hands each Verilog vector to SPICE
+most significant bit first. Fix: the instance lists the vectors from the top bit; a probe with
+a = 1010 confirmed the order.
+
+**N18. The smoke test's measures failed where a missing edge was expected.** Cause: a failed
+.meas prints an error and keeps its old value. Fix: each result is preset to -1 and checked;
+"no extra edge" is a `rise=last` / `fall=last` entry of the edge table.
+
+**N19. The smoke test took 3.5 minutes.** Cause: `tran 10p` capped the step at 10 ps (172 k
+points). Fix: `tran 50p 1700n 0 1n`: 14 s.
+
+**N20. The decoder bench was refused at the ss corner by the sign-off tool.** Cause: the tool
+drops a deck's model and cell includes but keeps its own .param vdd and .temp. Fix: the
+decoder's bench is a make target (test-wldec, all corners by test-wldec-corners), run on a copy
+whose header make replaces per corner.
+
+**N21. A decoder sizing comment claimed that the predecode NOR rises as fast as it falls.**
+Cause: written before it was measured (0.26 ns rise against 0.09 ns fall at ss). Fix: the comment
+gives the measured figures; no resize, as the predecode settles a whole cycle before WLEN.
+
+**N22. The read checker crashed on every wave file, then was too slow.** Causes: a regexp built
+as "$numre(?:..." was read by Tcl as an array element; one regexp a line cost 213 us. Fixes:
+`${numre}`; `scan` with a character-class test that keeps out nan and inf (38 us a line).
+
+**N23. The read checker's tests let a moved threshold through.** Cause: the undecided-level
+case had levels on one side of each threshold only. Fix: levels on both sides (0.5, 0.6, 1.2,
+1.35 V at 1.8 V).
+
+**N24. The access tool's messages carried the figures' number format.** Cause: one formatter
+(`%#.7g`, which keeps trailing zeros) served figures and messages, so messages read "after
+100.0000 ns" and 4 of 50 tests failed. Fix: messages use `%.7g`.
+
+**N25. The shared wave-file reader first made the read checker slower** (0.36 s to 0.45 s on a
+6,667-line file). Cause: per-file state held in a dict inside an array, copied on every line.
+Fix: one array per field and a loop over (time, value) pairs; back to the original time.
