@@ -14,8 +14,11 @@ access: word line to latched data, a 500 kOhm cell and a 1 GOhm cell, normal ran
 .param tck=10n e0=20n tr=0.2n e1={e0+10*tck}
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).
-VDD vddm 0 {vdd}
-VPP vppm 0 {vpp}
+* Supplies through a source impedance: 1 Ohm for VDD, 100 Ohm for VPP (a pin and its wire).
+VDD vddm_s 0 {vdd}
+RVDD vddm_s vddm 1
+VPP vppm_s 0 {vpp}
+RVPP vppm_s vppm 100
 * address: word 4 (0100) for read 1 from e0 - tck/2, word 5 (0101) for read 2
 VA0 a0_s 0 PWL(0 0 {e1-tck/2} 0 {e1-tck/2+tr} {vdd})
 VA1 a1_s 0 0

@@ -12,8 +12,11 @@
 .param tck=10n e0=20n tr=0.2n e1={e0+10*tck}
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).
-VDD vddm 0 {vdd}
-VPP vppm 0 {vpp}
+* Supplies through a source impedance: 1 Ohm for VDD, 100 Ohm for VPP (a pin and its wire).
+VDD vddm_s 0 {vdd}
+RVDD vddm_s vddm 1
+VPP vppm_s 0 {vpp}
+RVPP vppm_s vppm 100
 XBT vppm vbt 0 otp_btdiv
 XRG vddm 0 vbt vclamp vrefn otp_refgen
 * Controls: PWL sources through 100 Ohm into kit buffers, which stand for the sequencer's output

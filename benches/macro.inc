@@ -1,16 +1,19 @@
 * Whole-macro fixture of the read benches (read_checker, read_mixed): otptrim (sequencer by
 * d_cosim, core as transistors) from power-up. VDD and VPP ramp from 0 V to their corner values
-* in 200 ns; RST_N stays low until both are in range and rises at 405 ns, between clock edges;
+* in 200 ns; RST_N stays low until both are in range and rises at 205 ns, between clock edges;
 * the sequencer then holds BUSY for its 128 warm-up cycles while VREFN, VCLAMP and VBT settle,
-* and takes the first read at 1690 ns (the stimulus file's tfirst). Every input comes from a
-* source through 100 Ohm into the macro's input buffer; the clock has 200 ps edges.
+* and takes the first read at 1490 ns (the stimulus file's tfirst). Every input comes from a
+* source through 100 Ohm into the macro's pin; the clock has 200 ps edges.
 * The including deck adds the pattern's oxide resistors and the read stimulus (build/cases).
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).
 .include $ROOT/spice/otptrim.spice
-.param tck=10n tramp=200n trst=405n
-VDD vddm 0 PWL(0 0 {tramp} {vdd})
-VPP vppm 0 PWL(0 0 {tramp} {vpp})
+.param tck=10n tramp=200n trst=205n
+* Supplies through a source impedance: 1 Ohm for VDD, 100 Ohm for VPP (a pin and its wire).
+VDD vddm_s 0 PWL(0 0 {tramp} {vdd})
+RVDD vddm_s vddm 1
+VPP vppm_s 0 PWL(0 0 {tramp} {vpp})
+RVPP vppm_s vppm 100
 VCLK clk_s 0 PULSE(0 {vdd} {tck-0.1n} 0.2n 0.2n {tck/2-0.2n} {tck})
 VRST rst_s 0 PWL(0 0 {trst} 0 {trst+0.2n} {vdd})
 RCLK clk_s clk 100

@@ -7,13 +7,15 @@ margin: 500 kOhm cell current over the normal reference current at the sense amp
 * the margin's worst case. Each ratio is the drain current of the column clamp (cell side) over
 * that of the SA's dummy clamp (reference side, k_n * I_ref): the two transistors that feed the
 * latch's inputs. Also printed at read 2's release: the cell current, k_n * I_ref, V_BL and the
-* selected BT's overdrive V_GS - V_T (R5); and DOUT after each read (both must read 1).
+* selected BT's overdrive V_GS - V_T (R5); DOUT after each read (both must read 1); and the
+* capacitance of each latch node (R3), its current times 9 ns over its fall from 0.5 ns after
+* release to 0.5 ns before SAE (the currents are taken as constant over the 9 ns).
 .param r1=500k runs=1G vrs1=0 vrs=0
 .include $ROOT/benches/column.inc
 ROX0 af0 0 500k
 .control
 set num_threads=1
-save v(dout) v(xs.bl) v(vbt) v(af0) @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id]
+save v(dout) v(xs.bl) v(vbt) v(af0) v(xs.xsa.a) v(xs.xsa.b) @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id]
 + @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth]
 tran 0.5n 200n
 meas tran icell1 FIND @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] AT=39.9n
@@ -26,10 +28,16 @@ meas tran vaf FIND v(af0) AT=139.9n
 meas tran vbtg FIND v(vbt) AT=139.9n
 meas tran vthbt FIND @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth] AT=139.9n
 meas tran vdout FIND v(dout) AT=185n
+meas tran va1 FIND v(xs.xsa.a) AT=140.5n
+meas tran va2 FIND v(xs.xsa.a) AT=149.5n
+meas tran vb1 FIND v(xs.xsa.b) AT=140.5n
+meas tran vb2 FIND v(xs.xsa.b) AT=149.5n
 let ratio1 = icell1 / iref1
 let ratio = icell / iref
 let ov = vbtg - vaf - vthbt
 let icell_ua = icell * 1e6
+let c_a_ff = icell * 9n / (va1 - va2) * 1e15
+let c_b_ff = iref * 9n / (vb1 - vb2) * 1e15
 let iref_ua = iref * 1e6
 echo "ratio_500k = $&ratio"
 echo "ratio_500k_idle = $&ratio1"
@@ -38,6 +46,8 @@ echo "i_ref_n_ua = $&iref_ua"
 echo "v_bl_v = $&vbl"
 echo "bt_overdrive_v = $&ov"
 echo "dout_idle_read_v = $&vdout1"
+echo "c_latch_a_ff = $&c_a_ff"
+echo "c_latch_b_ff = $&c_b_ff"
 echo "dout_v = $&vdout"
 .endc
 .end

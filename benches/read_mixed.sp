@@ -4,9 +4,9 @@ read_mixed: the whole macro reads the mixed pattern, 16 words in each range, fro
 * VERIFY (build/cases/read_mixed_stim.sp), one every 10 cycles (10 MHz), the first right after
 * warm-up. The deck writes VALID and DOUT; tools/pattern.tcl (the bench's post command) checks
 * each word against the pattern and prints errors. The deck itself prints the settling time of
-* the bias nodes from the start of the supply ramp (the last time each was below 99 % of its value
-* at the first read), and ready_ns, the time at which BUSY falls after the warm-up count.
-.option klu
+* the bias nodes from the start of the supply ramp (the last time before the first read that each
+* was below 99 % of its value then), and ready_ns, the time at which BUSY falls after the warm-up count.
+.option klu bypass=1
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/mixed_rox.sp
 .include $ROOT/build/cases/read_mixed_stim.sp
@@ -15,16 +15,16 @@ set num_threads=1
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
-tran 1n 4.9u
+tran 1n 4.7u 0 5n
 wrdata read_mixed.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-meas tran vrefn_f FIND v(xtop.xcore.vrefn) AT=1685n
-meas tran vclamp_f FIND v(xtop.xcore.vclamp) AT=1685n
-meas tran vbt_f FIND v(xtop.xcore.vbt) AT=1685n
-meas tran t_vrefn WHEN v(xtop.xcore.vrefn)=$&vrefn_f*0.99 RISE=LAST
-meas tran t_vclamp WHEN v(xtop.xcore.vclamp)=$&vclamp_f*0.99 RISE=LAST
-meas tran t_vbt WHEN v(xtop.xcore.vbt)=$&vbt_f*0.99 RISE=LAST
-meas tran vdd_f FIND v(vddm) AT=1685n
+meas tran vrefn_f FIND v(xtop.xcore.vrefn) AT=1485n
+meas tran vclamp_f FIND v(xtop.xcore.vclamp) AT=1485n
+meas tran vbt_f FIND v(xtop.xcore.vbt) AT=1485n
+meas tran t_vrefn WHEN v(xtop.xcore.vrefn)=$&vrefn_f*0.99 RISE=LAST FROM=0 TO=1485n
+meas tran t_vclamp WHEN v(xtop.xcore.vclamp)=$&vclamp_f*0.99 RISE=LAST FROM=0 TO=1485n
+meas tran t_vbt WHEN v(xtop.xcore.vbt)=$&vbt_f*0.99 RISE=LAST FROM=0 TO=1485n
+meas tran vdd_f FIND v(vddm) AT=1485n
 let vhalf = vdd_f / 2
 meas tran t_busy WHEN v(busy)=$&vhalf FALL=1
 let settle_vrefn_ns = t_vrefn * 1e9

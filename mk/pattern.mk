@@ -8,12 +8,12 @@
 # and -tck in their post commands, must agree with them. Each read takes 10 * TCK.
 
 # The read benches (benches/macro.inc) ramp the supplies from 0 to 200 ns, release RST_N at
-# 405 ns, between clock edges (rising at every 10 ns); the sequencer ignores RD for its 128
-# warm-up edges (410 ns .. 1680 ns) and takes the first read at the next edge: 1690 ns. RD is
-# held from 420 ns, once the supplies are up, so that the first read starts right after warm-up.
-TFIRST ?= 1690n
+# 205 ns, between clock edges (rising at every 10 ns); the sequencer ignores RD for its 128
+# warm-up edges (210 ns .. 1480 ns) and takes the first read at the next edge: 1490 ns. RD is
+# held from 220 ns, once the supplies are up, so that the first read starts right after warm-up.
+TFIRST ?= 1490n
 TCK ?= 10n
-TRD0 ?= 420n
+TRD0 ?= 220n
 PATTERN_TOOL := tclsh tools/pattern.tcl
 CASES_DIR := $(BUILD)/cases
 PATTERN_TEST_DIR ?= $(BUILD)/tests/pattern

@@ -30,17 +30,17 @@
 + AF224 AF225 AF226 AF227 AF228 AF229 AF230 AF231 AF232 AF233 AF234 AF235 AF236 AF237 AF238 AF239
 + AF240 AF241 AF242 AF243 AF244 AF245 AF246 AF247 AF248 AF249 AF250 AF251 AF252 AF253 AF254 AF255
 + VPPM VDDM VSS
-* Input pins: each through a kit buffer (the input buffer a synthesised block puts on its ports),
-* which loads the pin and gives the sequencer a real edge.
-XIBCLK CLK VSS VSS VDDM VDDM CLK_I sky130_fd_sc_hd__buf_2
-XIBRST RST_N VSS VSS VDDM VDDM RST_N_I sky130_fd_sc_hd__buf_2
-XIBRD RD VSS VSS VDDM VDDM RD_I sky130_fd_sc_hd__buf_2
-XIBVER VERIFY VSS VSS VDDM VDDM VERIFY_I sky130_fd_sc_hd__buf_2
-XIBA0 A0 VSS VSS VDDM VDDM A0_I sky130_fd_sc_hd__buf_2
-XIBA1 A1 VSS VSS VDDM VDDM A1_I sky130_fd_sc_hd__buf_2
-XIBA2 A2 VSS VSS VDDM VDDM A2_I sky130_fd_sc_hd__buf_2
-XIBA3 A3 VSS VSS VDDM VDDM A3_I sky130_fd_sc_hd__buf_2
-XSEQ CLK_I RST_N_I RD_I VERIFY_I A0_I A1_I A2_I A3_I A_Q0 A_Q1 A_Q2 A_Q3 WLEN PARK CSEL PRE_N SAE LAT RSEL
+* Input pins: the sequencer's flip-flops and their wire load each pin (estimate, 5 fF); the logic
+* itself is the d_cosim model, which reads a pin at half the supply.
+CPCLK CLK VSS 5f
+CPRST RST_N VSS 5f
+CPRD RD VSS 5f
+CPVER VERIFY VSS 5f
+CPA0 A0 VSS 5f
+CPA1 A1 VSS 5f
+CPA2 A2 VSS 5f
+CPA3 A3 VSS 5f
+XSEQ CLK RST_N RD VERIFY A0 A1 A2 A3 A_Q0 A_Q1 A_Q2 A_Q3 WLEN PARK CSEL PRE_N SAE LAT RSEL
 + BUSY VALID VDDM VSS otp_seq_cosim
 XCORE A_Q0 A_Q1 A_Q2 A_Q3 WLEN CSEL PARK PRE_N SAE LAT RSEL
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15

@@ -64,6 +64,15 @@ collapsed and their gate charge kicked VREFN. Fix: MSR holds SR at VDD while ISO
 dummy clamp and the units stay saturated. After both fixes VREFN moves by under 1 mV through a
 read, and the reference current after a range change differs from the one without by 0.3 %.
 
+**N26. From power-up, the first reads came out wrong (a word of 1 GOhm cells read 0xFFFF) and
+the idle current was 7 uA instead of 40.** Cause: VREFN holds about 270 unit gates (6-7 pF);
+from 0 V it rises at I / C, and at the 1:1 fold the diode's 1.7 uA gave 0.24 V/us: VREFN reached
+its level 2.7 us after power-up, later than reset plus the warm-up count (the plan had taken its
+small-signal time constant, 170 ns). Fix: a 1:4 fold (MP2A-MP2D) into a 64-unit diode, so that a
+unit still carries I_ref / 16 and VREFN charges at four times the current; the 0.8 pF MIM on
+VREFN went (320 unit gates decouple it). VREFN is now within 1 % 1.17 us after the start of the
+supply ramp (read_checker, tt). Cost: 5 uA.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
@@ -136,3 +145,11 @@ case had levels on one side of each threshold only. Fix: levels on both sides (0
 **N25. The shared wave-file reader first made the read checker slower** (0.36 s to 0.45 s on a
 6,667-line file). Cause: per-file state held in a dict inside an array, copied on every line.
 Fix: one array per field and a loop over (time, value) pairs; back to the original time.
+
+**N27. A whole-macro read bench took 18.5 CPU-minutes at tt (read_checker, 4.9 us).** Cause:
+each clock edge costs about 17 time points of the whole circuit, idle or not (1 us of idle: 3,460
+points and 151 s; the same with the clock stopped: 280 points and 18 s), and the clock input
+buffer's own edge added more. Fixes: device bypass (`.option bypass=1`; the access time moved by
+0.1 ps), a 5 ns step ceiling, the sequencer's input pins loaded by an estimated 5 fF each
+instead of a kit buffer (the logic behind them is the d_cosim model, which reads the pin's
+voltage), and reset released at 205 ns, right after the supply ramp, instead of 405 ns.
