@@ -5,6 +5,7 @@ access: word line to latched data, a 500 kOhm cell and a 1 GOhm cell, normal ran
 * read 1 of word 4, read 2 of word 5. Word 5 holds 500 kOhm cells in the even columns and 1 GOhm
 * cells in the odd ones, word 4 the complement, so every DOUT toggles in read 2. The other 14
 * words are unprogrammed (1 GOhm), so no neighbour's leakage helps a "1".
+* The run goes on 200 ns past read 2 with no further read, so that a slow DOUT is still timed.
 * t_access_ns: from word line 5 at 50 % to the last even DOUT settled (within 10 % of VDD of its
 * final level for good); t_access0_ns: the same for the odd ("0") columns. The extraction is
 * tools/access.tcl, run on the waves this deck writes.
@@ -357,7 +358,7 @@ ROX255 af255 0 1G
 set num_threads=1
 save v(xcore.wl5) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 1n 200n
+tran 1n 400n
 wrdata access_waves.txt v(xcore.wl5) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc

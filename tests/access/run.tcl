@@ -13,19 +13,7 @@ set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join 
 cd $root
 file mkdir $work
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    set detail [string map {"\n" " | "} $detail]
-    if {$ok} {
-        incr passed
-        puts "PASS $name: $detail"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 set cases tests/access/cases
 # The bench's lists: the even columns read 1, the odd ones 0.
@@ -36,25 +24,9 @@ set std [list -vdd 1.8 -after 100n -ones $evens -zeros $odds]
 # Runs the tool; returns {status stdout stderr}.
 proc tool {args} {
     global work
-    set errfile [file join $work stderr.txt]
-    set status 0
-    if {[catch {exec tclsh tools/access.tcl {*}$args 2> $errfile} out eopts]} {
-        set ec [dict get $eopts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {(^|\n)child process exited abnormally$} $out {} out
-    }
-    set f [open $errfile r]
-    set err [string trim [read $f]]
-    close $f
-    return [list $status $out $err]
+    return [run_tool $work tools/access.tcl {*}$args]
 }
 
-proc readtext {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # 1 ps, in ns.
 set tol 1e-3
@@ -307,5 +279,4 @@ if {[catch {ngspice $ndir access_test.sp} log]} {
         30 0.9 [colsof $kx 100 100] 133.25 132.85
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+summary

@@ -13,19 +13,7 @@ set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join 
 cd $root
 file mkdir $work
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    set detail [string map {"\n" " | "} $detail]
-    if {$ok} {
-        incr passed
-        puts "PASS $name: $detail"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 set cases tests/pattern/cases
 set checker tests/cases/checker.pat
@@ -34,25 +22,9 @@ set mixed tests/cases/mixed.pat
 # Runs the tool; returns {status stdout stderr}.
 proc tool {args} {
     global work
-    set errfile [file join $work stderr.txt]
-    set status 0
-    if {[catch {exec tclsh tools/pattern.tcl {*}$args 2> $errfile} out eopts]} {
-        set ec [dict get $eopts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {(^|\n)child process exited abnormally$} $out {} out
-    }
-    set f [open $errfile r]
-    set err [string trim [read $f]]
-    close $f
-    return [list $status $out $err]
+    return [run_tool $work tools/pattern.tcl {*}$args]
 }
 
-proc readtext {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
-}
 
 # The check must print exactly these lines (the reads', then errors and reads).
 proc expect_check {name args_ want} {
@@ -486,5 +458,4 @@ if {[catch {ngspice $fdir full.sp} log]} {
         [want_lines $chk_reads $chk_words {}]
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+summary

@@ -12,18 +12,7 @@ set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join 
 cd $root
 file mkdir $work
 
-set passed 0
-set failed 0
-proc report {ok name detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name: $detail"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $root tests harness.tcl]
 
 # The 47 kOhm ladder's search, which most cases change in one option.
 set t tests/trip
@@ -186,5 +175,4 @@ expect_bench_fail bench_body_missing $t/nosuch.sp {body not found} {}
 expect_bench_fail bench_ngspice_error $t/bench_ladder.sp {decision measure failed|ngspice error} \
     {SIGNOFF_NETLIST tests/trip/empty.spice}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed ? 1 : 0}]
+summary
