@@ -5,7 +5,8 @@ read_mixed: the whole macro reads the mixed pattern, 16 words in each range, fro
 * warm-up. The deck writes VALID and DOUT; tools/pattern.tcl (the bench's post command) checks
 * each word against the pattern and prints errors. The deck itself prints the settling time of
 * the bias nodes from the start of the supply ramp (the last time before the first read that each
-* was below 99 % of its value then), and ready_ns, the time at which BUSY falls after the warm-up count.
+* was below 99 % of its value then), ready_ns, the time at which BUSY falls after the warm-up
+* count, and the warm-up's slack over each settling time.
 .option klu bypass=1
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/mixed_rox.sp
@@ -35,5 +36,11 @@ echo "settle_vrefn_ns = $&settle_vrefn_ns"
 echo "settle_vclamp_ns = $&settle_vclamp_ns"
 echo "settle_vbt_ns = $&settle_vbt_ns"
 echo "ready_ns = $&ready_ns"
+let slack_vrefn = ready_ns - settle_vrefn_ns
+let slack_vclamp = ready_ns - settle_vclamp_ns
+let slack_vbt = ready_ns - settle_vbt_ns
+echo "warmup_slack_vrefn_ns = $&slack_vrefn"
+echo "warmup_slack_vclamp_ns = $&slack_vclamp"
+echo "warmup_slack_vbt_ns = $&slack_vbt"
 .endc
 .end

@@ -54,4 +54,5 @@ which BUSY falls; the macro's documentation states that RST_N stays low until bo
 in range.
 
 Rows that keep it: checker and mixed (their first read follows power-up and warm-up directly),
-and the project's goals that each settling time is shorter than ready_ns.
+and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt, which hold the warm-up's
+slack over each settling time at zero or more at every corner.

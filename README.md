@@ -59,6 +59,26 @@ A read takes 8 cycles (80 ns) from the edge that samples RD; reads can follow ea
 31 ns later. After reset the macro holds BUSY for 128 cycles while its always-on reference
 settles.
 
+## Where the circuit departs from the plan
+
+Each change has its cause in docs/design-notes.md.
+- Sense amplifier: the input nfets are cascodes (gate ISO) that hold both clamps in saturation
+  while the latch nodes integrate for one cycle; SAE, one cycle after release, cuts them and fires
+  a separate latch (N1, N5). Verify capacitors (MIM, pfet-switched) keep the verify swing like the
+  normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8).
+- Read sequence: PRE_N rises at E2, SAE at E3 and LAT at E4 (the plan had SAE and LAT at E2): the
+  output latch opens once the latch has resolved (N2). LAT still falls at E6, one cycle before
+  WLEN, SAE and PRE_N are released at E7 (R1).
+- otp_clamp has two more ports, PARK and VREFN, for the bit-line bleed that parks BL between reads
+  (the second review's case 2); the sequencer has a PARK output that falls with the word line.
+- The verify mirror units are steered to a dump clamp in the normal range instead of being cut
+  (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
+  warm-up from power-up (N26).
+- The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
+  (spice/otp_seq_cosim.spice), at the boundary between the logic and the core.
+- The hand-written levels name their supply ports VDDM and VPPM, and the benches' supply nodes are
+  vddm and vppm (N4).
+
 ## Results
 
 The figures below are the worst over the corners and mismatch samples of the run named; all come

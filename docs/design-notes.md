@@ -73,6 +73,11 @@ unit still carries I_ref / 16 and VREFN charges at four times the current; the 0
 VREFN went (320 unit gates decouple it). VREFN is now within 1 % 1.17 us after the start of the
 supply ramp (read_checker, tt). Cost: 5 uA.
 
+**N28. The verify trip's 3-sigma spread sat off centre in 60-160 kOhm.** Cause: with R_ref at
+100 um the mismatch spread (about 7 % sigma) reached 70 kOhm at ss and 147 kOhm at sf (30
+samples each, signoff sim trip): 17 % of room below, 8 % above. At 96 um: 65 and 142 kOhm. Fix:
+R_ref at 98 um, between the two.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at

@@ -9,7 +9,7 @@ bench named was built to show.
 | id | finding, in short | shown by | status |
 |---|---|---|---|
 | R1 | output latch closed on the precharge edge; bridges drove 32 gates with no driver | read_checker, read_mixed (rows checker, mixed): the sequencer (rtl/otp_seq.sv) drops LAT at E6, one cycle before WLEN, SAE and PRE_N at E7; every control line leaves the sequencer through a kit buffer (spice/otp_seq_cosim.spice); reset drops VALID. The directed sequencer test (tests/rtl/otp_seq_tb.sv) and the co-simulation smoke test (tests/sim/seq_cosim.sp) check the edge order and fail a sequencer whose latch closes a cycle early (make seq-fault-check). | built; the self-checking bench against the model (seq_bench) not yet: third step |
-| R2 | reference not settled at the first read after reset and after a range change | read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and the project's goals hold each settling time under ready_ns. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26). | built |
+| R2 | reference not settled at the first read after reset and after a range change | read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold each settling time under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26). | built |
 | R3 | access measured at the SA node; a 1 GOhm read resolves late | access (t_access_ns, t_access0_ns): word line at 50 % to DOUT settled, with the output latch transparent from E4; the latch resolves at SAE (E3) for every cell, so t_access0 is no longer a C*V/I tail. | built |
 | R4 | BL drained to 0 V by a "1" read, tail current in the next read | leak (ratio_leak): a transient that reads a 5 kOhm row and then the 1 GOhm row, taken at the decision; the latch is cut from SN while it regenerates (ISO), and a bleed (otp_clamp MB1-MB3, switched by PARK) parks BL between reads. | built |
 | R5 | BT becomes the clamp at fs, -40 C | margin prints v_bl_v and bt_overdrive_v (V_GS - V_T of the selected BT) at every corner; VCLAMP tracks the clamp's V_GS (otp_refgen MD), and the BT is in the replica. | built |
