@@ -2,7 +2,7 @@
 
 Otptrim is a 256-bit antifuse one-time-programmable memory macro on SKY130 (sky130A), 16 words
 of 16 bits, that holds the trim and calibration codes of an automotive sensor interface. A word
-reads in one access of about 31 ns (word line to latched data), from -40 to 125 C on a
+reads in one access of about 31 ns (word line to latched data; 30.3-30.6 ns over the corners), from -40 to 125 C on a
 1.62-1.98 V supply, in a normal range or a tighter program-verify range selected by a pin. The
 cell is the three-transistor gate-oxide antifuse (antifuse, thick-oxide blocking transistor,
 access transistor); the sense path is ratiometric, so that the trip resistance tracks the bit
@@ -81,11 +81,59 @@ Each change has its cause in docs/design-notes.md.
 
 ## Results
 
-The figures below are the worst over the corners and mismatch samples of the run named; all come
-from the schematic (no block is drawn yet). Run: `signoff run signoff/otptrim.toml`, on this
-machine, at the commit that holds this README (report in build/signoff/otptrim/report.json).
+The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied here
+unchanged) from `.ci/run` in a clean clone of commit 9295239, on this machine (8 cores),
+2026-12-20; later commits change documents only. "Worst" is the worst over the five corners and,
+where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch samples. Every figure is
+from the schematic: no block is drawn yet. The rows "not measured" are the parts not built yet,
+each listed in `signoff/pending`; verify_trip_stretch is a stretch row and gates nothing (out of
+reach by the analysis of review finding R10). The last four rows are the project's own (the
+plan's second review, doc/design_review.rst).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard, 16 words in each range, whole macro at transistor level, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| mixed-resistance pattern, 16 words in each range, whole macro, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| checkerboard read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| mixed-resistance pattern read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| normal range, word line at 50 % to latched data (DOUT) settled, 500 kOhm cell | at most 60 | 30.643 | ns | ss | 30.324 | 30.643 | met on the schematic |
+| stretch: normal access of 35 ns or less | at most 35 | 30.643 | ns | ss | 30.324 | 30.643 | met on the schematic (stretch) |
+| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.3871 | x | fs, 3sigma of 30 samples | 3.3871 | 6.2885 | met on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.24473 | x | ss temp=125, 3sigma of 30 samples | 0.11159 | 0.24473 | met on the schematic |
+| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 66.39 | kOhm | ss, 3sigma of 30 samples | 66.39 | 144.81 | met on the schematic |
+| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 144.81 | kOhm | sf, 3sigma of 30 samples | 66.39 | 144.81 | missed on the schematic (stretch) |
+| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 70.477 | uA | tt | 70.477 | 70.477 | met on the schematic |
+| real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 |  | % |  |  |  | not measured |
+| self-checking sequencer bench against the model, ranges mixed with reset | at most 0 |  | checks |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| routed sequencer, 100 MHz, setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| routed sequencer, hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| routed sequencer, setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| routed sequencer, hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| routed sequencer: detailed-route DRC violations | at most 0 |  | violations |  |  |  | not measured |
+| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.37 | x | fs, 3sigma of 30 samples | 3.37 | 6.2189 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 138.87 | ns | sf | 138.87 | 509.29 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 448.76 | ns | sf | 448.76 | 1005.4 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 532.42 | ns | sf | 532.42 | 864.71 | met on the schematic |
+
+Other figures the same run printed (benches margin, leak, supply, read_checker, access; least
+and greatest over the corners and samples):
+
+| figure | least | greatest | bench |
+|---|---|---|---|
+| V_BL at release, 500 kOhm read (budget 0.2-0.35 V) | 0.210 V (ss) | 0.339 V (ff) | margin |
+| selected BT's overdrive V_GS - V_T (budget >= 0.25 V, R5) | 0.254 V (fs) | 0.865 V (sf) | margin |
+| latch node capacitance, estimated from its fall (budget <= 8 fF) | 2.6 fF | 7.5 fF | margin |
+| k_n * I_ref, the normal reference at the SA | 0.077 uA (sf) | 0.155 uA (fs) | margin |
+| 1 GOhm read: column current at the decision, 125 C | 14.3 nA | 22.5 nA | leak |
+| access to a 1 GOhm "0" (t_access0_ns) | 30.55 ns (ff) | 31.12 ns (ss) | access |
+| idle VDD current (reference and 16 columns), tt | 38.6 uA | | supply |
+| I(VPP) in read, tt | 7.0 uA | | supply |
+| settling from power-up of VREFN / VCLAMP / VBT | 971 / 475 / 616 ns (fs) | 1342 / 1032 / 948 ns (sf) | read_checker |
+| BUSY falls (warm-up over) | 1480 ns | 1481 ns | read_checker |
+
+The read current leaves out the sequencer's own logic, which runs by d_cosim and draws nothing in
+this view; its drivers (kit buffers) are in the figure.
 
 ## Tools
 
@@ -125,4 +173,22 @@ The project needs:
 
 ## CI cost
 
-CI_COST_TABLE
+Measured on this machine (8 cores), each bench by `signoff sim signoff/otptrim.toml BENCH` at the
+corners named, CPU time of the ngspice runs; the whole CI's wall time is from `.ci/run` in a
+clean clone (the run named under Results).
+
+| bench | runs in CI | core-minutes |
+|---|---|---|
+| read_checker | 5 corners, one run each (4.7 us of the whole macro from power-up) | 11.3 at tt; 51.3 for ss, ff, sf, fs |
+| read_mixed | 5 corners | 11.4 at tt; 52.7 for ss, ff, sf, fs |
+| supply | tt | 8.0 |
+| trip | 5 corners x 30 samples, 12 transients a sample | about 10-13 a corner |
+| margin | 5 corners x 30 samples | about 1.5 a corner |
+| leak | 5 corners x 30 samples, at 125 C | about 1.4 a corner |
+| access | 5 corners, one run each | about 0.7 a corner |
+| fault sa_dout_pullup_length | access at 5 corners in a patched copy | under 1 minute of wall time |
+| project tests (make unit-test) | once | about 1.5 |
+
+A whole-macro read costs 11-14 core-minutes, over the plan's budget of 8 (R9): it stands in
+`signoff/pending`. The whole `.ci/run` took 2072 s (34.5 minutes) in the run named under
+Results: the project's tests, then `signoff run` (spec 1964 s, the planted fault 41 s).

@@ -2,7 +2,9 @@
 
 Each design failure met on the way, with its cause and its fix, a few lines each. Figures are from
 `signoff sim signoff/otptrim.toml BENCH --corner tt --samples 0` unless a note names another run;
-the first notes were found on a scratch prototype of the column (one column, refgen, btdiv, ideal
+the figures of the
+finished circuit over all corners are in the README (the run named there); the first notes were
+found on a scratch prototype of the column (one column, refgen, btdiv, ideal
 PWL controls) before the schematics existed.
 
 ## Circuit
