@@ -1,11 +1,10 @@
 # Otptrim design notes
 
 Each design failure met on the way, with its cause and its fix, a few lines each. Figures are from
-`signoff sim signoff/otptrim.toml BENCH --corner tt --samples 0` unless a note names another run;
-the figures of the
-finished circuit over all corners are in the README (the run named there); the first notes were
-found on a scratch prototype of the column (one column, refgen, btdiv, ideal
-PWL controls) before the schematics existed.
+`signoff sim signoff/otptrim.toml BENCH --corner tt --samples 0` at the time of the note, unless
+a note names another run; the finished circuit's figures over all corners are in the README, with
+the run that made them. The first notes were found on a scratch prototype of the column (one
+column, refgen, btdiv, ideal PWL controls) before the schematics existed.
 
 ## Circuit
 
