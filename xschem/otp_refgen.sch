@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 180 60 0 0 {name=l12 lab=VSS}
 T {RT1-RT4: four units of 100 / 0.35 um (about 93 kOhm each) from
 VDD set I_b of about 2.3 uA, so V_R = R_C * I_b is about 0.21 V
 at 1.8 V. Only a fifth of the VDD swing reaches V_R (R_C over
-R_top + R_C): V_BL stays 0.2-0.3 V over 1.62-1.98 V, and every
+R_top + R_C): V_BL measured 0.21-0.34 V over the corners, and every
 poly unit is alike, so the res corner cancels in V_R.} 260 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MD L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l13 lab=VCLAMP}
@@ -50,7 +50,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 220 0 0 {name=CCL model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 500 190 0 0 {name=l20 lab=VCLAMP}
 C {devices/lab_pin.sym} 500 250 0 0 {name=l21 lab=VSS}
 T {CCL: MIM 20 x 20 um (about 0.8 pF) on VCLAMP: 33 clamp gates kick it
-when 16 columns decide at once (R6); tau with the diode about 15 ns.} 560 200 0 0 0.2 0.2 {}
+when 16 columns decide at once (R6); tau with the diode about 15 ns
+by hand (0.8 pF against about 16 kOhm).} 560 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MRCL L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l22 lab=RD}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l23 lab=VCLAMP}
@@ -114,7 +115,8 @@ moves every column's trip alike, so they are large. 1:4, into a diode of
 64 units (4 x 16, so a unit still carries I_ref / 16): VREFN holds about
 320 unit gates (7-8 pF), and from power-up it rises at I / C. At 1:1
 (1.7 uA) it took 2.7 us to reach its level, longer than the warm-up
-count; at 1:4 (6.8 uA) it takes well under a microsecond.} 1860 -380 0 0 0.2 0.2 {}
+count; at 1:4 (6.8 uA) VREFN settled 0.97-1.34 us after the start
+of the supply ramp (read_checker, all corners).} 1860 -380 0 0 0.2 0.2 {}
 T {MDU1-MDU64: the mirror's diode, 64 separate units of 0.5 / 8 um, the same
 unit as the SA's mirror, each at I_ref / 16 (MU0 alone: k_n = 1/16; all 16:
 k_v = 1). VREFN needs no decap of its own: the 320 unit gates on it (about

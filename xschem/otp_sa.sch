@@ -35,7 +35,8 @@ C {devices/lab_pin.sym} 980 -100 0 0 {name=l10 lab=PRE_N}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l11 lab=B}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l12 lab=VDD}
 T {MPP1, MPP2, MPEQ precharge and equalise: minimum size; they
-refill a 70 fF verify node in about 3 ns, inside the idle cycles.} 200 -180 0 0 0.2 0.2 {}
+refill a 60 fF verify node in a few ns (by hand), well inside the
+idle cycles.} 200 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l14 lab=B}
@@ -59,15 +60,16 @@ C {devices/lab_pin.sym} 1020 270 0 1 {name=l25 lab=B}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l26 lab=A}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l27 lab=T}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l28 lab=VSS}
-T {MNA/MNB regenerative pair: 1 / 0.5 um (0.5 um2) for a latch
-offset well under the 30 mV that a 10 % step of cell resistance
-puts between A and B near the verify trip.} 300 240 0 0 0.2 0.2 {}
+T {MNA/MNB regenerative pair: 1 / 0.5 um (0.5 um2), for a smaller
+offset than a minimum pair; by hand, a 10 % step of cell resistance
+near the verify trip puts about 30 mV between A and B.} 300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MNT L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 420 0 1 {name=l29 lab=T}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=TEN}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 450 0 1 {name=l32 lab=VSS}
-T {MNT tail: 0.84 / 0.15, resolves a 30 mV split in under 1 ns.
+T {MNT tail: 0.84 / 0.15; in the column bench the latch reached the
+rails about 1 ns after TEN.
 Its gate TEN follows ISO through one more inverter, so the
 cascodes are off before the latch pulls its nodes down.} 660 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -336,4 +338,5 @@ C {devices/lab_pin.sym} 3580 600 0 0 {name=l178 lab=Y1}
 C {devices/lab_pin.sym} 3620 630 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 3620 600 0 1 {name=l180 lab=VSS}
 T {MOP/MON output inverter: 0.84 / 0.42 um drives DOUT and its
-wire out of the macro (about 20 fF) in well under 1 ns.} 3660 520 0 0 0.2 0.2 {}
+wire out of the macro (about 20 fF): DOUT settled within about 1 ns
+of LAT in the access bench.} 3660 520 0 0 0.2 0.2 {}
