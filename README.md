@@ -83,7 +83,8 @@ Each change has its cause in docs/design-notes.md.
 
 The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied here
 unchanged) from `.ci/run` in a clean clone of commit 9295239, on this machine (8 cores),
-2026-12-20; later commits change documents only. "Worst" is the worst over the five corners and,
+2026-12-20; later commits change documents, comments in the schematics and the planted fault's
+patch context only (the netlists built from the schematics are identical). "Worst" is the worst over the five corners and,
 where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch samples. Every figure is
 from the schematic: no block is drawn yet. The rows "not measured" are the parts not built yet,
 each listed in `signoff/pending`; verify_trip_stretch is a stretch row and gates nothing (out of
