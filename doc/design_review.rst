@@ -47,11 +47,18 @@ Refgen and btdiv have no reset, so a bench that starts from the operating point 
 RST_N finds the bias nodes settled and justifies any warm-up count. On the chip VDD and VPP rise
 first; VBT charges through about 110 kOhm into its decoupling.
 
-As built the read benches start from 0 V: VDD and VPP ramp in 200 ns, RST_N rises at 405 ns,
+As built the read benches start from 0 V: VDD and VPP ramp in 200 ns, RST_N rises at 205 ns,
 and the first read of each pattern is taken right after the sequencer's 128-cycle warm-up. The
 benches print the settling of VREFN, VCLAMP and VBT from the start of the ramp and the time at
 which BUSY falls; the macro's documentation states that RST_N stays low until both supplies are
 in range.
+
+The case held, and more than the plan expected: from 0 V, VREFN (about 270 unit gates, 6-7 pF)
+rises at the diode's current over its capacitance, not with its small-signal time constant. At
+the 1:1 fold it needed 2.7 us, longer than the warm-up, and the first reads of a word of 1 GOhm
+cells came out 0xFFFF (supply bench, tt). The fold is now 1:4 into a 64-unit diode (design note
+N26): VREFN settles 0.97-1.34 us after the start of the ramp and BUSY falls at 1.48 us, over the
+five corners (read_checker, the run named in the README).
 
 Rows that keep it: checker and mixed (their first read follows power-up and warm-up directly),
 and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt, which hold the warm-up's
