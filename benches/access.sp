@@ -11,7 +11,6 @@ access: word line to latched data, a 500 kOhm cell and a 1 GOhm cell, normal ran
 * tools/access.tcl, run on the waves this deck writes.
 .option klu
 .include $ROOT/spice/otp_core.spice
-.include $ROOT/spice/otp_slice.spice
 .param tck=10n e0=20n tr=0.2n e1={e0+10*tck}
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).

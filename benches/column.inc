@@ -8,7 +8,6 @@
 * (0 normal, 1 verify), so a bench can put a range change right before its measured read.
 * The including deck writes ROX0 (af0 to 0, the cell of row 0, read 2) and sets r1 (row 1, read 1), runs (the
 * other 14 cells), vrs1 and vrs.
-.include $ROOT/spice/otp_slice.spice
 .param tck=10n e0=20n tr=0.2n e1={e0+10*tck}
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).

@@ -1,7 +1,8 @@
 * otp_slice: one column of Otptrim, the block that is drawn: 16 cells on one bit line, the clamp
 * with column select and bleed, and the sense amplifier with its dummy clamp and range mirror.
 * Cell r sits on word line WLr; AFr is its antifuse node (the oxide resistor is the bench's).
-* Wire loads are estimates until the slice is drawn and extracted.
+* No wire loads here: this is the schematic that the drawn slice is compared with (LVS), and the
+* benches simulate the slice as extracted from its layout.
 * Supply port VDDM, not VDD: see otp_core.spice (design note N4).
 .subckt otp_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF0 AF1 AF2 AF3 AF4 AF5 AF6 AF7 AF8 AF9 AF10 AF11 AF12 AF13 AF14 AF15
@@ -24,8 +25,4 @@ XC14 WL14 BL WP VBT AF14 VSS otp_cell
 XC15 WL15 BL WP VBT AF15 VSS otp_cell
 XCL BL CSEL VCLAMP SN PARK VREFN VSS otp_clamp
 XSA SN VCLAMP VREFN RSEL PRE_N SAE LAT DOUT VDDM VSS otp_sa
-* estimated wire: BL on metal 1 over 16 cells at about 2.5 um pitch plus 20 um to the clamp,
-* 60 um at 0.13 fF/um; SN, clamp to SA, 10 um.
-CWBL BL VSS 8f
-CWSN SN VSS 1.5f
 .ends

@@ -9,7 +9,6 @@
 * vpp for the .param of that name (design note N4), so no hand-written level uses those names.
 .include $ROOT/spice/otp_seq_cosim.spice
 .include $ROOT/spice/otp_core.spice
-.include $ROOT/spice/otp_slice.spice
 .subckt otptrim CLK RST_N RD VERIFY A0 A1 A2 A3
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 + BUSY VALID

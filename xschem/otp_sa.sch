@@ -282,28 +282,33 @@ C {devices/lab_pin.sym} 2280 1500 0 0 {name=l138 lab=VREFN}
 C {devices/lab_pin.sym} 2320 1530 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 2320 1500 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MM1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 70 0 1 {name=l141 lab=Y1}
+C {devices/lab_pin.sym} 2820 70 0 1 {name=l141 lab=N1}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l142 lab=B}
-C {devices/lab_pin.sym} 2820 130 0 1 {name=l143 lab=N1}
+C {devices/lab_pin.sym} 2820 130 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 2820 100 0 1 {name=l144 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 250 0 0 {name=MM1L L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 220 0 1 {name=l145 lab=N1}
+C {devices/lab_pin.sym} 2820 220 0 1 {name=l145 lab=Y1}
 C {devices/lab_pin.sym} 2780 250 0 0 {name=l146 lab=LAT}
-C {devices/lab_pin.sym} 2820 280 0 1 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 2820 280 0 1 {name=l147 lab=N1}
 C {devices/lab_pin.sym} 2820 250 0 1 {name=l148 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MM2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 0 1 {name=l149 lab=Y2}
+C {devices/lab_pin.sym} 3220 70 0 1 {name=l149 lab=N2}
 C {devices/lab_pin.sym} 3180 100 0 0 {name=l150 lab=A}
-C {devices/lab_pin.sym} 3220 130 0 1 {name=l151 lab=N2}
+C {devices/lab_pin.sym} 3220 130 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 250 0 0 {name=MM2L L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 220 0 1 {name=l153 lab=N2}
+C {devices/lab_pin.sym} 3220 220 0 1 {name=l153 lab=Y2}
 C {devices/lab_pin.sym} 3180 250 0 0 {name=l154 lab=LAT}
-C {devices/lab_pin.sym} 3220 280 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 3220 280 0 1 {name=l155 lab=N2}
 C {devices/lab_pin.sym} 3220 250 0 1 {name=l156 lab=VSS}
 T {Output latch inputs: one minimum nfet gate on A and one on B
-(equal loads, R11), each in series with a LAT switch; no other
-gate reads A or B, so none idles at mid-rail on a slow node (R8).} 2860 10 0 0 0.2 0.2 {}
+(equal loads, R11), source at VSS, under a LAT switch on the drain
+side. Each input's channel is on from VSS while its node sits high,
+so the gate load on A and B is the same whatever the latch stores:
+with the switch at the source instead, the stored level set each
+channel (0 V or floating at VDD - V_T) and moved the verify trip by
+18 % with the previous read's data (sf). No other gate reads A or
+B, so none idles at mid-rail on a slow node (R8).} 2860 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 450 0 0 {name=MK1P L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 420 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 2780 450 0 0 {name=l158 lab=Y2}
