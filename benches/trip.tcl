@@ -12,12 +12,19 @@
 #   *@ threshold EXPR               volts; a number or an expression in vdd, e.g. 0.5*vdd
 #   *@ one above|below              the side of the threshold where a read is "1" (low R)
 #   *@ tran tran TSTEP TSTOP ...    the transient of one read
-#   *@ save NODE ...                the nodes the measure needs, and no others
+#   *@ save NODE ...                the nodes the measures need, and no others
+#   *@ interp meas tran NAME ...    optional: a continuous value near the decision (the latch's
+#                                   differential), which places each step by false position
+#   *@ ithreshold EXPR              the interpolant's value at the trip (default 0)
+#   *@ history TAG PARAM=VALUE ...  optional, one line each: the search is repeated after each
+#                                   (what the column read before); needs interp
 #   *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
 #
-# The search runs in one ngspice run (tools/tripsearch.tcl): 20 kOhm to 1 MOhm, bisected on
-# log(R) until the last bracket is narrower than 0.5 %. It prints "r_trip_kohm = X" and exits 0,
-# or prints the reason on stderr and exits 1 with no figure.
+# The search runs in one ngspice run (tools/tripsearch.tcl) from 20 kOhm to 1 MOhm until the
+# last bracket is narrower than 0.5 %: bisected on log(R), or, with an interpolant, by false
+# position on it. It prints "r_trip_kohm = X" (with histories, for the first one, and
+# "r_trip_TAG_kohm = X" for each other) and exits 0, or prints the reason on stderr and exits 1
+# with no figure. TRIP_BODY in the environment names another body (a record's, never CI's).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 # The benches' shared fixtures include the project's files as $ROOT/..., which signoff expands in
@@ -39,7 +46,13 @@ set steps [expr {int(ceil(log(log($hi / $lo) / log(1 + $resolution)) / log(2)))}
 if {[llength $argv] > 1} {
     fail "usage: tclsh benches/trip.tcl \[BODY\]"
 }
-set body [expr {[llength $argv] ? [lindex $argv 0] : [file join $root benches trip_circuit.sp]}]
+set body [file join $root benches trip_circuit.sp]
+if {[info exists ::env(TRIP_BODY)] && $::env(TRIP_BODY) ne ""} {
+    set body $::env(TRIP_BODY)
+}
+if {[llength $argv]} {
+    set body [lindex $argv 0]
+}
 
 # SIGNOFF_SEED comes with each mismatch sample, which every trip row takes; signoff's nominal
 # run (--samples 0) sets none and its header switches mismatch off, so a missing seed is logged
@@ -67,6 +80,7 @@ set f [open $body r]
 set text [read $f]
 close $f
 set decl [dict create]
+set histories {}
 set n 0
 foreach line [split $text \n] {
     incr n
@@ -74,8 +88,23 @@ foreach line [split $text \n] {
     if {![regexp {^\*@\s+([a-z]+)\s*(.*?)\s*$} $line -> key value]} {
         fail "$body line $n: a declaration reads '*@ KEY VALUE', not '$line'"
     }
-    if {$key ni {measure threshold one tran save placeholder}} {
+    if {$key ni {measure threshold one tran save placeholder interp ithreshold history}} {
         fail "$body line $n: unknown declaration '$key'"
+    }
+    if {$key eq "history"} {
+        set words [regexp -all -inline {\S+} $value]
+        set params {}
+        foreach w [lrange $words 1 end] {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $w -> p v]} {
+                fail "$body line $n: a history reads '*@ history TAG PARAM=VALUE ...', not '$line'"
+            }
+            lappend params $p $v
+        }
+        if {![llength $params]} {
+            fail "$body line $n: history [lindex $words 0] sets no parameter"
+        }
+        lappend histories [lindex $words 0] $params
+        continue
     }
     if {[dict exists $decl $key]} {
         fail "$body line $n: '$key' declared twice"
@@ -117,14 +146,44 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 set loglines [list \
     "bench trip: corner $::env(SIGNOFF_CORNER), vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, $sample" \
     "body [file normalize $body]; threshold $thexpr = $threshold V"]
-if {[catch {
-    tripsearch::run \
-        -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST) -body $body \
-        -measure [dict get $decl measure] -threshold $threshold -one [dict get $decl one] \
-        -tran [dict get $decl tran] -save [dict get $decl save] \
-        -lo $lo -hi $hi -steps $steps -workdir $::env(SIGNOFF_DIR) -log $loglines
-} r]} {
+set search [list \
+    -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST) -body $body \
+    -measure [dict get $decl measure] -threshold $threshold -one [dict get $decl one] \
+    -tran [dict get $decl tran] -save [dict get $decl save] \
+    -lo $lo -hi $hi -workdir $::env(SIGNOFF_DIR) -log $loglines]
+if {[dict exists $decl interp]} {
+    # False position: at most 16 middle steps a history, to the same resolution.
+    set ith 0
+    if {[dict exists $decl ithreshold]} {
+        set ithexpr [dict get $decl ithreshold]
+        set ithnum [regsub -all {\mvdd\M} $ithexpr "($vdd)"]
+        if {![regexp {^[-+*/(). 0-9eE]+$} $ithnum] || [catch {expr "double($ithnum)"} ith]
+                || ![tripsearch::finite $ith]} {
+            fail "$body: ithreshold '$ithexpr' is not a number or an expression in vdd"
+        }
+    }
+    lappend search -interp [dict get $decl interp] -ithreshold $ith -resolution $resolution \
+        -steps 16 -histories $histories
+} elseif {[llength $histories]} {
+    fail "$body: histories need an interpolant ('*@ interp')"
+} else {
+    lappend search -steps $steps
+}
+if {[catch {tripsearch::run {*}$search} r]} {
     fail $r
 }
-puts [format "r_trip_kohm = %.3f" [expr {$r / 1e3}]]
+if {![llength $histories]} {
+    puts [format "r_trip_kohm = %.3f" [expr {$r / 1e3}]]
+} else {
+    set first 1
+    foreach {tag -} $histories {
+        set k [expr {[dict get $r $tag] / 1e3}]
+        if {$first} {
+            puts [format "r_trip_kohm = %.3f" $k]
+            set first 0
+        } else {
+            puts [format "r_trip_%s_kohm = %.3f" $tag $k]
+        }
+    }
+}
 exit 0

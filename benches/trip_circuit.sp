@@ -1,15 +1,23 @@
 * Circuit body of bench trip: the verify-range read of one column, for tools/tripsearch.tcl.
-* Column fixture (column.inc): read 1 reads an unprogrammed cell (row 1, 1 GOhm) in the normal
-* range, read 2 the cell under test (row 0, oxide {rcell}) in verify, right after the range
-* change; the other 14 cells are unprogrammed.
-* The decision is DOUT after read 2's output latch has closed (E6 = 180 ns): high for a
-* low-resistance cell. The search alters rcell and restarts from the operating point, so every
-* step is the same two reads on the same mismatch sample.
-*@ measure meas tran dout_v FIND v(dout) AT=185n
+* Column fixture (column.inc): read 1 reads row 1 in the normal range, read 2 the cell under
+* test (row 0, oxide {rcell}) in verify, right after the range change; the other 14 cells are
+* unprogrammed. Row 1 is the history: a 5 kOhm "1" (first, figure r_trip_kohm) or a 1 GOhm "0"
+* (r_trip_after0_kohm), both searched in the one run of each sample.
+* The decision is DOUT 5 ns after read 2's output latch opens (E4 = 160 ns): high for a
+* low-resistance cell. The interpolant is the latch's differential B - A 0.4 ns after SAE
+* (E3 = 150 ns), once the latch has begun to amplify it with its own offset: near the trip it is
+* about 5 times the integrated differential and crosses 0 where the read flips (sf, nominal:
+* 127.0 kOhm reads 1 with +2.5 mV, 127.6 kOhm reads 0 with -1.0 mV). The search alters rcell and
+* restarts from the operating point, so every step is the same two reads on the same sample.
+*@ measure meas tran dout_v FIND v(dout) AT=165n
 *@ threshold 0.5*vdd
 *@ one above
-*@ tran tran 0.5n 190n
-*@ save v(dout)
+*@ interp let dlat = v(xs.xsa.b) - v(xs.xsa.a); meas tran dlatch FIND dlat AT=150.4n
+*@ ithreshold 0
+*@ tran tran 0.5n 166n
+*@ save v(dout) v(xs.xsa.a) v(xs.xsa.b)
+*@ history after1 r1=5k
+*@ history after0 r1=1G
 .param r1=1G runs=1G vrs1=0 vrs=1
 .include column.inc
 ROX0 af0 0 {rcell}

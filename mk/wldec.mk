@@ -25,13 +25,24 @@ WLDEC_ss := ss 1.62 -40 low
 WLDEC_ff := ff 1.98 125 high
 WLDEC_sf := sf 1.62 125 high
 WLDEC_fs := fs 1.98 -40 low
+# the crossings of the ranges that the locked corners do not take (records/crossings.toml)
+WLDEC_XCORNERS := ss_cold_rhi ss_hot_lowv ff_hot_lowv_rlo ff_cold_highv tt_rlo tt_rhi ff_rlo sf_rlo fs_rhi
+WLDEC_ss_cold_rhi := ss 1.62 -40 high
+WLDEC_ss_hot_lowv := ss 1.62 125 high
+WLDEC_ff_hot_lowv_rlo := ff 1.62 125 low
+WLDEC_ff_cold_highv := ff 1.98 -40 typical
+WLDEC_tt_rlo := tt 1.80 27 low
+WLDEC_tt_rhi := tt 1.80 27 high
+WLDEC_ff_rlo := ff 1.98 125 low
+WLDEC_sf_rlo := sf 1.62 125 low
+WLDEC_fs_rhi := fs 1.98 -40 high
 
-WLDEC_CHECKS := $(addprefix wldec-check-,$(WLDEC_CORNERS))
+WLDEC_CHECKS := $(addprefix wldec-check-,$(WLDEC_CORNERS) $(WLDEC_XCORNERS))
 .PHONY: test-wldec test-wldec-corners $(WLDEC_CHECKS)
 
 test-wldec: wldec-check-tt
 
-test-wldec-corners: $(WLDEC_CHECKS)
+test-wldec-corners: $(addprefix wldec-check-,$(WLDEC_CORNERS))
 
 .PRECIOUS: $(WLDEC_DIR)/wldec_%.sp $(WLDEC_DIR)/wldec_%.log
 

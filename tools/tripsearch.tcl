@@ -211,7 +211,7 @@ proc tripsearch::run {args} {
     variable errpatterns
     set opt [dict create -header "" -netlist "" -body "" -measure "" -threshold "" \
         -one above -tran "" -save "" -lo "" -hi "" -steps "" -workdir "" -ngspice ngspice \
-        -log {}]
+        -log {} -interp "" -ithreshold 0 -resolution 0.005 -histories {}]
     if {[llength $args] % 2} {
         error "tripsearch: options come in pairs: $args"
     }
@@ -269,6 +269,36 @@ proc tripsearch::run {args} {
         error "tripsearch: steps must be an integer from 1 to 40, not '${-steps}'"
     }
     set steps ${-steps}
+    # The interpolant: a transient measure, after any number of "let NAME = EXPR" lines that
+    # define the vector it reads, separated by ';'.
+    set interp {}
+    foreach c [split ${-interp} ";"] {
+        if {[string trim $c] ne ""} {
+            lappend interp [string trim $c]
+        }
+    }
+    set iname ""
+    if {[llength $interp]} {
+        foreach c [lrange $interp 0 end-1] {
+            if {![regexp -nocase {^let\s+([a-z_][a-z0-9_]*)\s*=\s*\S} $c -> v] || [string match trip_* [string tolower $v]]} {
+                error "tripsearch: before its measure the interpolant takes only 'let NAME = EXPR' lines, not '$c'"
+            }
+        }
+        if {![regexp -nocase {^meas(?:ure)?\s+tran\s+([a-z_][a-z0-9_]*)\s+\S} [lindex $interp end] -> iname]} {
+            error "tripsearch: the interpolant must end in a transient measure 'meas tran NAME ...', not '${-interp}'"
+        }
+        set iname [string tolower $iname]
+        if {[string match trip_* $iname] || $iname eq $name} {
+            error "tripsearch: interpolant name $iname clashes with the decision or the deck's trip_* vectors"
+        }
+        if {![finite ${-ithreshold}]} {
+            error "tripsearch: interpolant threshold is not a number: '${-ithreshold}'"
+        }
+        if {![finite ${-resolution}] || ${-resolution} <= 0 || ${-resolution} >= 1} {
+            error "tripsearch: resolution must be a number between 0 and 1, not '${-resolution}'"
+        }
+    }
+    set histories [histspecs ${-histories} [llength $interp]]
     if {${-workdir} eq ""} {
         error "tripsearch: no work folder given"
     }
@@ -290,12 +320,22 @@ proc tripsearch::run {args} {
     set ngslog [file join $workdir trip.ngspice.log]
     set steplog [file join $workdir trip.log]
     set f [open $deckfile w]
-    puts -nonewline $f [deck $header $netlist $body $measure $name ${-save} $tran $threshold \
-        ${-one} $lo $hi $steps]
+    if {![llength $interp]} {
+        puts -nonewline $f [deck $header $netlist $body $measure $name ${-save} $tran $threshold \
+            ${-one} $lo $hi $steps]
+    } else {
+        puts -nonewline $f [ideck $header $netlist $body $measure $name ${-save} $tran $threshold \
+            ${-one} $lo $hi $steps $interp $iname ${-ithreshold} ${-resolution} $histories]
+    }
     close $f
 
     set lf [open $steplog w]
-    puts $lf "trip search: bracket $lo .. $hi ohm, $steps steps on log(R)"
+    if {![llength $interp]} {
+        puts $lf "trip search: bracket $lo .. $hi ohm, $steps steps on log(R)"
+    } else {
+        puts $lf "trip search: bracket $lo .. $hi ohm, false position on log(R) with the interpolant, to ${-resolution}, at most $steps steps a history"
+        puts $lf "interpolant: [join $interp {; }]; towards 1 when ${-one} ${-ithreshold}"
+    }
     puts $lf "decision: $measure; reads 1 when ${-one} $threshold"
     puts $lf "deck $deckfile, ngspice log $ngslog"
     foreach l ${-log} {
@@ -318,7 +358,11 @@ proc tripsearch::run {args} {
             }
         }
         set log [readfile $ngslog]
-        return [parse $log $status $threshold ${-one} $lo $hi $steps $tstop $ngslog $lf]
+        if {![llength $interp]} {
+            return [parse $log $status $threshold ${-one} $lo $hi $steps $tstop $ngslog $lf]
+        }
+        return [iparse $log $status $threshold ${-one} $lo $hi $steps $tstop $ngslog $lf \
+            ${-resolution} $histories]
     } on error {msg eopts} {
         puts $lf "FAILED: $msg"
         return -options $eopts $msg
@@ -419,4 +463,310 @@ proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
     set r [expr {sqrt($tlo * $thi)}]
     puts $lf [format "bracket %.6g .. %.6g ohm, trip %.6g ohm" $tlo $thi $r]
     return $r
+}
+
+# ---- false position with an interpolant, one or more histories in one run ----
+#
+# -interp names a second transient measure, a continuous value (for example the latch's
+# differential just after it is enabled) that crosses -ithreshold near the trip and lies on the
+# same side as -one for a "1". The decision (-measure) still decides every read; the interpolant
+# only places the next resistance. Each step places R by false position on log(R) between the
+# bracket's ends (Illinois rule: an end kept twice has its value halved), moved by half the
+# resolution towards the end that did not move last, so that the step after a good estimate
+# straddles the trip; where the interpolant does not agree in sign with the ends' reads it
+# bisects. The search ends when hi/lo - 1 <= -resolution, or fails after -steps middle steps.
+# -histories {TAG {PARAM VALUE ...} ...} repeats the search in the same run after alterparam of
+# each PARAM (what the column read before, for example); the result is then a dict TAG -> ohms.
+# With no -histories the one search is tagged "main" and its result is a number.
+
+# Checks and normalises the histories: a list of {tag {param value ...}}.
+proc tripsearch::histspecs {spec interp} {
+    if {![llength $spec]} {
+        return {main {}}
+    }
+    if {!$interp} {
+        error "tripsearch: -histories needs -interp"
+    }
+    if {[llength $spec] % 2} {
+        error "tripsearch: -histories is a list of TAG {PARAM VALUE ...} pairs, not '$spec'"
+    }
+    set out {}
+    foreach {tag params} $spec {
+        if {![regexp {^[a-z][a-z0-9_]*$} $tag]} {
+            error "tripsearch: history tag '$tag' is not a lower-case name"
+        }
+        if {[dict exists $out $tag]} {
+            error "tripsearch: history '$tag' given twice"
+        }
+        if {![llength $params] || [llength $params] % 2} {
+            error "tripsearch: history '$tag' needs PARAM VALUE pairs, not '$params'"
+        }
+        foreach {p v} $params {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p] || [string tolower $p] eq "rcell"} {
+                error "tripsearch: history '$tag': '$p' is not a parameter it may set"
+            }
+            if {[catch {spicenum $v}]} {
+                error "tripsearch: history '$tag': $p = '$v' is not a SPICE number"
+            }
+        }
+        dict set out $tag $params
+    }
+    return $out
+}
+
+# One read at trip_r: the decision (trip_one) and the interpolant's distance towards a "1"
+# (trip_f).
+proc tripsearch::istepblock {indent hist tag measure name interp iname ithreshold save tran threshold one} {
+    variable sentinel
+    set cmp [expr {$one eq "above" ? ">" : "<"}]
+    set sign [expr {$one eq "above" ? "" : "-"}]
+    set lines [list \
+        "alterparam rcell = \$&trip_r" \
+        "reset" \
+        "save $save" \
+        $tran \
+        "let $name = $sentinel" \
+        "let $iname = $sentinel" \
+        $measure \
+        {*}$interp \
+        "if $name = $sentinel" \
+        "  echo \"TRIP_MEAS_FAILED $hist.$tag \$&trip_r\"" \
+        "  quit 3" \
+        "end" \
+        "if $iname = $sentinel" \
+        "  echo \"TRIP_MEAS_FAILED $hist.$tag \$&trip_r\"" \
+        "  quit 3" \
+        "end" \
+        "let trip_f = ${sign}($iname - ($ithreshold))" \
+        "let trip_tend = time\[length(time)-1\]" \
+        "echo \"TRIP_ISTEP $hist $tag \$&trip_r \$&$name \$&trip_f \$&trip_tend \$curplot\"" \
+        "if $name $cmp $threshold" \
+        "  let trip_one = 1" \
+        "else" \
+        "  let trip_one = 0" \
+        "end"]
+    return $indent[join $lines "\n$indent"]
+}
+
+proc tripsearch::ideck {header netlist body measure name save tran threshold one lo hi steps interp iname ithreshold res histories} {
+    set ev [list $measure $name $interp $iname $ithreshold $save $tran $threshold $one]
+    set lines [list \
+        "* trip search: false position on log(rcell) with an interpolant, in one run" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".param rcell=$lo" \
+        ".include \"$body\"" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set noaskquit" \
+        "setplot const"]
+    foreach v {trip_lo trip_hi trip_r trip_one trip_f trip_fa trip_fb trip_n trip_last trip_xa
+               trip_xb trip_w trip_x trip_m trip_tend} {
+        lappend lines "let $v = 0"
+    }
+    lappend lines "let trip_d = ln(1 + $res)"
+    dict for {hist params} $histories {
+        lappend lines "* history $hist"
+        foreach {p v} $params {
+            lappend lines "alterparam $p = $v"
+        }
+        lappend lines \
+            "let trip_lo = $lo" \
+            "let trip_hi = $hi" \
+            "let trip_r = trip_lo" \
+            [istepblock "" $hist lo {*}$ev] \
+            "if trip_one = 0" \
+            "  echo \"TRIP_BRACKET lo $hist\"" \
+            "  quit 4" \
+            "end" \
+            "let trip_fa = trip_f" \
+            "let trip_r = trip_hi" \
+            [istepblock "" $hist hi {*}$ev] \
+            "if trip_one = 1" \
+            "  echo \"TRIP_BRACKET hi $hist\"" \
+            "  quit 4" \
+            "end" \
+            "let trip_fb = trip_f" \
+            "let trip_n = 0" \
+            "let trip_last = 0" \
+            "while trip_hi / trip_lo - 1 > $res" \
+            "  if trip_n >= $steps" \
+            "    echo \"TRIP_NOCONV $hist\"" \
+            "    quit 5" \
+            "  end" \
+            "  let trip_n = trip_n + 1" \
+            "  let trip_xa = ln(trip_lo)" \
+            "  let trip_xb = ln(trip_hi)" \
+            "  let trip_w = trip_xb - trip_xa" \
+            "  let trip_x = (trip_xa + trip_xb) / 2" \
+            "  if trip_fa > 0" \
+            "    if trip_fb < 0" \
+            "      let trip_x = trip_xb - trip_fb * trip_w / (trip_fb - trip_fa)" \
+            "    end" \
+            "  end" \
+            "  let trip_x = trip_x + trip_last * 0.4 * trip_d" \
+            "  let trip_m = trip_w / 50" \
+            "  if trip_x < trip_xa + trip_m" \
+            "    let trip_x = trip_xa + trip_m" \
+            "  end" \
+            "  if trip_x > trip_xb - trip_m" \
+            "    let trip_x = trip_xb - trip_m" \
+            "  end" \
+            "  let trip_r = exp(trip_x)" \
+            [istepblock "  " $hist mid {*}$ev] \
+            "  if trip_one = 1" \
+            "    let trip_lo = trip_r" \
+            "    let trip_fa = trip_f" \
+            "    if trip_last = 1" \
+            "      let trip_fb = trip_fb / 2" \
+            "    end" \
+            "    let trip_last = 1" \
+            "  else" \
+            "    let trip_hi = trip_r" \
+            "    let trip_fb = trip_f" \
+            "    if trip_last = -1" \
+            "      let trip_fa = trip_fa / 2" \
+            "    end" \
+            "    let trip_last = -1" \
+            "  end" \
+            "end" \
+            "echo \"TRIP_IRESULT $hist \$&trip_lo \$&trip_hi\""
+    }
+    lappend lines "quit 0" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Reads the interpolating search's log. The bracket of each history is followed step by step:
+# its ends are the first two steps, read 1 at lo and 0 at hi; every middle step lies strictly
+# inside the bracket and moves the end its read names; the deck's result is that bracket, no
+# wider than the resolution. What the false position chose is not replayed: any placement
+# inside the bracket gives a true bracket.
+proc tripsearch::iparse {log status threshold one lo hi steps tstop ngslog lf res histories} {
+    variable errpatterns
+    set marks {}
+    set errs {}
+    foreach line [split $log \n] {
+        if {[regexp {^TRIP_} $line]} {
+            lappend marks $line
+            continue
+        }
+        foreach p $errpatterns {
+            if {[regexp -nocase -- $p $line]} {
+                lappend errs [string trim $line]
+                break
+            }
+        }
+    }
+    foreach m $marks {
+        if {[regexp {^TRIP_MEAS_FAILED (\S+) (\S+)} $m -> tag r]} {
+            error "tripsearch: a measure failed at the $tag step, R = $r ohm; log $ngslog"
+        }
+    }
+    if {[llength $errs]} {
+        error "tripsearch: ngspice error: [join [lrange $errs 0 4] { | }]; log $ngslog"
+    }
+    set plots {}
+    set state {}
+    set results {}
+    set order [dict keys $histories]
+    foreach m $marks {
+        if {[regexp {^TRIP_ISTEP (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $m -> hist tag r v fv tend plot]} {
+            if {![dict exists $histories $hist]} {
+                error "tripsearch: step of an unknown history '$hist'; log $ngslog"
+            }
+            if {[dict exists $results $hist]} {
+                error "tripsearch: history $hist has a step after its result; log $ngslog"
+            }
+            foreach {what x} [list resistance $r "decision value" $v "interpolant" $fv "end time" $tend] {
+                if {![finite $x]} {
+                    error "tripsearch: $hist $tag step: $what is not a finite number: '$x'; log $ngslog"
+                }
+            }
+            if {$tend < $tstop * (1 - 1e-6)} {
+                error "tripsearch: $hist $tag step at R = $r ohm: the transient stopped at $tend s, short of $tstop s; log $ngslog"
+            }
+            if {$plot in $plots} {
+                error "tripsearch: $hist $tag step at R = $r ohm: no new transient plot ($plot again); log $ngslog"
+            }
+            lappend plots $plot
+            set read [reads $v $threshold $one]
+            puts $lf [format "%-8s %-3s R = %12.6g ohm  decision %12.6g  interpolant %+12.6g  reads %d" \
+                $hist $tag $r $v $fv $read]
+            set st [expr {[dict exists $state $hist] ? [dict get $state $hist] : {}}]
+            set n [llength $st]
+            switch -- $tag {
+                lo {
+                    if {$n != 0} { error "tripsearch: $hist: lo step out of order; log $ngslog" }
+                    if {abs($r - $lo) > 1e-5 * $lo} {
+                        error "tripsearch: $hist: lo step ran at R = $r ohm, not $lo ohm; log $ngslog"
+                    }
+                    if {$read != 1} {
+                        error "tripsearch: bracket does not hold: at lo = $r ohm the read is 0 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
+                    }
+                    set st [list $lo $hi 0]
+                }
+                hi {
+                    if {$n != 3 || [lindex $st 2] != 0} { error "tripsearch: $hist: hi step out of order; log $ngslog" }
+                    if {abs($r - $hi) > 1e-5 * $hi} {
+                        error "tripsearch: $hist: hi step ran at R = $r ohm, not $hi ohm; log $ngslog"
+                    }
+                    if {$read != 0} {
+                        error "tripsearch: bracket does not hold: at hi = $r ohm the read is 1 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
+                    }
+                    lset st 2 1
+                }
+                mid {
+                    if {$n != 3 || [lindex $st 2] < 1} { error "tripsearch: $hist: middle step before the bracket's ends; log $ngslog" }
+                    lassign $st tlo thi k
+                    if {$k > $steps} {
+                        error "tripsearch: $hist: more than $steps middle steps; log $ngslog"
+                    }
+                    if {!($r > $tlo * (1 + 1e-9) && $r < $thi * (1 - 1e-9))} {
+                        error "tripsearch: $hist: a middle step at R = $r ohm lies outside the bracket $tlo .. $thi ohm; log $ngslog"
+                    }
+                    if {$read} { set tlo $r } else { set thi $r }
+                    set st [list $tlo $thi [incr k]]
+                }
+                default { error "tripsearch: unknown step tag in '$m'; log $ngslog" }
+            }
+            dict set state $hist $st
+        } elseif {[regexp {^TRIP_IRESULT (\S+) (\S+) (\S+)$} $m -> hist rlo rhi]} {
+            if {![dict exists $state $hist] || [lindex [dict get $state $hist] 2] < 1} {
+                error "tripsearch: result of history '$hist' without its steps; log $ngslog"
+            }
+            if {![finite $rlo] || ![finite $rhi]} {
+                error "tripsearch: unparsable result line '$m'; log $ngslog"
+            }
+            lassign [dict get $state $hist] tlo thi
+            if {abs($rlo - $tlo) > 1e-5 * $tlo || abs($rhi - $thi) > 1e-5 * $thi} {
+                error "tripsearch: $hist: the deck's bracket $rlo .. $rhi differs from its steps' $tlo .. $thi; log $ngslog"
+            }
+            if {$thi / $tlo - 1 > $res * (1 + 1e-6)} {
+                error "tripsearch: $hist: the bracket $tlo .. $thi ohm is wider than the resolution $res; log $ngslog"
+            }
+            set r [expr {sqrt($tlo * $thi)}]
+            puts $lf [format "%-8s bracket %.6g .. %.6g ohm, trip %.6g ohm, %d middle steps" $hist $tlo $thi $r \
+                [expr {[lindex [dict get $state $hist] 2] - 1}]]
+            dict set results $hist $r
+        } elseif {[regexp {^TRIP_BRACKET (lo|hi) (\S+)$} $m -> side hist]} {
+            error "tripsearch: bracket does not hold at $side (history $hist); log $ngslog"
+        } elseif {[regexp {^TRIP_NOCONV (\S+)$} $m -> hist]} {
+            error "tripsearch: history $hist: no bracket within the resolution after $steps middle steps; log $ngslog"
+        } else {
+            error "tripsearch: unparsable line from the deck: '$m'; log $ngslog"
+        }
+    }
+    if {$status != 0} {
+        error "tripsearch: ngspice exited with status $status; log $ngslog"
+    }
+    foreach hist $order {
+        if {![dict exists $results $hist]} {
+            error "tripsearch: no result line for history $hist ([llength $plots] steps ran); log $ngslog"
+        }
+    }
+    if {$order eq {main}} {
+        return [dict get $results main]
+    }
+    return $results
 }

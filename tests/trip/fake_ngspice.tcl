@@ -2,7 +2,10 @@
 # ngspice on the deck and hands back its log with one fault put in.
 #   tclsh fake_ngspice.tcl MODE -b DECK
 # MODE: silent (no output, status 0), drop (no result line), garble (result not a number),
-# shift (result bracket doubled), nan (a step's decision value nan).
+# shift (result bracket doubled), nan (a step's decision value nan); for the interpolating
+# search: idrop (no result line for the last history), ishift (each history's result bracket
+# doubled), inan (the third step's interpolant nan), iwide (a result line whose bracket is
+# its first two steps').
 lassign $argv mode flag deck
 if {$mode eq "silent"} {
     exit 0
@@ -29,6 +32,24 @@ foreach line [split $out \n] {
     if {[regexp {^TRIP_STEP (\S+) (\S+) (\S+) (.*)$} $line -> tag r v rest] && [incr nstep] == 3
             && $mode eq "nan"} {
         set line "TRIP_STEP $tag $r nan $rest"
+    }
+    if {[regexp {^TRIP_ISTEP (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$} $line -> h tag r v fv rest]} {
+        if {[incr nstep] == 3 && $mode eq "inan"} {
+            set line "TRIP_ISTEP $h $tag $r $v nan $rest"
+        }
+        if {$tag eq "lo"} { set first $r }
+        if {$tag eq "hi"} { set second $r }
+    }
+    if {[regexp {^TRIP_IRESULT (\S+) (\S+) (\S+)$} $line -> h lo hi]} {
+        switch -- $mode {
+            idrop  { set last $line; continue }
+            ishift { set line "TRIP_IRESULT $h [expr {2 * $lo}] [expr {2 * $hi}]" }
+            iwide  { set line "TRIP_IRESULT $h $first $second" }
+        }
+    }
+    if {[info exists last] && $line ne $last && [regexp {^TRIP_ISTEP} $line]} {
+        puts $last
+        unset last
     }
     puts $line
 }

@@ -93,6 +93,68 @@ expect_fail log_result_garbled {unparsable result line} [list -ngspice [concat $
 expect_fail log_result_doubled {differs from its steps} [list -ngspice [concat $fake shift]]
 expect_fail log_decision_nan {not a finite number} [list -ngspice [concat $fake nan]]
 
+# --- the interpolating search (false position on an interpolant), with histories
+set interp [list -steps 16 -interp {meas tran g FIND v(tap) AT=40n} -ithreshold 0.45]
+expect_trip interp_low47 47e3 $interp
+# An interpolant whose zero lies elsewhere (0.40 V: 60 kOhm) only slows the search: the reads
+# still set the bracket.
+expect_trip interp_offset_low47 47e3 [dict merge $interp {-ithreshold 0.40}]
+expect_trip interp_high90 90e3 [dict merge $interp [list -netlist $t/empty.spice \
+    -body $t/high90.sp -threshold 1.2 -one below -interp {meas tran g FIND v(tap) AT=40n} \
+    -ithreshold 1.2]]
+# An interpolant built from a vector that a let line defines.
+expect_trip interp_let_low47 47e3 [dict merge $interp \
+    {-interp {let gg = v(tap) * 2; meas tran g FIND gg AT=40n} -ithreshold 0.9}]
+
+# Histories: rtop = 13k gives 47 kOhm, rtop = 23k gives 37 kOhm (tests/trip/hist.sp), in both
+# orders; each result is the history's own.
+proc expect_hist {name order expected} {
+    global t interp
+    set h [dict create a {rtop 13k} b {rtop 23k}]
+    set hs {}
+    foreach tag $order { lappend hs $tag [dict get $h $tag] }
+    if {[catch {search $name [dict merge $interp [list -body $t/hist.sp -histories $hs]]} r]} {
+        report 0 $name "failed: $r"
+        return
+    }
+    set ok [expr {[llength $r] == 4}]
+    set detail {}
+    foreach {tag want} $expected {
+        if {![dict exists $r $tag]} { set ok 0; lappend detail "no $tag"; continue }
+        set e [expr {[dict get $r $tag] / $want - 1}]
+        if {abs($e) > 0.01} { set ok 0 }
+        lappend detail [format "%s %.1f ohm (hand %.1f, %+.3f %%)" $tag [dict get $r $tag] $want [expr {100 * $e}]]
+    }
+    report $ok $name [join $detail {, }]
+}
+expect_hist hist_ab {a b} {a 47e3 b 37e3}
+expect_hist hist_ba {b a} {a 47e3 b 37e3}
+expect_fail hist_without_interp {needs -interp} [list -body $t/hist.sp -histories {a {rtop 13k}}]
+expect_fail hist_odd_list {TAG \{PARAM VALUE} [dict merge $interp {-histories {a}}]]
+expect_fail hist_tag_garbled {not a lower-case name} [dict merge $interp {-histories {A-1 {rtop 13k}}}]
+expect_fail hist_value_garbled {not a SPICE number} [dict merge $interp {-histories {a {rtop 13kk!}}}]
+expect_fail hist_sets_rcell {not a parameter it may set} [dict merge $interp {-histories {a {rcell 1k}}}]
+expect_fail hist_unknown_param {ngspice error.*rtopx} [dict merge $interp \
+    [list -body $t/hist.sp -histories {a {rtopx 13k}}]]
+expect_fail interp_not_meas {must end in a transient measure} [dict merge $interp {-interp {print v(tap)}}]
+expect_fail interp_bad_let {only 'let NAME = EXPR'} [dict merge $interp {-interp {echo x; meas tran g FIND v(tap) AT=40n}}]
+expect_fail interp_beyond_transient {measure failed at the main.lo step} \
+    [dict merge $interp {-interp {meas tran g FIND v(tap) AT=80n}}]
+expect_fail interp_threshold_garbled {interpolant threshold is not a number} [dict merge $interp {-ithreshold x}]
+expect_fail interp_resolution_garbled {resolution must be} [dict merge $interp {-resolution 0}]
+expect_fail interp_too_few_steps {no bracket within the resolution after 2 middle steps} \
+    [dict merge $interp {-steps 2}]
+expect_fail interp_bracket_lo {bracket does not hold: at lo} [dict merge $interp {-lo 60e3}]
+expect_fail interp_log_nan {interpolant is not a finite number} \
+    [dict merge $interp [list -ngspice [concat $fake inan]]]
+expect_fail interp_log_shift {differs from its steps} \
+    [dict merge $interp [list -ngspice [concat $fake ishift]]]
+expect_fail interp_log_wide {differs from its steps|wider than the resolution} \
+    [dict merge $interp [list -ngspice [concat $fake iwide]]]
+expect_fail interp_log_no_result {no result line for history b} \
+    [dict merge $interp [list -body $t/hist.sp -histories {a {rtop 13k} b {rtop 23k}} \
+        -ngspice [concat $fake idrop]]]
+
 # --- benches/trip.tcl as signoff runs it: environment in, one figure out
 proc runbench {name body envset {envunset {}}} {
     global work
@@ -100,7 +162,7 @@ proc runbench {name body envset {envunset {}}} {
     file mkdir $dir
     set vars [list SIGNOFF_DIR $dir SIGNOFF_HEADER tests/trip/header.spice \
         SIGNOFF_NETLIST tests/trip/ladder.spice SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 \
-        SIGNOFF_TEMP 27 SIGNOFF_SEED 1 TRIP_ALLOW_PLACEHOLDER {}]
+        SIGNOFF_TEMP 27 SIGNOFF_SEED 1 TRIP_ALLOW_PLACEHOLDER {} TRIP_BODY {}]
     set vars [dict merge $vars $envset]
     foreach v $envunset {
         dict set vars $v {}
@@ -119,7 +181,11 @@ proc runbench {name body envset {envunset {}}} {
     }
     set errfile [file join $dir stderr.txt]
     set status 0
-    if {[catch {exec tclsh benches/trip.tcl $body 2> $errfile} out eopts]} {
+    set cmd [list tclsh benches/trip.tcl]
+    if {$body ne ""} {
+        lappend cmd $body
+    }
+    if {[catch {exec {*}$cmd 2> $errfile} out eopts]} {
         set ec [dict get $eopts -errorcode]
         set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
         regsub {(^|\n)child process exited abnormally$} $out {} out
@@ -154,6 +220,19 @@ proc expect_bench_fail {name body pattern envset {envunset {}}} {
 }
 
 expect_bench bench_ladder $t/bench_ladder.sp 47.0 {}
+# Histories in a bench body: the first history's trip is r_trip_kohm, each other's
+# r_trip_TAG_kohm; TRIP_BODY names the body when the command line does not.
+proc expect_bench_hist {name body envset} {
+    lassign [runbench $name $body $envset] status out err
+    set ok [expr {$status == 0 && [regexp {^r_trip_kohm = ([0-9.]+)\nr_trip_b_kohm = ([0-9.]+)$} $out -> a b]}]
+    if {$ok} {
+        set ok [expr {abs($a / 47.0 - 1) <= 0.01 && abs($b / 37.0 - 1) <= 0.01}]
+    }
+    report $ok $name "status $status, stdout '$out', stderr '$err' (hand 47.0 and 37.0)"
+}
+expect_bench_hist bench_hist $t/bench_hist.sp {}
+expect_bench_hist bench_hist_from_env {} [list TRIP_BODY $t/bench_hist.sp]
+expect_bench_fail bench_hist_without_interp $t/bench_hist_nointerp.sp {need an interpolant} {}
 expect_bench bench_ladder_low_vdd $t/bench_ladder.sp 47.0 \
     [list SIGNOFF_VDD 1.62 SIGNOFF_HEADER $t/header_1v62.spice]
 # The threshold follows SIGNOFF_VDD: 0.25*1.62 = 0.405 V against the 1.8 V header's ladder

@@ -1,0 +1,4 @@
+[[corner]]
+name = "x"
+process = "tt"
+voltage = 1.8

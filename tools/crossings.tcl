@@ -1,0 +1,239 @@
+# crossings: the column's and the decoder's shortest benches at the crossings of the ranges.
+#
+# Usage and the record it writes: doc/tools.md (crossings). In short: `make crossings` builds a
+# configuration from records/crossings.toml (the corners) and signoff/otptrim.toml (cells and
+# benches), runs each bench once a corner, nominal, through `signoff sim`, runs the decoder's
+# bench (make) at the same corners, and writes the table to doc/crossings.md.
+
+package require Tcl 8.6
+
+namespace eval crossings {
+    # Each judged figure: bench, figure, kind (min, max, range, high, low), bound(s).
+    variable judged {
+        margin       ratio_500k          min   2
+        margin       ratio_500k_idle     min   2
+        margin       dout_v              high  {}
+        margin       dout_idle_read_v    high  {}
+        leak         ratio_leak          max   0.5
+        leak         dout_v              low   {}
+        trip         r_trip_kohm         range {60 160}
+        trip         r_trip_after0_kohm  range {60 160}
+        slice_access t_access_ns         max   60
+        slice_access settled_dout_v      high  {}
+    }
+    # Printed beside them, not judged.
+    variable shown {
+        margin v_bl_v
+        margin bt_overdrive_v
+        margin i_ref_n_ua
+        leak   i_col_na
+    }
+    variable numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Parses what `signoff sim` prints: one line "BENCH CORNER: name=value, name=value, ..." a run.
+# Returns a dict CORNER -> dict NAME -> VALUE for BENCH. A line of that bench that does not
+# parse is an error; so is a value that is not a plain finite number, or a corner twice.
+proc crossings::parse {bench text} {
+    variable numre
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {![regexp "^[string map {. \\.} $bench] (\\S+): (.*)$" $line -> corner rest]} {
+            continue
+        }
+        if {[dict exists $out $corner]} {
+            error "crossings: $bench $corner printed twice"
+        }
+        set figs [dict create]
+        foreach item [split $rest ,] {
+            set item [string trim $item]
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> k v] || ![regexp $numre $v]} {
+                error "crossings: $bench $corner: cannot read '$item' in '$line'"
+            }
+            dict set figs $k $v
+        }
+        dict set out $corner $figs
+    }
+    return $out
+}
+
+# Judges one figure: returns {ok text}. vdd is the corner's supply, for high and low.
+proc crossings::judge {kind bound value vdd} {
+    switch -- $kind {
+        min   { return [list [expr {$value >= $bound}] "at least $bound"] }
+        max   { return [list [expr {$value <= $bound}] "at most $bound"] }
+        range { lassign $bound lo hi; return [list [expr {$value >= $lo && $value <= $hi}] "$lo to $hi"] }
+        high  { return [list [expr {$value > $vdd / 2}] "above VDD/2 (reads 1)"] }
+        low   { return [list [expr {$value < $vdd / 2}] "below VDD/2 (reads 0)"] }
+        default { error "crossings: unknown kind $kind" }
+    }
+}
+
+# Reads the corner table (the [[corner]] entries of records/crossings.toml): a list of dicts.
+proc crossings::corners {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set list {}
+    set cur {}
+    foreach line [split $text \n] {
+        set l [string trim [regsub {#.*$} $line {}]]
+        if {$l eq "\[\[corner\]\]"} {
+            if {[dict size $cur]} { lappend list $cur }
+            set cur [dict create res typical]
+        } elseif {[regexp {^(name|process|vdd|temp|res|cap)\s*=\s*"?([^"]+)"?$} $l -> k v]} {
+            if {![dict size $cur]} { error "crossings: $path: '$l' outside a corner" }
+            dict set cur $k [string trim $v]
+        } elseif {$l ne "" && ![regexp {^params\s*=} $l]} {
+            error "crossings: $path: cannot read '$l'"
+        }
+    }
+    if {[dict size $cur]} { lappend list $cur }
+    foreach c $list {
+        foreach k {name process vdd temp} {
+            if {![dict exists $c $k]} { error "crossings: $path: a corner has no $k" }
+        }
+    }
+    if {![llength $list]} { error "crossings: $path: no corner" }
+    return $list
+}
+
+# The configuration: the corner table, then what signoff/otptrim.toml says of cells and benches
+# (its [library], [[cell]] and [[bench]] sections), and the slice's access bench.
+proc crossings::config {cornerfile otptrim out} {
+    set f [open $otptrim r]
+    set text [read $f]
+    close $f
+    set keep 0
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[\[?([a-z.]+)\]\]?\s*$} $line -> sect]} {
+            set keep [expr {$sect in {library cell bench spice}}]
+        } elseif {[regexp {^include\s*=} $line]} {
+            continue
+        }
+        if {$keep} { lappend body $line }
+    }
+    set f [open $cornerfile r]
+    set ctext [read $f]
+    close $f
+    set o [open $out w]
+    puts $o "# Generated by tools/crossings.tcl from records/crossings.toml and signoff/otptrim.toml."
+    puts $o "kind = \"models\""
+    puts $o "kit = \"sky130\""
+    puts $o "\[models\]"
+    puts $o "no_liberty = \"crossings record: transistor benches only\""
+    puts $o $ctext
+    puts $o [join $body \n]
+    puts $o "\[\[bench\]\]\nname = \"slice_access\"\ndeck = \"benches/slice_access.sp\""
+    close $o
+}
+
+proc crossings::main {argv} {
+    variable judged
+    variable shown
+    if {[llength $argv] != 4} {
+        error "usage: tclsh tools/crossings.tcl CORNERS OTPTRIM_TOML WORKDIR DOC"
+    }
+    lassign $argv cornerfile otptrim work doc
+    file mkdir $work
+    set cfg [file join $work crossings.toml]
+    set corners [corners $cornerfile]
+    config $cornerfile $otptrim $cfg
+    set results [dict create]
+    set failed {}
+    foreach bench {margin leak trip slice_access} {
+        set log [file join $work $bench.log]
+        puts "crossings: signoff sim $bench at [llength $corners] corners"
+        set status [catch {exec signoff sim $cfg $bench --samples 0 >& $log}]
+        set f [open $log r]
+        set text [read $f]
+        close $f
+        dict set results $bench [parse $bench $text]
+        if {$status} {
+            lappend failed "signoff sim $bench exited non-zero (log $log)"
+        }
+    }
+    set rows {}
+    set nbad 0
+    foreach c $corners {
+        set cn [dict get $c name]
+        set vdd [dict get $c vdd]
+        foreach {bench fig kind bound} $judged {
+            set r [dict get $results $bench]
+            if {![dict exists $r $cn $fig]} {
+                lappend rows [list $cn $bench.$fig "" "" "not printed: FAIL"]
+                incr nbad
+                continue
+            }
+            set v [dict get $r $cn $fig]
+            lassign [judge $kind $bound $v $vdd] ok limit
+            if {!$ok} { incr nbad }
+            lappend rows [list $cn $bench.$fig $v $limit [expr {$ok ? "met" : "MISSED"}]]
+        }
+        foreach {bench fig} $shown {
+            set r [dict get $results $bench]
+            set v [expr {[dict exists $r $cn $fig] ? [dict get $r $cn $fig] : "not printed"}]
+            lappend rows [list $cn $bench.$fig $v "printed" ""]
+        }
+    }
+    # The decoder's bench at the same corners (mk/wldec.mk knows them by name).
+    set wl {}
+    foreach c $corners {
+        set cn [dict get $c name]
+        set st [catch {exec make -s wldec-check-$cn 2>@1} out]
+        lappend wl [list $cn [expr {$st ? "FAIL" : "pass"}] [string trim $out]]
+        if {$st} { incr nbad }
+    }
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne "" ? " (with uncommitted changes)" : ""}]
+    set o [open $doc w]
+    puts $o "# Otptrim at the crossings of its ranges"
+    puts $o ""
+    puts $o "Generated by \`make crossings\` (tools/crossings.tcl): the run of [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    puts $o "on commit $commit$dirty, nominal (no mismatch), every block as its schematic or, where"
+    puts $o "the slice is drawn, the slice as signoff simulates it. Each corner is one that the five"
+    puts $o "locked corners do not take (records/crossings.toml). Judged against the specification's"
+    puts $o "limits at nominal; the sign-off rows with mismatch are judged at 3 sigma by signoff at the"
+    puts $o "locked corners only. [expr {$nbad ? "$nbad figures MISSED or not printed" : "Every judged figure met"}]."
+    puts $o ""
+    puts $o "| corner | process | VDD | T (C) | res/cap |"
+    puts $o "|---|---|---|---|---|"
+    foreach c $corners {
+        puts $o "| [dict get $c name] | [dict get $c process] | [dict get $c vdd] | [dict get $c temp] | [dict get $c res] |"
+    }
+    puts $o ""
+    puts $o "| corner | figure | value | limit | status |"
+    puts $o "|---|---|---|---|---|"
+    foreach r $rows {
+        puts $o "| [join $r { | }] |"
+    }
+    puts $o ""
+    puts $o "Word-line decoder (benches/wldec.sp through mk/wldec.mk, its own budgets):"
+    puts $o ""
+    puts $o "| corner | result | figures |"
+    puts $o "|---|---|---|"
+    foreach w $wl {
+        lassign $w cn st out
+        set figs {}
+        foreach line [split $out \n] {
+            if {[regexp {^\s*\S+: (\S+) = (\S+)$} $line -> k v]} { lappend figs "$k $v" }
+        }
+        puts $o "| $cn | $st | [join $figs {, }] |"
+    }
+    foreach fl $failed {
+        puts $o "\n$fl"
+    }
+    close $o
+    puts "crossings: wrote $doc; [expr {$nbad ? "$nbad figures missed or not printed" : "every judged figure met"}]"
+    if {$nbad || [llength $failed]} {
+        exit 1
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {crossings::main $argv} msg]} {
+        puts stderr $msg
+        exit 2
+    }
+}
