@@ -18,6 +18,7 @@
 #   *@ ithreshold EXPR              the interpolant's value at the trip (default 0)
 #   *@ history TAG PARAM=VALUE ...  optional, one line each: the search is repeated after each
 #                                   (what the column read before); needs interp
+#   *@ bracket LO HI                optional: the search's bracket in ohms (default 20k 1meg)
 #   *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
 #
 # The search runs in one ngspice run (tools/tripsearch.tcl) from 20 kOhm to 1 MOhm until the
@@ -88,7 +89,7 @@ foreach line [split $text \n] {
     if {![regexp {^\*@\s+([a-z]+)\s*(.*?)\s*$} $line -> key value]} {
         fail "$body line $n: a declaration reads '*@ KEY VALUE', not '$line'"
     }
-    if {$key ni {measure threshold one tran save placeholder interp ithreshold history}} {
+    if {$key ni {measure threshold one tran save placeholder interp ithreshold history bracket}} {
         fail "$body line $n: unknown declaration '$key'"
     }
     if {$key eq "history"} {
@@ -128,6 +129,16 @@ if {[dict exists $decl placeholder]} {
         fail "$body is a placeholder ($why): its trip is not the product's; TRIP_ALLOW_PLACEHOLDER=1 runs it only to exercise the bench"
     }
     puts stderr "trip: warning: $body is a placeholder ($why); its figure is not the product's"
+}
+
+if {[dict exists $decl bracket]} {
+    set b [regexp -all -inline {\S+} [dict get $decl bracket]]
+    if {[llength $b] != 2 || [catch {
+            set lo [tripsearch::spicenum [lindex $b 0]]
+            set hi [tripsearch::spicenum [lindex $b 1]]}]} {
+        fail "$body: a bracket reads '*@ bracket LO HI' in ohms, not '[dict get $decl bracket]'"
+    }
+    set steps [expr {int(ceil(log(log($hi / $lo) / log(1 + $resolution)) / log(2)))}]
 }
 
 # Threshold: a number, or arithmetic in vdd.
