@@ -7,7 +7,8 @@
 * Each read's range is set at its E0, as the sequencer sets RSEL: read 1 in vrs1, read 2 in vrs
 * (0 normal, 1 verify), so a bench can put a range change right before its measured read.
 * The including deck writes ROX0 (af0 to 0, the cell of row 0, read 2) and sets r1 (row 1, read 1), runs (the
-* other 14 cells), vrs1 and vrs.
+* other 14 cells), vrs1 and vrs, and the output latch's initial state (.ic on XS's XSA/Y1 and
+* XSA/Y2), whose names differ between the schematic and the extracted slice.
 .param tck=10n e0=20n tr=0.2n e1={e0+10*tck}
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).
@@ -72,5 +73,3 @@ ROX12 af12 0 {runs}
 ROX13 af13 0 {runs}
 ROX14 af14 0 {runs}
 ROX15 af15 0 {runs}
-* The output latch starts in a defined state (DOUT low), as after a reset.
-.ic v(xs.xsa.y1)={vdd} v(xs.xsa.y2)=0

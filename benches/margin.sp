@@ -10,28 +10,42 @@ margin: 500 kOhm cell current over the normal reference current at the sense amp
 * selected BT's overdrive V_GS - V_T (R5); DOUT after each read (both must read 1); and the
 * capacitance of each latch node (R3), its current times 9 ns over its fall from 0.5 ns after
 * release to 0.5 ns before SAE (the currents are taken as constant over the 9 ns).
+* Run by benches/probed.tcl, which finds the probed devices and nets (the "*@" lines) in the
+* netlist that it simulates, the schematic or the extracted slice, and writes their names in
+* place of the {@...} placeholders.
+*@ instance XS otp_slice
+*@ device cl d=SN g=VCLAMP s=XCL/X model=sky130_fd_pr__nfet_01v8
+*@ device dc d=XSA/SR g=VCLAMP s=XSA/MX model=sky130_fd_pr__nfet_01v8
+*@ device bt0 d=XC0/Y g=VBT s=AF0 model=sky130_fd_pr__nfet_g5v0d10v5
+*@ net bl BL
+*@ net a XSA/A
+*@ net b XSA/B
+*@ net y1 XSA/Y1
+*@ net y2 XSA/Y2
 .param r1=500k runs=1G vrs1=0 vrs=0
 .include $ROOT/benches/column.inc
 ROX0 af0 0 500k
+* The output latch starts in a defined state (DOUT low), as after a reset.
+.ic v({@y1})={vdd} v({@y2})=0
 .control
 set num_threads=1
-save v(dout) v(xs.bl) v(vbt) v(af0) v(xs.xsa.a) v(xs.xsa.b) @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id]
-+ @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth]
+save v(dout) v({@bl}) v(vbt) v(af0) v({@a}) v({@b}) {@cl}[id]
++ {@dc}[id] {@bt0}[vth]
 tran 0.5n 200n
-meas tran icell1 FIND @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] AT=39.9n
-meas tran iref1 FIND @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] AT=39.9n
+meas tran icell1 FIND {@cl}[id] AT=39.9n
+meas tran iref1 FIND {@dc}[id] AT=39.9n
 meas tran vdout1 FIND v(dout) AT=85n
-meas tran icell FIND @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] AT=139.9n
-meas tran iref FIND @m.xs.xsa.xmdc.msky130_fd_pr__nfet_01v8[id] AT=139.9n
-meas tran vbl FIND v(xs.bl) AT=139.9n
+meas tran icell FIND {@cl}[id] AT=139.9n
+meas tran iref FIND {@dc}[id] AT=139.9n
+meas tran vbl FIND v({@bl}) AT=139.9n
 meas tran vaf FIND v(af0) AT=139.9n
 meas tran vbtg FIND v(vbt) AT=139.9n
-meas tran vthbt FIND @m.xs.xc0.xmbt.msky130_fd_pr__nfet_g5v0d10v5[vth] AT=139.9n
+meas tran vthbt FIND {@bt0}[vth] AT=139.9n
 meas tran vdout FIND v(dout) AT=185n
-meas tran va1 FIND v(xs.xsa.a) AT=140.5n
-meas tran va2 FIND v(xs.xsa.a) AT=149.5n
-meas tran vb1 FIND v(xs.xsa.b) AT=140.5n
-meas tran vb2 FIND v(xs.xsa.b) AT=149.5n
+meas tran va1 FIND v({@a}) AT=140.5n
+meas tran va2 FIND v({@a}) AT=149.5n
+meas tran vb1 FIND v({@b}) AT=140.5n
+meas tran vb2 FIND v({@b}) AT=149.5n
 let ratio1 = icell1 / iref1
 let ratio = icell / iref
 let ov = vbtg - vaf - vthbt

@@ -13,3 +13,5 @@
 .param r1=1G runs=1G vrs1=0 vrs=1
 .include column.inc
 ROX0 af0 0 {rcell}
+* The output latch starts in a defined state (DOUT low), as after a reset (schematic names).
+.ic v(xs.xsa.y1)={vdd} v(xs.xsa.y2)=0
