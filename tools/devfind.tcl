@@ -139,7 +139,7 @@ proc devfind::load {path} {
                 set twin $open
                 set open " $open"
             }
-            dict set subs $open [dict create ports [lrange $nm 2 end] inst {} line $n]
+            dict set subs $open [dict create ports [lrange $nm 2 end] inst {} other {} line $n]
             continue
         }
         if {$key eq ".ends"} {
@@ -160,6 +160,19 @@ proc devfind::load {path} {
         }
         if {[string index $key 0] eq "." || $open eq ""} {
             # Other control lines, and elements outside any subcircuit, take no part.
+            continue
+        }
+        # Nets of other elements, for net names only: two-terminal elements, M, Q, J, E, G.
+        set kind [string index $key 0]
+        set counts {r 2 c 2 l 2 v 2 i 2 b 2 d 2 m 4 q 3 j 3 e 4 g 4}
+        if {[dict exists $counts $kind]} {
+            set nn [dict get $counts $kind]
+            if {[llength $nm] < $nn + 1} {
+                error "devfind: $path line $n: element '$line' has fewer than $nn nets"
+            }
+            set def [dict get $subs $open]
+            dict lappend def other {*}[lrange $nm 1 $nn]
+            dict set subs $open $def
             continue
         }
         if {[string index $key 0] eq "x"} {
@@ -185,7 +198,9 @@ proc devfind::checktop {nl top} {
     return $top
 }
 
-# The leaf devices below top: {path model nets} each, nets named from top ("sn", "xcl/x").
+# The leaf devices below top: {path model nets} each, nets named from top: "sn", and "xcl" \x1f "x"
+# for an inner net of XCL (a separator that no SPICE name holds, so that a flat netlist's own
+# "xcl/x" stays a name of its own).
 # Collects every net met in nets (canonical name -> 1).
 proc devfind::walk {nl sub map prefix pathprefix depth leavesVar netsVar} {
     variable maxdepth
@@ -194,6 +209,13 @@ proc devfind::walk {nl sub map prefix pathprefix depth leavesVar netsVar} {
         error "devfind: [dict get $nl path]: hierarchy deeper than $maxdepth levels at $pathprefix (a subcircuit that contains itself?)"
     }
     set def [dict get $nl subckts $sub]
+    foreach x [dict get $def other] {
+        if {[dict exists $map $x]} {
+            dict set nets [dict get $map $x] 1
+        } elseif {$x ni {0 gnd}} {
+            dict set nets $prefix$x 1
+        }
+    }
     foreach inst [dict get $def inst] {
         lassign $inst name inets isub n
         set mapped {}
@@ -217,7 +239,7 @@ proc devfind::walk {nl sub map prefix pathprefix depth leavesVar netsVar} {
             foreach p $ports m $mapped {
                 dict set cmap $p $m
             }
-            walk $nl $isub $cmap "$prefix$name/" "$pathprefix$name." [expr {$depth + 1}] leaves nets
+            walk $nl $isub $cmap "$prefix$name\x1f" "$pathprefix$name." [expr {$depth + 1}] leaves nets
         } else {
             lappend leaves [list $pathprefix$name $isub $mapped]
         }
@@ -240,7 +262,7 @@ proc devfind::leaves {nl top netsVar} {
 
 # A net name for comparison: lower case, hierarchy separators / and . as _.
 proc devfind::norm {name} {
-    return [string map {/ _ . _} [string tolower $name]]
+    return [string map {/ _ . _ \x1f _} [string tolower $name]]
 }
 
 # hierarchical: top instantiates a subcircuit that the netlist defines; flat: it holds only
@@ -296,7 +318,7 @@ proc devfind::device {nl top args} {
         foreach leaf $all {
             lassign $leaf path lmodel lnets
             if {$lmodel eq $model && [norm [lindex $lnets 1]] eq $g} {
-                lappend near "$path ([join [lrange $lnets 0 3] { }])"
+                lappend near "$path ([string map {\x1f /} [join [lrange $lnets 0 3] { }]])"
             }
         }
         set hint [expr {[llength $near] ? "; with that gate: [join [lrange $near 0 5] {, }]" : ""}]
@@ -326,9 +348,9 @@ proc devfind::net {nl top name} {
         error "devfind: no net $name in $top of [dict get $nl path] (a net that leaves an instance through a port takes the name of the level above)"
     }
     if {[llength $hits] > 1} {
-        error "devfind: [llength $hits] nets named $name in $top of [dict get $nl path]: [join $hits {, }]"
+        error "devfind: [llength $hits] nets named $name in $top of [dict get $nl path]: [string map {\x1f /} [join $hits {, }]]"
     }
-    return [string map {/ .} [lindex $hits 0]]
+    return [string map {\x1f .} [lindex $hits 0]]
 }
 
 # Command line.
