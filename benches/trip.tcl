@@ -20,6 +20,10 @@
 #                                   (what the column read before); needs interp
 #   *@ bracket LO HI                optional: the search's bracket in ohms (default 20k 1meg)
 #   *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
+#   *@ instance XS SUBCKT           optional, with net: the instance whose inner nets are named
+#   *@ net NAME NET                 an inner net of that instance by its hierarchical name; {@NAME}
+#                                   in the body becomes its name in $SIGNOFF_NETLIST (schematic:
+#                                   xs.xsa.a; extraction: xs.xsa_a), found by tools/devfind.tcl
 #
 # The search runs in one ngspice run (tools/tripsearch.tcl) from 20 kOhm to 1 MOhm until the
 # last bracket is narrower than 0.5 %: bisected on log(R), or, with an interpolant, by false
@@ -82,6 +86,7 @@ set text [read $f]
 close $f
 set decl [dict create]
 set histories {}
+set nets [dict create]
 set n 0
 foreach line [split $text \n] {
     incr n
@@ -89,8 +94,15 @@ foreach line [split $text \n] {
     if {![regexp {^\*@\s+([a-z]+)\s*(.*?)\s*$} $line -> key value]} {
         fail "$body line $n: a declaration reads '*@ KEY VALUE', not '$line'"
     }
-    if {$key ni {measure threshold one tran save placeholder interp ithreshold history bracket}} {
+    if {$key ni {measure threshold one tran save placeholder interp ithreshold history bracket instance net}} {
         fail "$body line $n: unknown declaration '$key'"
+    }
+    if {$key eq "net"} {
+        if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $value -> nn net]} {
+            fail "$body line $n: a net reads '*@ net NAME NET', not '$line'"
+        }
+        dict set nets $nn $net
+        continue
     }
     if {$key eq "history"} {
         set words [regexp -all -inline {\S+} $value]
@@ -149,6 +161,41 @@ if {![regexp {^[-+*/(). 0-9eE]+$} $thnum] || [catch {expr "double($thnum)"} thre
     fail "$body: threshold '$thexpr' is not a number or an expression in vdd"
 }
 
+# Inner nets: the body's {@NAME} placeholders become the nets' names in the netlist simulated,
+# in a copy of the body in the work folder (its includes name $ROOT, so they resolve anywhere).
+if {[dict size $nets]} {
+    if {![dict exists $decl instance]
+            || ![regexp {^(\S+)\s+(\S+)$} [dict get $decl instance] -> iname sub]} {
+        fail "$body: nets need '*@ instance XNAME SUBCKT'"
+    }
+    source [file join $root tools devfind.tcl]
+    if {[catch {
+        set nl [devfind::load $::env(SIGNOFF_NETLIST)]
+        set form [devfind::form $nl $sub]
+        set map {}
+        dict for {nn net} $nets {
+            lappend map "{@$nn}" "[string tolower $iname].[devfind::net $nl $sub $net]"
+        }
+    } msg]} {
+        fail "$body: $msg"
+    }
+    set resolved [string map $map $text]
+    if {[regexp {\{@[a-z0-9_]*\}} $resolved left]} {
+        fail "$body: placeholder $left is not declared"
+    }
+    foreach key {measure interp save} {
+        if {[dict exists $decl $key]} {
+            dict set decl $key [string map $map [dict get $decl $key]]
+        }
+    }
+    file mkdir $::env(SIGNOFF_DIR)
+    set body [file join [file normalize $::env(SIGNOFF_DIR)] [file tail $body]]
+    set f [open $body w]
+    puts -nonewline $f $resolved
+    close $f
+    set viewline "slice view: $form; nets [join $map { }]"
+}
+
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
     set sample "mismatch sample, seed $::env(SIGNOFF_SEED)"
 } else {
@@ -157,6 +204,9 @@ if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
 set loglines [list \
     "bench trip: corner $::env(SIGNOFF_CORNER), vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, $sample" \
     "body [file normalize $body]; threshold $thexpr = $threshold V"]
+if {[info exists viewline]} {
+    lappend loglines $viewline
+}
 set search [list \
     -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST) -body $body \
     -measure [dict get $decl measure] -threshold $threshold -one [dict get $decl one] \

@@ -51,6 +51,8 @@ namespace eval tripsearch {
         {unknown subckt}
         {undefined parameter}
         {could not find}
+        {non-existent node}
+        {no such vector}
     }
 }
 

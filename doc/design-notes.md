@@ -79,6 +79,24 @@ supply ramp (read_checker, tt). Cost: 5 uA.
 samples each, signoff sim trip): 17 % of room below, 8 % above. At 96 um: 65 and 142 kOhm. Fix:
 R_ref at 98 um, between the two.
 
+**N29. The verify trip depended on what the column read before (design review R13).** After a
+5 kOhm "1" the trip at sf was 138.5 kOhm, after a 1 GOhm "0" 117.5 kOhm (nominal; trip bench
+with r1 = 5k and 1G). Cause: the output latch's input nfets (MM1 on B, MM2 on A) had their LAT
+switch at the source. With LAT low, an input whose drain node held 0 V had its channel on from
+0 V (full gate capacitance on the SA node), while one whose drain held VDD had its source
+floating near VDD - V_T and its channel off: the stored data set a capacitance difference
+between A and B, and the integration compared I/C on unequal C. Fix: each input nfet's source is
+at VSS and its LAT switch sits on the drain side (otp_sa MM1L, MM2L). Both channels are now on
+from VSS while the nodes sit high, whatever the latch stores: 127.32 kOhm in both histories at
+sf, nominal (trip bench, bisection, before N30).
+
+**N30. After N29 the verify trip moved up by about 8 % and its 3-sigma spread off centre.**
+Cause: the old trip had been centred (N28) in the history that loaded A more. Fix: R_ref 91 um
+(from 98). Nominal, both histories (`signoff sim signoff/otptrim.toml trip --samples 0`): tt 96.7,
+ss 81.5, ff 118.8, sf 119.3, fs 79.3 kOhm. With 30 samples: sf 92.2-147.2 kOhm at 3 sigma
+(sigma 9.2 kOhm), fs 67.8-91.3 kOhm (`signoff sim ... trip --corner sf|fs --samples 30`):
+13 % of room below and 9 % above.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
@@ -159,3 +177,19 @@ buffer's own edge added more. Fixes: device bypass (`.option bypass=1`; the acce
 0.1 ps), a 5 ns step ceiling, the sequencer's input pins loaded by an estimated 5 fF each
 instead of a kit buffer (the logic behind them is the d_cosim model, which reads the pin's
 voltage), and reset released at 205 ns, right after the supply ramp, instead of 405 ns.
+
+**N31. The trip search's interpolant could not be measured as a difference.** Cause: ngspice's
+`meas ... FIND` takes a vector, not an expression; `v(a,b)` needs both nodes saved as a pair and
+`par('...')` is not read in a .control block ("no such vector"). Fix: the interpolant may be
+preceded by `let` lines: `let dlat = v(b) - v(a); meas tran dlatch FIND dlat AT=...`.
+
+**N32. The trip search spent 12 transients a sample on one history.** Cause: bisection from a
+50:1 bracket to 0.5 % needs 10 steps whatever the circuit. Fix: false position on log(R) with
+the latch's differential 0.4 ns after SAE (already amplified with the latch's own offset, so
+its zero is the read's flip: at sf, nominal, +2.5 mV at 127.0 kOhm reading 1 and -1.0 mV at
+127.6 kOhm reading 0), each step placed 0.4 of the resolution past the estimate towards the end
+that did not move last, so that two steps straddle the trip. 5 middle steps a history at sf, 7
+transients with the bracket's ends: both histories cost 14 transients, each run 166 ns instead
+of 190 (the decision is DOUT 5 ns after LAT opens). The reads still set the bracket; the
+interpolant only places steps. A clamp of a tenth of the bracket's width from its ends first
+kept the straddling step from landing (the ladder test took 7 steps, then 5 with a fiftieth).
