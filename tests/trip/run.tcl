@@ -232,6 +232,12 @@ proc expect_bench_hist {name body envset} {
 }
 expect_bench_hist bench_hist $t/bench_hist.sp {}
 expect_bench_hist bench_hist_from_env {} [list TRIP_BODY $t/bench_hist.sp]
+# Inner nets by placeholder, in a hierarchy and in a flat netlist.
+expect_bench bench_inner_hier $t/bench_inner.sp 47.0 [list SIGNOFF_NETLIST $t/ladder_inner.spice]
+expect_bench bench_inner_flat $t/bench_inner.sp 47.0 [list SIGNOFF_NETLIST $t/ladder_inner_flat.spice]
+expect_bench_fail bench_inner_no_net $t/bench_inner_nonet.sp {nosuch} [list SIGNOFF_NETLIST $t/ladder_inner.spice]
+expect_bench_fail bench_inner_undeclared $t/bench_inner_undeclared.sp {placeholder \{@tap\} is not declared} \
+    [list SIGNOFF_NETLIST $t/ladder_inner.spice]
 expect_bench_fail bench_hist_without_interp $t/bench_hist_nointerp.sp {need an interpolant} {}
 expect_bench bench_ladder_low_vdd $t/bench_ladder.sp 47.0 \
     [list SIGNOFF_VDD 1.62 SIGNOFF_HEADER $t/header_1v62.spice]
