@@ -1,44 +1,5 @@
-# Command bench for a deck that probes devices and inner nets of the column slice: margin, leak.
-#
-#   tclsh benches/probed.tcl BENCH [DECK]      from the project's root, as signoff runs it
-#
-# DECK (default benches/BENCH.sp) is a plain ngspice deck with a title line and a .control
-# block, whose probes of the slice are placeholders that its "*@" lines declare:
-#
-#   *@ instance XS otp_slice                   the instance of the slice and its subcircuit
-#   *@ device NAME d=NET g=NET s=NET model=M [b=NET]
-#                                              a device by its terminal nets (tools/devfind.tcl)
-#   *@ net NAME NET                            an inner net of the slice by its hierarchical name
-#
-# {@NAME} in the deck becomes @m.xs.<path>.m<model> for a device (so {@cl}[id] is its drain
-# current) and xs.<net> for a net (so v({@a}) is its voltage), found in $SIGNOFF_NETLIST: the
-# schematic's hierarchy (xs.xcl.xmcl, xs.xsa.a) or the extraction's flat netlist (xs.x12,
-# xs.xsa_a), whichever signoff hands the bench. The device paths never stand in the deck.
-#
-# signoff runs this once for each corner and mismatch sample, with SIGNOFF_DIR (work folder),
-# SIGNOFF_HEADER (models, .temp, .option seed, .params vdd and vpp), SIGNOFF_NETLIST (the listed
-# cells' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for a mismatch sample,
-# SIGNOFF_SEED set. The bench writes SIGNOFF_DIR/BENCH.cir: the deck with the probes named,
-# .include of the header and of the netlist after its title, and around each measure a preset
-# sentinel and a check (ngspice keeps a failed measure's old value). It runs `ngspice -b` in
-# SIGNOFF_DIR (log BENCH.ngspice.log) and prints the deck's figures, "name = number" as ngspice
-# printed them: every measure, and every echo "name = $&vector" line.
-#
-# It prints no figure and exits 1, with the reason on stderr, on: a missing variable or file, a
-# garbled declaration, a device or net not found or found twice, a placeholder left or a
-# declared one unused, a .subckt or .lib in the deck or in a file it includes (the cells and
-# models are the netlist's and the header's alone), an ngspice error, warning line of the
-# kinds below or non-zero exit, a failed measure, a transient that stopped short, and a figure
-# missing, printed twice with two values, or not a finite number.
-#
-# Lines starting with "# " on stdout are for the reader of the run's log, not figures: which
-# view of the slice was simulated (hierarchical: the schematic; flat: an extraction) and each
-# probe's name.
-#
-# Source and drain may be exchanged in an extraction. The kit's nfets (BSIM4) report [id] with
-# the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V read
-# 9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
-# comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
+# probed: command bench for the decks that probe inside the column slice (margin, leak).
+# Usage, formats and what it refuses: doc/tools.md, section "probed".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::env(ROOT) $root

@@ -1,35 +1,5 @@
-# Bench trip: the verify range's trip resistance, one sample at one corner.
-#
-#   tclsh benches/trip.tcl [BODY]        from the project's root, as signoff runs it
-#
-# signoff runs this once for each corner and mismatch sample, with SIGNOFF_DIR (work folder),
-# SIGNOFF_HEADER (models, .temp, .option seed, .params vdd and vpp), SIGNOFF_NETLIST (the leaf
-# cells' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for a mismatch sample,
-# SIGNOFF_SEED set. The circuit is the body BODY (default benches/trip_circuit.sp), whose "*@"
-# lines declare the decision, so that the circuit changes without touching this file:
-#
-#   *@ measure meas tran NAME ...   the decision value after each transient (ngspice .control)
-#   *@ threshold EXPR               volts; a number or an expression in vdd, e.g. 0.5*vdd
-#   *@ one above|below              the side of the threshold where a read is "1" (low R)
-#   *@ tran tran TSTEP TSTOP ...    the transient of one read
-#   *@ save NODE ...                the nodes the measures need, and no others
-#   *@ interp meas tran NAME ...    optional: a continuous value near the decision (the latch's
-#                                   differential), which places each step by false position
-#   *@ ithreshold EXPR              the interpolant's value at the trip (default 0)
-#   *@ history TAG PARAM=VALUE ...  optional, one line each: the search is repeated after each
-#                                   (what the column read before); needs interp
-#   *@ bracket LO HI                optional: the search's bracket in ohms (default 20k 1meg)
-#   *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
-#   *@ instance XS SUBCKT           optional, with net: the instance whose inner nets are named
-#   *@ net NAME NET                 an inner net of that instance by its hierarchical name; {@NAME}
-#                                   in the body becomes its name in $SIGNOFF_NETLIST (schematic:
-#                                   xs.xsa.a; extraction: xs.xsa_a), found by tools/devfind.tcl
-#
-# The search runs in one ngspice run (tools/tripsearch.tcl) from 20 kOhm to 1 MOhm until the
-# last bracket is narrower than 0.5 %: bisected on log(R), or, with an interpolant, by false
-# position on it. It prints "r_trip_kohm = X" (with histories, for the first one, and
-# "r_trip_TAG_kohm = X" for each other) and exits 0, or prints the reason on stderr and exits 1
-# with no figure. TRIP_BODY in the environment names another body (a record's, never CI's).
+# trip: bench of the verify range's trip resistance, one sample at one corner.
+# Usage, formats and what it refuses: doc/tools.md, section "trip".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 # The benches' shared fixtures include the project's files as $ROOT/..., which signoff expands in

@@ -1,29 +1,6 @@
 #!/usr/bin/env tclsh
 # access: the macro's access times, from the waves of bench access (benches/access.sp).
-#
-#   tclsh tools/access.tcl WAVES -vdd V -after T -ones "0 2 4 ..." -zeros "1 3 5 ..."
-#
-# WAVES is what ngspice's wrdata writes for v(xcore.wl5) v(dout0) .. v(dout15), in that order
-# (17 vectors, read by tools/wrdata.tcl: a time column before each value column, an optional
-# names line of "set wr_vecnames"). -vdd is in volts, -after a time with an optional SPICE
-# suffix (100n, 1e-7); -ones and -zeros list DOUT columns (0..15, decimal, separated by spaces
-# or commas) that read a 1 and a 0.
-#
-# The word line's edge is its first rising crossing of 0.5*vdd after -after (crossings before it
-# belong to an earlier read), linear between the file's points. A column reading 1 has settled
-# once it is within 10 % of vdd of its level for good: its band is v >= 0.9*vdd, a 0's is
-# v <= 0.1*vdd. Its settling time is its last entry into its band (linear between points), less
-# the word line's edge; the column must be inside its band at the end of the file, and outside
-# it at least once from the word line's edge on (otherwise it did not toggle in this read). A
-# column that leaves its band after first entering it counts from its later entry.
-#
-# Prints, in nanoseconds:
-#   # word line v(xcore.wl5) rises through <vdd/2> V at <t> ns
-#   # col <c> reads 1|0 settled at <x> ns after WL          (one line a column, by column)
-#   t_access_ns = <the worst of the ones>
-#   t_access0_ns = <the worst of the zeros>
-# Any doubt is an error: a message naming the file and the reason on stderr, exit status 1 (2
-# for a wrong command line), and no figure.
+# Usage, formats and what it refuses: doc/tools.md, section "access".
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]

@@ -1,9 +1,5 @@
 # crossings: the column's and the decoder's shortest benches at the crossings of the ranges.
-#
-# Usage and the record it writes: doc/tools.md (crossings). In short: `make crossings` builds a
-# configuration from records/crossings.toml (the corners) and signoff/otptrim.toml (cells and
-# benches), runs each bench once a corner, nominal, through `signoff sim`, runs the decoder's
-# bench (make) at the same corners, and writes the table to doc/crossings.md.
+# Usage, formats and what it refuses: doc/tools.md, section "crossings".
 
 package require Tcl 8.6
 

@@ -1,44 +1,5 @@
 # devfind: a device or a net of a subcircuit, found by its terminal nets, named for a probe.
-#
-# A bench that reads a drain current with @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] names a
-# device by its place in the schematic. The extracted netlist of the drawn slice is flat: its
-# devices are renumbered (X0, X1, ... instances of the kit's subcircuit) and its inner nets are
-# named from their hierarchical path (x1/n becomes x1_n). devfind finds the device by what does
-# not change: its model and the nets on its drain, gate and source (and, if given, bulk).
-#
-#   package require devfind       (or source this file)
-#   set nl [devfind::load NETLIST]
-#   devfind::form   $nl otp_slice                    -> hierarchical | flat
-#   devfind::device $nl otp_slice -d SN -g VCLAMP -s XCL/X -model sky130_fd_pr__nfet_01v8
-#                                                    -> xcl.xmcl (schematic), x12 (extraction)
-#   devfind::net    $nl otp_slice XSA/A              -> xsa.a (schematic), xsa_a (extraction)
-#
-#   tclsh tools/devfind.tcl NETLIST SUBCKT -d D -g G -s S -model M [-b B]   prints the path
-#   tclsh tools/devfind.tcl NETLIST SUBCKT -net NET                        prints the net
-#   tclsh tools/devfind.tcl NETLIST SUBCKT -form                           prints the form
-#
-# Nets are named as in the schematic's hierarchy below SUBCKT: a net of SUBCKT itself by its
-# name (SN), an inner net of an instance by its path (XCL/X); a net that leaves an instance
-# through a port is named at the highest level where it exists (SN, never XSA/SN). Names match
-# without regard to case, and XCL/X, XCL.X and XCL_X are the same name, so that one
-# description finds the device in the schematic and in the extraction.
-# The walk goes down every X instance whose subcircuit the netlist defines (ports mapped to
-# the instance's nets); any other X instance is a leaf device, whose last name before its
-# parameters is its model. Source and drain may be exchanged (an extraction does not keep
-# them). The path is the instance names from SUBCKT down, lower case, joined by dots, as
-# ngspice names the device: @m.xs.<path>.m<model>[id].
-#
-# Any doubt is a Tcl error, never an answer: a missing or unreadable netlist, a subcircuit
-# that is not in it, a garbled line (a continuation with nothing to continue, an instance with
-# no nets, a .subckt with no name or no .ends, a nested .subckt, a subcircuit defined twice
-# with different ports or instances, an instance whose net count differs from its
-# subcircuit's ports, a subcircuit that contains itself), no match, and several matches.
-# A subcircuit defined twice alike (signoff's netlist holds a listed cell once on its own and
-# once under the cell that contains it) is read once.
-#
-# SPICE read: a line starting with + continues the line before (comment lines between them
-# are skipped); * starts a comment line; $ or ; after a blank starts an inline comment; a
-# token holding = (or after params:) and all that follows it are parameters.
+# Usage, formats and what it refuses: doc/tools.md, section "devfind".
 
 package require Tcl 8.6
 package provide devfind 1.0

@@ -1,53 +1,6 @@
 #!/usr/bin/env tclsh
-# pattern: the read benches' test patterns (read_checker, read_mixed), turned into the bench's
-# oxide resistors and the sequencer's input stimulus, and the check of what the macro read.
-#
-#   tclsh tools/pattern.tcl oxide PATTERN OUT
-#   tclsh tools/pattern.tcl stim SCHEDULE OUT -tfirst T -tck T [-trd0 T]
-#   tclsh tools/pattern.tcl check PATTERN SCHEDULE WAVES -tfirst T -tck T -vdd V
-#
-# Times take SPICE suffixes (2000n, 10n, 2e-6); -vdd is in volts. Any doubt is an error: a
-# message naming the file and line on stderr, exit status 1 (2 for a wrong command line), and
-# no figure and no output file.
-#
-# PATTERN (tests/cases/*.pat): '#' starts a comment; 16 lines of 16 oxide resistances, line r
-# is word (row) r, its value c is column c (DOUT bit c). A resistance is a number of ohms with
-# an optional suffix k, meg or g, in any case (5k, 200k, 1G); M and m are refused, since SPICE
-# reads them as milli. The expected read is the specification's: normal reads 1 for
-# R <= 500 kOhm and 0 for R >= 1 GOhm, verify reads 1 for R <= 50 kOhm and 0 for R >= 200 kOhm.
-# A value inside a window (500k < R < 1G, or 50k < R < 200k) has no defined read, and the
-# pattern is refused.
-#
-# SCHEDULE (tests/cases/*.sched): '#' comments; one read a line, "WORD RANGE", WORD 0..15 in
-# decimal, RANGE N (normal) or V (verify). Read k (from 0) has its sampling clock edge at
-# E0_k = tfirst + 10*k*tck: the sequencer samples RD, A[3:0] and VERIFY there.
-#
-# oxide: a SPICE fragment of 256 resistors "ROX<i> af<i> 0 <ohms>", i = 16*word + column, one
-# between each antifuse node AF and ground.
-#
-# stim: PWL voltage sources VRD, VA0..VA3, VVERIFY on nodes rd_s, a0_s..a3_s, verify_s, between
-# 0 and {vdd} (the bench's .param). Every input starts low; an edge starts at the time given
-# here and takes 0.2 ns. A and VERIFY take read k's values at E0_k - tck/2 and hold them until
-# read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
-# the sequencer ignores RD during its warm-up and takes it at its first idle edge, E0_0; for
-# k >= 1 it is high from E0_k - tck/2 to E0_k + tck/2. A comment line "* tstop <seconds>" gives
-# the stimulus's end, the last E0 + 10*tck.
-#
-# check: WAVES is what ngspice's wrdata writes for v(valid) v(dout0) .. v(dout15), in that
-# order, read by tools/wrdata.tcl. As ngspice 45 writes it: one line a time point, 34 numbers, a
-# time column before each vector's value column, each number as printf's "% .8e " (a space or a
-# minus sign, the digits, a space: " 1.80000000e+00  2.00000000e-07 "); with "set wr_vecnames",
-# a first line of names, "time v(valid) time v(dout0) ...", which is then checked. Every line
-# must hold 34 numbers (no nan, no inf), the 17 times of a line must agree, time must not go
-# back, and the waves must run from E0_0 or before to the last read's window's end,
-# E0_last + 10*tck, or later.
-# VALID's rising crossings of vdd/2 (linear between points) after E0_0 are the reads' edges:
-# read k's must fall in (E0_k, E0_k + 10*tck], one in each window, none after the last. DOUT is
-# sampled 0.5 ns after each edge (linear between points): a bit is 1 above vdd/2, and a sample
-# between 0.3*vdd and 0.7*vdd is undecided and counts as a wrong bit. Prints one line a read,
-#   # read K word W range N|V read 0xHHHH expected 0xHHHH ok|ERR(n bits)[ undecided 0xHHHH]
-# (hexadecimal: bit 15 first), then "errors = <wrong bits in all reads>" and "reads = <count>".
-# Wrong bits are the figure, not a failure: the exit status is 0 once every read was scored.
+# pattern: the read benches' patterns, stimuli and read check.
+# Usage, formats and what it refuses: doc/tools.md, section "pattern".
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]

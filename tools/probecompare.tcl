@@ -1,16 +1,5 @@
 # probecompare: the figures of benches margin and leak as benches/probed.tcl takes them (devices
-# found in the netlist by their terminal nets) against the same decks with the fixed @m probes of
-# an earlier revision, on the schematic, nominal (no mismatch), at every corner.
-#
-#   tclsh tools/probecompare.tcl REV OUTDIR        from the project's root (make probe-compare)
-#
-# For each bench and corner: `signoff sim signoff/otptrim.toml BENCH --corner C --samples 0`
-# runs the command bench (leak once more at 125 C, --at temp=125, its row's temperature); then the deck of revision REV (git show REV:benches/BENCH.sp, with
-# REV's column.inc) runs in ngspice on the header and netlist that signoff handed that run, with
-# signoff's ngspice settings (SPICE_USERINIT_DIR). One ngspice job at a time. Every figure that
-# both print must agree within 1 %. Prints a table (also OUTDIR/compare.md) of the ratios and
-# the currents they are made of, then a line a run with the largest difference over all its
-# figures; exits 1 on a difference over 1 %, a figure that one side lacks, or a run that fails.
+# Usage, formats and what it refuses: doc/tools.md, section "probecompare".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -1,32 +1,5 @@
-# tripsearch: the cell resistance at which a read flips, found by bisection on log(R) inside
-# one ngspice run.
-#
-# One run a sample: the deck includes the header (models, .temp, .option seed, .params) and the
-# netlist (leaf subcircuits), then the circuit body, whose resistor {rcell} stands for the cell.
-# Its .control block evaluates the bracket's ends, then bisects: alterparam rcell = R; reset;
-# tran; meas; if/else on the decision. ngspice draws mismatch once a run and keeps it across
-# alterparam and reset, so every step sees the same sample.
-#
-# The read "1" is the low-resistance read. -one says on which side of the threshold the
-# decision value lies for a "1": above (default) or below. The bracket must hold: "1" at lo,
-# "0" at hi. The answer is the geometric middle of the last bracket, in ohms.
-#
-# Any doubt is a Tcl error, never an answer: a missing file or tool, an ngspice error line, a
-# failed measure (ngspice keeps a failed measure's old value, so the deck presets a sentinel
-# and stops when it survives), a transient that stopped short, a decision value that is not a
-# finite number, a bracket that does not hold, a missing or unparsable result line, or a step
-# log that disagrees with the deck's own bisection.
-#
-#   package require tripsearch   (or source this file)
-#   set r [tripsearch::run -header H -netlist N -body B \
-#            -measure {meas tran dec FIND v(dout) AT=40n} -threshold 0.9 -one above \
-#            -tran {tran 20p 50n} -save {v(dout)} -lo 20e3 -hi 1e6 -steps 10 -workdir DIR]
-#
-# -lo and -hi are plain numbers of ohms; -steps bisections follow the two bracket checks, so the
-# run holds steps + 2 transients. -ngspice is the command (default ngspice; the tests put a
-# wrapper there), -log extra lines for the step log. The work folder gets trip.cir (the deck),
-# trip.ngspice.log and trip.log (one line a step: R, decision value, read). ngspice runs in the
-# work folder, so a relative .include in the body resolves from the body's own folder.
+# tripsearch: the cell resistance at which a read flips, searched inside one ngspice run.
+# Usage, formats and what it refuses: doc/tools.md, section "tripsearch".
 
 package require Tcl 8.6
 package provide tripsearch 1.0

@@ -1,26 +1,5 @@
 # wrdata: a reader of the wave files that ngspice's wrdata writes, shared by the measurements
-# that read them (tools/pattern.tcl, tools/access.tcl).
-#
-# As ngspice 45 writes them: one line a time point; for each vector a time column, then its
-# value column (t v1 t v2 ..., 2N numbers for N vectors); each number as printf's "% .Ne "
-# (N = numdgt: 8 by default, 10 under signoff), so a space or a minus sign, the digits, a space.
-# With "set wr_vecnames", a first line of names, "time v(a) time v(b) ...", which is then
-# checked against the names asked for (case and any hierarchy before the last '.' aside:
-# v(xcore.wl5) and v(wl5) are the same). Every line must hold 2N plain finite numbers (no nan,
-# no inf, nothing after them), the N times of a line must agree, and time must not go back.
-# Blank lines are skipped. A file with no time point is refused.
-#
-#   source tools/wrdata.tcl   (it provides package wrdata 1.0)
-#   set w [wrdata::openwaves PATH {valid dout0 dout1 ...}]
-#   try {
-#       while {[wrdata::nextrow $w row]} {   ;# row: {t v1 v2 ... vN}, in seconds and volts
-#           ... [wrdata::lineno $w] is the line that row came from
-#       }
-#   } finally {
-#       wrdata::closewaves $w
-#   }
-#
-# Any doubt is an error with errorcode {WRDATA FAIL} and a message that names the file and line.
+# Usage, formats and what it refuses: doc/tools.md, section "wrdata".
 
 package require Tcl 8.6
 package provide wrdata 1.0

@@ -1,0 +1,320 @@
+# Otptrim: the project's measurements and command benches
+
+How each tool is called, what it reads and writes, and what it refuses. Each section was the
+opening comment of its source file; the file now opens with its title and points here.
+
+## tripsearch (tools/tripsearch.tcl)
+
+The cell resistance at which a read flips, found inside one ngspice run: by bisection on
+log(R), or, with -interp, by false position on an interpolant (the section "false position"
+in the source says how), for one or more histories.
+
+One run a sample: the deck includes the header (models, .temp, .option seed, .params) and the
+netlist (leaf subcircuits), then the circuit body, whose resistor {rcell} stands for the cell.
+Its .control block evaluates the bracket's ends, then bisects: alterparam rcell = R; reset;
+tran; meas; if/else on the decision. ngspice draws mismatch once a run and keeps it across
+alterparam and reset, so every step sees the same sample.
+
+The read "1" is the low-resistance read. -one says on which side of the threshold the
+decision value lies for a "1": above (default) or below. The bracket must hold: "1" at lo,
+"0" at hi. The answer is the geometric middle of the last bracket, in ohms.
+
+Any doubt is a Tcl error, never an answer: a missing file or tool, an ngspice error line, a
+failed measure (ngspice keeps a failed measure's old value, so the deck presets a sentinel
+and stops when it survives), a transient that stopped short, a decision value that is not a
+finite number, a bracket that does not hold, a missing or unparsable result line, or a step
+log that disagrees with the deck's own bisection.
+
+```
+  package require tripsearch   (or source this file)
+  set r [tripsearch::run -header H -netlist N -body B \
+           -measure {meas tran dec FIND v(dout) AT=40n} -threshold 0.9 -one above \
+           -tran {tran 20p 50n} -save {v(dout)} -lo 20e3 -hi 1e6 -steps 10 -workdir DIR]
+```
+
+-lo and -hi are plain numbers of ohms; -steps bisections follow the two bracket checks, so the
+run holds steps + 2 transients. -ngspice is the command (default ngspice; the tests put a
+wrapper there), -log extra lines for the step log. The work folder gets trip.cir (the deck),
+trip.ngspice.log and trip.log (one line a step: R, decision value, read). ngspice runs in the
+work folder, so a relative .include in the body resolves from the body's own folder.
+
+## access (tools/access.tcl)
+
+The macro's access times, from the waves of bench access (benches/access.sp).
+
+```
+  tclsh tools/access.tcl WAVES -vdd V -after T -ones "0 2 4 ..." -zeros "1 3 5 ..."
+```
+
+WAVES is what ngspice's wrdata writes for v(xcore.wl5) v(dout0) .. v(dout15), in that order
+(17 vectors, read by tools/wrdata.tcl: a time column before each value column, an optional
+names line of "set wr_vecnames"). -vdd is in volts, -after a time with an optional SPICE
+suffix (100n, 1e-7); -ones and -zeros list DOUT columns (0..15, decimal, separated by spaces
+or commas) that read a 1 and a 0.
+
+The word line's edge is its first rising crossing of 0.5*vdd after -after (crossings before it
+belong to an earlier read), linear between the file's points. A column reading 1 has settled
+once it is within 10 % of vdd of its level for good: its band is v >= 0.9*vdd, a 0's is
+v <= 0.1*vdd. Its settling time is its last entry into its band (linear between points), less
+the word line's edge; the column must be inside its band at the end of the file, and outside
+it at least once from the word line's edge on (otherwise it did not toggle in this read). A
+column that leaves its band after first entering it counts from its later entry.
+
+Prints, in nanoseconds:
+```
+  # word line v(xcore.wl5) rises through <vdd/2> V at <t> ns
+  # col <c> reads 1|0 settled at <x> ns after WL          (one line a column, by column)
+  t_access_ns = <the worst of the ones>
+  t_access0_ns = <the worst of the zeros>
+```
+Any doubt is an error: a message naming the file and the reason on stderr, exit status 1 (2
+for a wrong command line), and no figure.
+
+## pattern (tools/pattern.tcl)
+
+The read benches' test patterns (read_checker, read_mixed), turned into the bench's oxide
+resistors and the sequencer's input stimulus, and the check of what the macro read.
+
+```
+  tclsh tools/pattern.tcl oxide PATTERN OUT
+  tclsh tools/pattern.tcl stim SCHEDULE OUT -tfirst T -tck T [-trd0 T]
+  tclsh tools/pattern.tcl check PATTERN SCHEDULE WAVES -tfirst T -tck T -vdd V
+```
+
+Times take SPICE suffixes (2000n, 10n, 2e-6); -vdd is in volts. Any doubt is an error: a
+message naming the file and line on stderr, exit status 1 (2 for a wrong command line), and
+no figure and no output file.
+
+PATTERN (tests/cases/*.pat): '#' starts a comment; 16 lines of 16 oxide resistances, line r
+is word (row) r, its value c is column c (DOUT bit c). A resistance is a number of ohms with
+an optional suffix k, meg or g, in any case (5k, 200k, 1G); M and m are refused, since SPICE
+reads them as milli. The expected read is the specification's: normal reads 1 for
+R <= 500 kOhm and 0 for R >= 1 GOhm, verify reads 1 for R <= 50 kOhm and 0 for R >= 200 kOhm.
+A value inside a window (500k < R < 1G, or 50k < R < 200k) has no defined read, and the
+pattern is refused.
+
+SCHEDULE (tests/cases/*.sched): '#' comments; one read a line, "WORD RANGE", WORD 0..15 in
+decimal, RANGE N (normal) or V (verify). Read k (from 0) has its sampling clock edge at
+E0_k = tfirst + 10*k*tck: the sequencer samples RD, A[3:0] and VERIFY there.
+
+oxide: a SPICE fragment of 256 resistors "ROX<i> af<i> 0 <ohms>", i = 16*word + column, one
+between each antifuse node AF and ground.
+
+stim: PWL voltage sources VRD, VA0..VA3, VVERIFY on nodes rd_s, a0_s..a3_s, verify_s, between
+0 and {vdd} (the bench's .param). Every input starts low; an edge starts at the time given
+here and takes 0.2 ns. A and VERIFY take read k's values at E0_k - tck/2 and hold them until
+read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
+the sequencer ignores RD during its warm-up and takes it at its first idle edge, E0_0; for
+k >= 1 it is high from E0_k - tck/2 to E0_k + tck/2. A comment line "* tstop <seconds>" gives
+the stimulus's end, the last E0 + 10*tck.
+
+check: WAVES is what ngspice's wrdata writes for v(valid) v(dout0) .. v(dout15), in that
+order, read by tools/wrdata.tcl. As ngspice 45 writes it: one line a time point, 34 numbers, a
+time column before each vector's value column, each number as printf's "% .8e " (a space or a
+minus sign, the digits, a space: " 1.80000000e+00  2.00000000e-07 "); with "set wr_vecnames",
+a first line of names, "time v(valid) time v(dout0) ...", which is then checked. Every line
+must hold 34 numbers (no nan, no inf), the 17 times of a line must agree, time must not go
+back, and the waves must run from E0_0 or before to the last read's window's end,
+E0_last + 10*tck, or later.
+VALID's rising crossings of vdd/2 (linear between points) after E0_0 are the reads' edges:
+read k's must fall in (E0_k, E0_k + 10*tck], one in each window, none after the last. DOUT is
+sampled 0.5 ns after each edge (linear between points): a bit is 1 above vdd/2, and a sample
+between 0.3*vdd and 0.7*vdd is undecided and counts as a wrong bit. Prints one line a read,
+```
+  # read K word W range N|V read 0xHHHH expected 0xHHHH ok|ERR(n bits)[ undecided 0xHHHH]
+```
+(hexadecimal: bit 15 first), then "errors = <wrong bits in all reads>" and "reads = <count>".
+Wrong bits are the figure, not a failure: the exit status is 0 once every read was scored.
+
+## wrdata (tools/wrdata.tcl)
+
+A reader of the wave files that ngspice's wrdata writes, shared by the measurements.
+
+that read them (tools/pattern.tcl, tools/access.tcl).
+
+As ngspice 45 writes them: one line a time point; for each vector a time column, then its
+value column (t v1 t v2 ..., 2N numbers for N vectors); each number as printf's "% .Ne "
+(N = numdgt: 8 by default, 10 under signoff), so a space or a minus sign, the digits, a space.
+With "set wr_vecnames", a first line of names, "time v(a) time v(b) ...", which is then
+checked against the names asked for (case and any hierarchy before the last '.' aside:
+v(xcore.wl5) and v(wl5) are the same). Every line must hold 2N plain finite numbers (no nan,
+no inf, nothing after them), the N times of a line must agree, and time must not go back.
+Blank lines are skipped. A file with no time point is refused.
+
+```
+  source tools/wrdata.tcl   (it provides package wrdata 1.0)
+  set w [wrdata::openwaves PATH {valid dout0 dout1 ...}]
+  try {
+      while {[wrdata::nextrow $w row]} {   ;# row: {t v1 v2 ... vN}, in seconds and volts
+          ... [wrdata::lineno $w] is the line that row came from
+      }
+  } finally {
+      wrdata::closewaves $w
+  }
+```
+
+Any doubt is an error with errorcode {WRDATA FAIL} and a message that names the file and line.
+
+## devfind (tools/devfind.tcl)
+
+A device or a net of a subcircuit, found by its terminal nets, named for a probe.
+
+A bench that reads a drain current with @m.xs.xcl.xmcl.msky130_fd_pr__nfet_01v8[id] names a
+device by its place in the schematic. The extracted netlist of the drawn slice is flat: its
+devices are renumbered (X0, X1, ... instances of the kit's subcircuit) and its inner nets are
+named from their hierarchical path (x1/n becomes x1_n). devfind finds the device by what does
+not change: its model and the nets on its drain, gate and source (and, if given, bulk).
+
+```
+  package require devfind       (or source this file)
+  set nl [devfind::load NETLIST]
+  devfind::form   $nl otp_slice                    -> hierarchical | flat
+  devfind::device $nl otp_slice -d SN -g VCLAMP -s XCL/X -model sky130_fd_pr__nfet_01v8
+                                                   -> xcl.xmcl (schematic), x12 (extraction)
+  devfind::net    $nl otp_slice XSA/A              -> xsa.a (schematic), xsa_a (extraction)
+```
+
+```
+  tclsh tools/devfind.tcl NETLIST SUBCKT -d D -g G -s S -model M [-b B]   prints the path
+  tclsh tools/devfind.tcl NETLIST SUBCKT -net NET                        prints the net
+  tclsh tools/devfind.tcl NETLIST SUBCKT -form                           prints the form
+```
+
+Nets are named as in the schematic's hierarchy below SUBCKT: a net of SUBCKT itself by its
+name (SN), an inner net of an instance by its path (XCL/X); a net that leaves an instance
+through a port is named at the highest level where it exists (SN, never XSA/SN). Names match
+without regard to case, and XCL/X, XCL.X and XCL_X are the same name, so that one
+description finds the device in the schematic and in the extraction.
+The walk goes down every X instance whose subcircuit the netlist defines (ports mapped to
+the instance's nets); any other X instance is a leaf device, whose last name before its
+parameters is its model. Source and drain may be exchanged (an extraction does not keep
+them). The path is the instance names from SUBCKT down, lower case, joined by dots, as
+ngspice names the device: @m.xs.<path>.m<model>[id].
+
+Any doubt is a Tcl error, never an answer: a missing or unreadable netlist, a subcircuit
+that is not in it, a garbled line (a continuation with nothing to continue, an instance with
+no nets, a .subckt with no name or no .ends, a nested .subckt, a subcircuit defined twice
+with different ports or instances, an instance whose net count differs from its
+subcircuit's ports, a subcircuit that contains itself), no match, and several matches.
+A subcircuit defined twice alike (signoff's netlist holds a listed cell once on its own and
+once under the cell that contains it) is read once.
+
+SPICE read: a line starting with + continues the line before (comment lines between them
+are skipped); * starts a comment line; $ or ; after a blank starts an inline comment; a
+token holding = (or after params:) and all that follows it are parameters.
+
+## probecompare (tools/probecompare.tcl)
+
+The figures of benches margin and leak as benches/probed.tcl takes them (devices.
+
+found in the netlist by their terminal nets) against the same decks with the fixed @m probes of
+an earlier revision, on the schematic, nominal (no mismatch), at every corner.
+
+```
+  tclsh tools/probecompare.tcl REV OUTDIR        from the project's root (make probe-compare)
+```
+
+For each bench and corner: `signoff sim signoff/otptrim.toml BENCH --corner C --samples 0`
+runs the command bench (leak once more at 125 C, --at temp=125, its row's temperature); then the deck of revision REV (git show REV:benches/BENCH.sp, with
+REV's column.inc) runs in ngspice on the header and netlist that signoff handed that run, with
+signoff's ngspice settings (SPICE_USERINIT_DIR). One ngspice job at a time. Every figure that
+both print must agree within 1 %. Prints a table (also OUTDIR/compare.md) of the ratios and
+the currents they are made of, then a line a run with the largest difference over all its
+figures; exits 1 on a difference over 1 %, a figure that one side lacks, or a run that fails.
+
+## crossings (tools/crossings.tcl)
+
+The column's and the decoder's shortest benches at the crossings of the ranges.
+
+`make crossings` builds a
+configuration from records/crossings.toml (the corners) and signoff/otptrim.toml (cells and
+benches), runs each bench once a corner, nominal, through `signoff sim`, runs the decoder's
+bench (make) at the same corners, and writes the table to doc/crossings.md.
+
+## trip (benches/trip.tcl)
+
+The verify range's trip resistance, one sample at one corner.
+
+```
+  tclsh benches/trip.tcl [BODY]        from the project's root, as signoff runs it
+```
+
+signoff runs this once for each corner and mismatch sample, with SIGNOFF_DIR (work folder),
+SIGNOFF_HEADER (models, .temp, .option seed, .params vdd and vpp), SIGNOFF_NETLIST (the leaf
+cells' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for a mismatch sample,
+SIGNOFF_SEED set. The circuit is the body BODY (default benches/trip_circuit.sp), whose "*@"
+lines declare the decision, so that the circuit changes without touching this file:
+
+```
+  *@ measure meas tran NAME ...   the decision value after each transient (ngspice .control)
+  *@ threshold EXPR               volts; a number or an expression in vdd, e.g. 0.5*vdd
+  *@ one above|below              the side of the threshold where a read is "1" (low R)
+  *@ tran tran TSTEP TSTOP ...    the transient of one read
+  *@ save NODE ...                the nodes the measures need, and no others
+  *@ interp meas tran NAME ...    optional: a continuous value near the decision (the latch's
+                                  differential), which places each step by false position
+  *@ ithreshold EXPR              the interpolant's value at the trip (default 0)
+  *@ history TAG PARAM=VALUE ...  optional, one line each: the search is repeated after each
+                                  (what the column read before); needs interp
+  *@ bracket LO HI                optional: the search's bracket in ohms (default 20k 1meg)
+  *@ placeholder REASON           a stand-in circuit: refused unless TRIP_ALLOW_PLACEHOLDER=1
+  *@ instance XS SUBCKT           optional, with net: the instance whose inner nets are named
+  *@ net NAME NET                 an inner net of that instance by its hierarchical name; {@NAME}
+                                  in the body becomes its name in $SIGNOFF_NETLIST (schematic:
+                                  xs.xsa.a; extraction: xs.xsa_a), found by tools/devfind.tcl
+```
+
+The search runs in one ngspice run (tools/tripsearch.tcl) from 20 kOhm to 1 MOhm until the
+last bracket is narrower than 0.5 %: bisected on log(R), or, with an interpolant, by false
+position on it. It prints "r_trip_kohm = X" (with histories, for the first one, and
+"r_trip_TAG_kohm = X" for each other) and exits 0, or prints the reason on stderr and exits 1
+with no figure. TRIP_BODY in the environment names another body (a record's, never CI's).
+
+## probed (benches/probed.tcl)
+
+The command bench for a deck that probes devices and inner nets of the column slice: margin,
+leak.
+
+```
+  tclsh benches/probed.tcl BENCH [DECK]      from the project's root, as signoff runs it
+```
+
+DECK (default benches/BENCH.sp) is a plain ngspice deck with a title line and a .control
+block, whose probes of the slice are placeholders that its "*@" lines declare:
+
+```
+  *@ instance XS otp_slice                   the instance of the slice and its subcircuit
+  *@ device NAME d=NET g=NET s=NET model=M [b=NET]
+                                             a device by its terminal nets (tools/devfind.tcl)
+  *@ net NAME NET                            an inner net of the slice by its hierarchical name
+```
+
+{@NAME} in the deck becomes @m.xs.<path>.m<model> for a device (so {@cl}[id] is its drain
+current) and xs.<net> for a net (so v({@a}) is its voltage), found in $SIGNOFF_NETLIST: the
+schematic's hierarchy (xs.xcl.xmcl, xs.xsa.a) or the extraction's flat netlist (xs.x12,
+xs.xsa_a), whichever signoff hands the bench. The device paths never stand in the deck.
+
+signoff runs this once for each corner and mismatch sample, with SIGNOFF_DIR (work folder),
+SIGNOFF_HEADER (models, .temp, .option seed, .params vdd and vpp), SIGNOFF_NETLIST (the listed
+cells' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for a mismatch sample,
+SIGNOFF_SEED set. The bench writes SIGNOFF_DIR/BENCH.cir: the deck with the probes named,
+.include of the header and of the netlist after its title, and around each measure a preset
+sentinel and a check (ngspice keeps a failed measure's old value). It runs `ngspice -b` in
+SIGNOFF_DIR (log BENCH.ngspice.log) and prints the deck's figures, "name = number" as ngspice
+printed them: every measure, and every echo "name = $&vector" line.
+
+It prints no figure and exits 1, with the reason on stderr, on: a missing variable or file, a
+garbled declaration, a device or net not found or found twice, a placeholder left or a
+declared one unused, a .subckt or .lib in the deck or in a file it includes (the cells and
+models are the netlist's and the header's alone), an ngspice error, warning line of the
+kinds below or non-zero exit, a failed measure, a transient that stopped short, and a figure
+missing, printed twice with two values, or not a finite number.
+
+Lines starting with "# " on stdout are for the reader of the run's log, not figures: which
+view of the slice was simulated (hierarchical: the schematic; flat: an extraction) and each
+probe's name.
+
+Source and drain may be exchanged in an extraction. The kit's nfets (BSIM4) report [id] with
+the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V read
+9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
+comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
