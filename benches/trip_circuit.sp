@@ -14,7 +14,7 @@
 *@ one above
 *@ interp let dlat = v({@b}) - v({@a}); meas tran dlatch FIND dlat AT=150.4n
 *@ ithreshold 0
-*@ tran tran 0.5n 166n
+*@ tran tran 0.5n 166n 0 2n
 *@ save v(dout) v({@a}) v({@b})
 *@ instance XS otp_slice
 *@ net a XSA/A

@@ -90,14 +90,14 @@ proc tripsearch::checkbody {path header} {
             error "tripsearch: body $path sets .param $name, which the header sets"
         }
     }
-    set hasrcell 0
+    set rnames {}
     set n 0
     foreach line [split [readfile $path] \n] {
         incr n
         set l [string trim $line]
         if {$l eq "" || [string index $l 0] eq "*"} continue
-        if {[regexp -nocase {^r\S*\s+\S+\s+\S+\s+\{\s*rcell\s*\}} $l]} {
-            set hasrcell 1
+        if {[regexp -nocase {^(r\S*)\s+\S+\s+\S+\s+\{\s*rcell\s*\}} $l -> rname]} {
+            lappend rnames [string tolower $rname]
         }
         if {[regexp -nocase {^\.(control|endc|end|temp)\M} $l -> dot]} {
             error "tripsearch: body $path line $n: .$dot belongs to the deck or the header, not the body"
@@ -109,18 +109,21 @@ proc tripsearch::checkbody {path header} {
             error "tripsearch: body $path line $n: the seed is the header's"
         }
     }
-    if {!$hasrcell} {
+    if {![llength $rnames]} {
         error "tripsearch: body $path has no resistor whose value is {rcell}"
     }
+    if {[llength $rnames] > 1} {
+        error "tripsearch: body $path has more than one resistor whose value is {rcell}: $rnames"
+    }
+    return [lindex $rnames 0]
 }
 
 # The deck's lines that evaluate one resistance, held in vector trip_r. tag names the step.
-proc tripsearch::stepblock {indent tag measure name save tran threshold one} {
+proc tripsearch::stepblock {indent tag rname measure name save tran threshold one} {
     variable sentinel
     set cmp [expr {$one eq "above" ? ">" : "<"}]
     set lines [list \
-        "alterparam rcell = \$&trip_r" \
-        "reset" \
+        "alter $rname = \$&trip_r" \
         "save $save" \
         $tran \
         "let $name = $sentinel" \
@@ -139,7 +142,7 @@ proc tripsearch::stepblock {indent tag measure name save tran threshold one} {
     return $indent[join $lines "\n$indent"]
 }
 
-proc tripsearch::deck {header netlist body measure name save tran threshold one lo hi steps} {
+proc tripsearch::deck {header netlist body rname measure name save tran threshold one lo hi steps} {
     set ev [list $measure $name $save $tran $threshold $one]
     set lines [list \
         "* trip search: bisection on log(rcell) in one run" \
@@ -155,20 +158,20 @@ proc tripsearch::deck {header netlist body measure name save tran threshold one 
         "let trip_lo = $lo" \
         "let trip_hi = $hi" \
         "let trip_r = trip_lo" \
-        [stepblock "" lo {*}$ev] \
+        [stepblock "" lo $rname {*}$ev] \
         "if trip_one = 0" \
         "  echo \"TRIP_BRACKET lo\"" \
         "  quit 4" \
         "end" \
         "let trip_r = trip_hi" \
-        [stepblock "" hi {*}$ev] \
+        [stepblock "" hi $rname {*}$ev] \
         "if trip_one = 1" \
         "  echo \"TRIP_BRACKET hi\"" \
         "  quit 4" \
         "end" \
         "repeat $steps" \
         "  let trip_r = sqrt(trip_lo*trip_hi)" \
-        [stepblock "  " mid {*}$ev] \
+        [stepblock "  " mid $rname {*}$ev] \
         "  if trip_one = 1" \
         "    let trip_lo = trip_r" \
         "  else" \
@@ -201,7 +204,7 @@ proc tripsearch::run {args} {
     set header [checkfile header ${-header}]
     set netlist [checkfile netlist ${-netlist}]
     set body [checkfile body ${-body}]
-    checkbody $body $header
+    set rname [checkbody $body $header]
 
     set measure [string trim ${-measure}]
     if {![regexp -nocase {^meas(?:ure)?\s+tran\s+([a-z_][a-z0-9_]*)\s+\S} $measure -> name]} {
@@ -296,10 +299,10 @@ proc tripsearch::run {args} {
     set steplog [file join $workdir trip.log]
     set f [open $deckfile w]
     if {![llength $interp]} {
-        puts -nonewline $f [deck $header $netlist $body $measure $name ${-save} $tran $threshold \
+        puts -nonewline $f [deck $header $netlist $body $rname $measure $name ${-save} $tran $threshold \
             ${-one} $lo $hi $steps]
     } else {
-        puts -nonewline $f [ideck $header $netlist $body $measure $name ${-save} $tran $threshold \
+        puts -nonewline $f [ideck $header $netlist $body $rname $measure $name ${-save} $tran $threshold \
             ${-one} $lo $hi $steps $interp $iname ${-ithreshold} ${-resolution} $histories]
     }
     close $f
@@ -491,13 +494,12 @@ proc tripsearch::histspecs {spec interp} {
 
 # One read at trip_r: the decision (trip_one) and the interpolant's distance towards a "1"
 # (trip_f).
-proc tripsearch::istepblock {indent hist tag measure name interp iname ithreshold save tran threshold one} {
+proc tripsearch::istepblock {indent hist tag rname measure name interp iname ithreshold save tran threshold one} {
     variable sentinel
     set cmp [expr {$one eq "above" ? ">" : "<"}]
     set sign [expr {$one eq "above" ? "" : "-"}]
     set lines [list \
-        "alterparam rcell = \$&trip_r" \
-        "reset" \
+        "alter $rname = \$&trip_r" \
         "save $save" \
         $tran \
         "let $name = $sentinel" \
@@ -523,7 +525,7 @@ proc tripsearch::istepblock {indent hist tag measure name interp iname ithreshol
     return $indent[join $lines "\n$indent"]
 }
 
-proc tripsearch::ideck {header netlist body measure name save tran threshold one lo hi steps interp iname ithreshold res histories} {
+proc tripsearch::ideck {header netlist body rname measure name save tran threshold one lo hi steps interp iname ithreshold res histories} {
     set ev [list $measure $name $interp $iname $ithreshold $save $tran $threshold $one]
     set lines [list \
         "* trip search: false position on log(rcell) with an interpolant, in one run" \
@@ -537,32 +539,96 @@ proc tripsearch::ideck {header netlist body measure name save tran threshold one
         "set noaskquit" \
         "setplot const"]
     foreach v {trip_lo trip_hi trip_r trip_one trip_f trip_fa trip_fb trip_n trip_last trip_xa
-               trip_xb trip_w trip_x trip_m trip_tend} {
+               trip_xb trip_w trip_x trip_m trip_tend trip_g trip_havelo trip_havehi trip_k} {
         lappend lines "let $v = 0"
     }
     lappend lines "let trip_d = ln(1 + $res)"
+    set first 1
     dict for {hist params} $histories {
         lappend lines "* history $hist"
         foreach {p v} $params {
             lappend lines "alterparam $p = $v"
         }
+        if {[llength $params]} {
+            lappend lines "reset"
+        }
+        if {$first} {
+            # The first history: the bracket's ends as given.
+            lappend lines \
+                "let trip_lo = $lo" \
+                "let trip_hi = $hi" \
+                "let trip_r = trip_lo" \
+                [istepblock "" $hist lo $rname {*}$ev] \
+                "if trip_one = 0" \
+                "  echo \"TRIP_BRACKET lo $hist\"" \
+                "  quit 4" \
+                "end" \
+                "let trip_fa = trip_f" \
+                "let trip_r = trip_hi" \
+                [istepblock "" $hist hi $rname {*}$ev] \
+                "if trip_one = 1" \
+                "  echo \"TRIP_BRACKET hi $hist\"" \
+                "  quit 4" \
+                "end" \
+                "let trip_fb = trip_f"
+        } else {
+            # A later history starts from the one before: ends 0.9 of the resolution apart
+            # around its trip, each moved out (4, 16, 64 ... times the ratio, no further than
+            # the given bracket) until it reads as an end must; a step that reads the other way
+            # becomes the other end. An end of the given bracket that reads the wrong way: the
+            # bracket does not hold.
+            lappend lines \
+                "let trip_g = sqrt(1 + 0.9 * $res)" \
+                "let trip_lo = sqrt(trip_lo * trip_hi) / trip_g" \
+                "let trip_hi = trip_lo * trip_g * trip_g" \
+                "let trip_havelo = 0" \
+                "let trip_havehi = 0" \
+                "let trip_k = 4" \
+                "while trip_havelo + trip_havehi < 2" \
+                "  if trip_havelo = 0" \
+                "    if trip_lo < $lo" \
+                "      let trip_lo = $lo" \
+                "    end" \
+                "    let trip_r = trip_lo" \
+                [istepblock "    " $hist lo $rname {*}$ev] \
+                "    if trip_one = 1" \
+                "      let trip_havelo = 1" \
+                "      let trip_fa = trip_f" \
+                "    else" \
+                "      if trip_lo <= $lo * (1 + 1e-9)" \
+                "        echo \"TRIP_BRACKET lo $hist\"" \
+                "        quit 4" \
+                "      end" \
+                "      let trip_hi = trip_lo" \
+                "      let trip_fb = trip_f" \
+                "      let trip_havehi = 1" \
+                "      let trip_lo = trip_lo / (trip_g ^ (2 * trip_k))" \
+                "      let trip_k = trip_k * 4" \
+                "    end" \
+                "  else" \
+                "    if trip_hi > $hi" \
+                "      let trip_hi = $hi" \
+                "    end" \
+                "    let trip_r = trip_hi" \
+                [istepblock "    " $hist hi $rname {*}$ev] \
+                "    if trip_one = 0" \
+                "      let trip_havehi = 1" \
+                "      let trip_fb = trip_f" \
+                "    else" \
+                "      if trip_hi >= $hi * (1 - 1e-9)" \
+                "        echo \"TRIP_BRACKET hi $hist\"" \
+                "        quit 4" \
+                "      end" \
+                "      let trip_lo = trip_hi" \
+                "      let trip_fa = trip_f" \
+                "      let trip_hi = trip_hi * (trip_g ^ (2 * trip_k))" \
+                "      let trip_k = trip_k * 4" \
+                "    end" \
+                "  end" \
+                "end"
+        }
+        set first 0
         lappend lines \
-            "let trip_lo = $lo" \
-            "let trip_hi = $hi" \
-            "let trip_r = trip_lo" \
-            [istepblock "" $hist lo {*}$ev] \
-            "if trip_one = 0" \
-            "  echo \"TRIP_BRACKET lo $hist\"" \
-            "  quit 4" \
-            "end" \
-            "let trip_fa = trip_f" \
-            "let trip_r = trip_hi" \
-            [istepblock "" $hist hi {*}$ev] \
-            "if trip_one = 1" \
-            "  echo \"TRIP_BRACKET hi $hist\"" \
-            "  quit 4" \
-            "end" \
-            "let trip_fb = trip_f" \
             "let trip_n = 0" \
             "let trip_last = 0" \
             "while trip_hi / trip_lo - 1 > $res" \
@@ -589,7 +655,7 @@ proc tripsearch::ideck {header netlist body measure name save tran threshold one
             "    let trip_x = trip_xb - trip_m" \
             "  end" \
             "  let trip_r = exp(trip_x)" \
-            [istepblock "  " $hist mid {*}$ev] \
+            [istepblock "  " $hist mid $rname {*}$ev] \
             "  if trip_one = 1" \
             "    let trip_lo = trip_r" \
             "    let trip_fa = trip_f" \
@@ -668,46 +734,70 @@ proc tripsearch::iparse {log status threshold one lo hi steps tstop ngslog lf re
             set read [reads $v $threshold $one]
             puts $lf [format "%-8s %-3s R = %12.6g ohm  decision %12.6g  interpolant %+12.6g  reads %d" \
                 $hist $tag $r $v $fv $read]
-            set st [expr {[dict exists $state $hist] ? [dict get $state $hist] : {}}]
-            set n [llength $st]
-            switch -- $tag {
-                lo {
-                    if {$n != 0} { error "tripsearch: $hist: lo step out of order; log $ngslog" }
-                    if {abs($r - $lo) > 1e-5 * $lo} {
-                        error "tripsearch: $hist: lo step ran at R = $r ohm, not $lo ohm; log $ngslog"
-                    }
-                    if {$read != 1} {
-                        error "tripsearch: bracket does not hold: at lo = $r ohm the read is 0 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
-                    }
-                    set st [list $lo $hi 0]
+            # The state of a history: {known lo, known hi, middle steps, first step seen}.
+            if {![dict exists $state $hist]} {
+                if {$tag ne "lo"} {
+                    error "tripsearch: $hist: its first step is not a lo step; log $ngslog"
                 }
-                hi {
-                    if {$n != 3 || [lindex $st 2] != 0} { error "tripsearch: $hist: hi step out of order; log $ngslog" }
-                    if {abs($r - $hi) > 1e-5 * $hi} {
-                        error "tripsearch: $hist: hi step ran at R = $r ohm, not $hi ohm; log $ngslog"
+                if {$hist eq [lindex $order 0] && abs($r - $lo) > 1e-5 * $lo} {
+                    error "tripsearch: $hist: lo step ran at R = $r ohm, not $lo ohm; log $ngslog"
+                }
+                set st [list {} {} 0]
+            } else {
+                set st [dict get $state $hist]
+            }
+            lassign $st tlo thi k
+            if {$r < $lo * (1 - 1e-9) || $r > $hi * (1 + 1e-9)} {
+                error "tripsearch: $hist: a step at R = $r ohm lies outside the bracket $lo .. $hi ohm; log $ngslog"
+            }
+            switch -- $tag {
+                lo - hi {
+                    if {$k > 0} {
+                        error "tripsearch: $hist: a $tag step after a middle step; log $ngslog"
                     }
-                    if {$read != 0} {
-                        error "tripsearch: bracket does not hold: at hi = $r ohm the read is 1 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
+                    if {$hist eq [lindex $order 0]} {
+                        if {$tag eq "lo" && $read != 1} {
+                            error "tripsearch: bracket does not hold: at lo = $r ohm the read is 0 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
+                        }
+                        if {$tag eq "hi" && $read != 0} {
+                            error "tripsearch: bracket does not hold: at hi = $r ohm the read is 1 (history $hist, decision $v, threshold $threshold, 1 is $one); log $ngslog"
+                        }
+                        if {$tag eq "hi" && abs($r - $hi) > 1e-5 * $hi} {
+                            error "tripsearch: $hist: hi step ran at R = $r ohm, not $hi ohm; log $ngslog"
+                        }
                     }
-                    lset st 2 1
                 }
                 mid {
-                    if {$n != 3 || [lindex $st 2] < 1} { error "tripsearch: $hist: middle step before the bracket's ends; log $ngslog" }
-                    lassign $st tlo thi k
-                    if {$k > $steps} {
-                        error "tripsearch: $hist: more than $steps middle steps; log $ngslog"
+                    if {$tlo eq "" || $thi eq ""} {
+                        error "tripsearch: $hist: middle step before the bracket's ends; log $ngslog"
                     }
                     if {!($r > $tlo * (1 + 1e-9) && $r < $thi * (1 - 1e-9))} {
                         error "tripsearch: $hist: a middle step at R = $r ohm lies outside the bracket $tlo .. $thi ohm; log $ngslog"
                     }
-                    if {$read} { set tlo $r } else { set thi $r }
-                    set st [list $tlo $thi [incr k]]
+                    incr k
+                    if {$k > $steps} {
+                        error "tripsearch: $hist: more than $steps middle steps; log $ngslog"
+                    }
                 }
                 default { error "tripsearch: unknown step tag in '$m'; log $ngslog" }
             }
+            # Every read 1 lies below every read 0: the known ends close in.
+            if {$read} {
+                if {$thi ne "" && $r >= $thi} {
+                    error "tripsearch: $hist: R = $r ohm reads 1 above $thi ohm, which read 0; log $ngslog"
+                }
+                if {$tlo eq "" || $r > $tlo} { set tlo $r }
+            } else {
+                if {$tlo ne "" && $r <= $tlo} {
+                    error "tripsearch: $hist: R = $r ohm reads 0 below $tlo ohm, which read 1; log $ngslog"
+                }
+                if {$thi eq "" || $r < $thi} { set thi $r }
+            }
+            set st [list $tlo $thi $k]
             dict set state $hist $st
         } elseif {[regexp {^TRIP_IRESULT (\S+) (\S+) (\S+)$} $m -> hist rlo rhi]} {
-            if {![dict exists $state $hist] || [lindex [dict get $state $hist] 2] < 1} {
+            if {![dict exists $state $hist] || [lindex [dict get $state $hist] 0] eq ""
+                    || [lindex [dict get $state $hist] 1] eq ""} {
                 error "tripsearch: result of history '$hist' without its steps; log $ngslog"
             }
             if {![finite $rlo] || ![finite $rhi]} {
@@ -722,7 +812,7 @@ proc tripsearch::iparse {log status threshold one lo hi steps tstop ngslog lf re
             }
             set r [expr {sqrt($tlo * $thi)}]
             puts $lf [format "%-8s bracket %.6g .. %.6g ohm, trip %.6g ohm, %d middle steps" $hist $tlo $thi $r \
-                [expr {[lindex [dict get $state $hist] 2] - 1}]]
+                [lindex [dict get $state $hist] 2]]
             dict set results $hist $r
         } elseif {[regexp {^TRIP_BRACKET (lo|hi) (\S+)$} $m -> side hist]} {
             error "tripsearch: bracket does not hold at $side (history $hist); log $ngslog"

@@ -71,6 +71,7 @@ expect_fail body_syntax_error {ngspice error} [list -body $t/syntax.sp]
 expect_fail body_line_ignored {ngspice error.*not a valid} [list -body $t/ignored.sp]
 expect_fail body_sets_header_param {sets .param vdd, which the header sets} \
     [list -body $t/redefines_vdd.sp]
+expect_fail body_two_rcell {more than one resistor whose value is \{rcell\}} [list -body $t/tworcell.sp]
 expect_fail body_without_rcell {no resistor whose value is \{rcell\}} [list -body $t/norcell.sp]
 expect_fail measure_beyond_transient {decision measure failed at the lo step} \
     {-measure {meas tran dec FIND v(tap) AT=80n}}
@@ -129,6 +130,10 @@ proc expect_hist {name order expected} {
 }
 expect_hist hist_ab {a b} {a 47e3 b 37e3}
 expect_hist hist_ba {b a} {a 47e3 b 37e3}
+# A later history starts from the one before and moves its ends out as far as the given
+# bracket: rtop = 45k puts its trip at 15 kOhm, below the bracket's 20 kOhm.
+expect_fail hist_later_beyond_bracket {bracket does not hold at lo \(history b\)} [dict merge $interp \
+    [list -body $t/hist.sp -histories {a {rtop 13k} b {rtop 45k}}]]
 expect_fail hist_without_interp {needs -interp} [list -body $t/hist.sp -histories {a {rtop 13k}}]
 expect_fail hist_odd_list {TAG \{PARAM VALUE} [dict merge $interp {-histories {a}}]]
 expect_fail hist_tag_garbled {not a lower-case name} [dict merge $interp {-histories {A-1 {rtop 13k}}}]

@@ -193,3 +193,13 @@ transients with the bracket's ends: both histories cost 14 transients, each run 
 of 190 (the decision is DOUT 5 ns after LAT opens). The reads still set the bracket; the
 interpolant only places steps. A clamp of a tenth of the bracket's width from its ends first
 kept the straddling step from landing (the ladder test took 7 steps, then 5 with a fiftieth).
+
+**N33. A trip sample still took 67 s of CPU (14 transients of 166 ns).** Cause: each step set
+the cell by `alterparam rcell` and `reset`, which expand the whole netlist with the kit's models
+again: about 2.5 s a step against 1.4 s of transient (measured with `rusage all` on one step at
+tt). Fixes: the step alters the resistor itself (`alter rox0 = R`, no reset; the same decisions
+to the last digit at 96, 96.5 and 97 kOhm); the transients' step ceiling is 2 ns instead of
+TSTEP's 0.5 ns (trip 96.735 against 96.73 kOhm); and a later history starts from the trip of
+the one before, with ends 0.45 % apart that move out only when they read the wrong way (two
+transients where the histories agree). 21 s a sample at tt, nominal, both histories.
+

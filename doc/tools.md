@@ -7,13 +7,18 @@ opening comment of its source file; the file now opens with its title and points
 
 The cell resistance at which a read flips, found inside one ngspice run: by bisection on
 log(R), or, with -interp, by false position on an interpolant (the section "false position"
-in the source says how), for one or more histories.
+in the source says how), for one or more histories. The first history searches the given
+bracket; each later one starts from the trip of the one before (ends 0.9 of the resolution
+apart, moved out 4, 16, 64 ... times as far while they read the wrong way, never past the
+given bracket).
 
 One run a sample: the deck includes the header (models, .temp, .option seed, .params) and the
 netlist (leaf subcircuits), then the circuit body, whose resistor {rcell} stands for the cell.
-Its .control block evaluates the bracket's ends, then bisects: alterparam rcell = R; reset;
-tran; meas; if/else on the decision. ngspice draws mismatch once a run and keeps it across
-alterparam and reset, so every step sees the same sample.
+Its .control block evaluates the bracket's ends, then bisects: alter the {rcell} resistor to R
+(`alter NAME = R`: no re-expansion of the netlist, which alterparam and reset would cost, about
+2.5 s a step with the kit's models); tran; meas; if/else on the decision. ngspice draws
+mismatch once a run and keeps it across alter, alterparam and reset, so every step sees the
+same sample. A history's parameters are set by alterparam and reset, once a history.
 
 The read "1" is the low-resistance read. -one says on which side of the threshold the
 decision value lies for a "1": above (default) or below. The bracket must hold: "1" at lo,
