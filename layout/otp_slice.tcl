@@ -132,10 +132,10 @@ proc rail {kind y} {
     global W
     hw m1 $y 0 $W 0.48
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
-    # an n-tap stays 0.18 inside the n-well, which runs from edge to edge
-    set e [expr {$kind eq "p" ? 0 : 0.18}]
-    hw $d $y $e [expr {$W-$e}] 0.41
-    hw $c $y 0.3 [expr {$W-0.3}] 0.17
+    # taps stop 0.32 short of the edges, so that the implants around them (0.125) keep their
+    # 0.38 spacing to the next slice's; the n-well runs from edge to edge
+    hw $d $y 0.32 [expr {$W-0.32}] 0.41
+    hw $c $y 0.45 [expr {$W-0.45}] 0.17
     hw li $y 0.22 [expr {$W-0.22}] 0.33
     hw mcon $y 0.35 [expr {$W-0.35}] 0.17
 }
