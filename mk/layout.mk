@@ -24,4 +24,5 @@ $(SLICE_GDS): layout/otp_slice.tcl
 
 layout-png: doc/otp_slice_layout.png
 doc/otp_slice_layout.png: $(SLICE_GDS) tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py $< $@
+	$(PYTHON_EXE) tools/layout_png.py $< $@ \
+	  --source "drawn by layout/otp_slice.tcl of commit $$(git log -1 --format=%h -- layout/otp_slice.tcl 2>/dev/null || echo unknown)"
