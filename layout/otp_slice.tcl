@@ -26,7 +26,10 @@ units microns
 cellname create otp_slice
 load otp_slice
 
-set W 20.0            ;# column pitch: slices abut at x = 0 and x = W
+# Column pitch: the mirror row, 18 units at 1.05 um (a poly contact fits in the gap between two
+# units), and ten columns of 2 um in the sense-amplifier rows (a device, its two source/drain
+# jogs and a free metal2 lane midway to the next column). Slices abut at x = 0 and x = W.
+set W 20.0
 
 # ---- painting ---------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -158,6 +161,8 @@ set yMCS [expr {$Y0+31.6}];  set yMB3 [expr {$Y0+31.4}]
 set yBL [expr {$Y0+35.0}]
 set yCSEL [expr {$Y0+35.6}]; set yPARK [expr {$Y0+36.4}]
 set yWP [expr {$Y0+37.2}];   set yVBT [expr {$Y0+38.0}]
+# cell pitch along BL: the word line on metal1 over the access gate's pad, 0.14 um from the
+# vias on the blocking and antifuse gates of the cell above (1.44 um at least)
 set yCell15 [expr {$Y0+39.5}]; set cellpitch 1.5
 # columns of the sense-amplifier rows
 proc col {k} { expr {1.0 + 2.0*$k} }
@@ -371,7 +376,6 @@ foreach i {6 10 14} {
 # dummy gates: contact in the outer gap, metal1 down to the source rail
 foreach {i x} [list 0 0.55 17 [expr {$W-0.55}]] {
     set yc [expr {$yMU-3.0}]
-    rect poly [expr {$x-0.165}] [expr {$yc-0.3}] [expr {$x+0.225*($i==0?1:-1)+0.0}] [expr {$yc+0.3}]
     rect poly [expr {min($x-0.165,[mxc $i])}] [expr {$yc-0.3}] [expr {max($x+0.165,[mxc $i])}] [expr {$yc+0.3}]
     sq pc $x $yc 0.17
     rect li [expr {$x-0.085}] [expr {$yc-0.165}] [expr {$x+0.085}] [expr {$yc+0.165}]
