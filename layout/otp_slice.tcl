@@ -18,9 +18,10 @@
 #           at each end; bus VREFN over it | VSS rail
 #   bleed MB1..MB3, column select MCS and park switch MPK; buses CSEL, PARK, WP, VBT
 #   the 16 cells, cell 15 at the bottom, one word line WLr on metal1 over each
-# Wiring: metal1 for pads, rails and horizontal tracks; metal2 for every vertical run ("lanes",
-# on the x of a gate, of a source or drain jog at +-0.55, or midway between two columns);
-# metal3 for the buses that cross the slice; metal4 for the capacitor plates.
+# Wiring: metal1 for pads, short stubs to the rails, the rails and horizontal tracks; metal2 for
+# the vertical runs ("lanes", on the x of a gate, of a source or drain jog at +-0.55, or midway
+# between two columns); metal3 for the buses that cross the slice; metal4 for the capacitor
+# plates' leads.
 drc off
 units microns
 cellname create otp_slice
