@@ -8,6 +8,9 @@ slice_access: word line to latched data, a 500 kOhm normal read, the drawn slice
 * t_access_ns: from word line 0 at 50 % of VDD (rising, read 2, after 100 ns) to DOUT's last
 * rise through 90 % of VDD, with DOUT checked high at the end (settled_dout_v).
 .param r1=1G runs=1G vrs1=0 vrs=0
+* The biases are schematics beside the drawn slice, not cells of its configuration.
+.include $ROOT/build/netlist/otp_refgen.spice
+.include $ROOT/build/netlist/otp_btdiv.spice
 .include $ROOT/benches/column.inc
 ROX0 af0 0 500k
 .control
