@@ -351,8 +351,9 @@ ROX252 af252 0 1G
 ROX253 af253 0 1G
 ROX254 af254 0 1G
 ROX255 af255 0 1G
-* every output latch starts with DOUT low, as after a reset
-.ic v(xcore.xs0.xsa.y1)={vdd} v(xcore.xs1.xsa.y1)={vdd} v(xcore.xs2.xsa.y1)={vdd} v(xcore.xs3.xsa.y1)={vdd} v(xcore.xs4.xsa.y1)={vdd} v(xcore.xs5.xsa.y1)={vdd} v(xcore.xs6.xsa.y1)={vdd} v(xcore.xs7.xsa.y1)={vdd} v(xcore.xs8.xsa.y1)={vdd} v(xcore.xs9.xsa.y1)={vdd} v(xcore.xs10.xsa.y1)={vdd} v(xcore.xs11.xsa.y1)={vdd} v(xcore.xs12.xsa.y1)={vdd} v(xcore.xs13.xsa.y1)={vdd} v(xcore.xs14.xsa.y1)={vdd} v(xcore.xs15.xsa.y1)={vdd}
+* The output latches need no initial condition: read 1 writes each one (the complement of
+* read 2's word) before the timed read. An .ic would name the latch's inner node, whose name
+* differs between the schematic and the extracted slice.
 .control
 set num_threads=1
 save v(xcore.wl5) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -4,8 +4,11 @@
 * line, is tied to VSS for reading (its program driver is later work). AF0..AF255 bring out each
 * cell's antifuse node for the bench's oxide resistors only: cell (word r, bit c) is AF<16r+c>.
 * The control lines arrive from the sequencer's output drivers (kit buffers, in otp_seq_cosim).
-* Wire loads are estimates: a word line crosses 16 columns (about 100 um), the control and bias
-* lines run along 16 sense amplifiers (about 150 um).
+* Inside the array every line is the drawn slices' own: word lines, control and bias lines run
+* across each slice from edge to edge and join by abutment, and the benches simulate the slices
+* as extracted. The wire loads below are estimates of the runs outside the array only: from the
+* decoder to the array's edge (about 20 um) and from the sequencer's drivers, the reference and
+* the divider to it (about 50 um), at 0.13 fF/um.
 * Supply ports are VDDM, VPPM and VSS: in a long subcircuit call ngspice takes a node named vdd or
 * vpp for the .param of that name (design note N4), so no hand-written level uses those names.
 .subckt otp_core A0 A1 A2 A3 WLEN CSEL PARK PRE_N SAE LAT RSEL
@@ -79,31 +82,31 @@ XS14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 XS15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF15 AF31 AF47 AF63 AF79 AF95 AF111 AF127 AF143 AF159 AF175 AF191 AF207 AF223 AF239 AF255
 + VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT15 VDDM VSS otp_slice
-* estimated wire: each word line over 16 columns
-CWWL0 WL0 VSS 13f
-CWWL1 WL1 VSS 13f
-CWWL2 WL2 VSS 13f
-CWWL3 WL3 VSS 13f
-CWWL4 WL4 VSS 13f
-CWWL5 WL5 VSS 13f
-CWWL6 WL6 VSS 13f
-CWWL7 WL7 VSS 13f
-CWWL8 WL8 VSS 13f
-CWWL9 WL9 VSS 13f
-CWWL10 WL10 VSS 13f
-CWWL11 WL11 VSS 13f
-CWWL12 WL12 VSS 13f
-CWWL13 WL13 VSS 13f
-CWWL14 WL14 VSS 13f
-CWWL15 WL15 VSS 13f
-* estimated wire: control and bias lines along 16 sense amplifiers and clamps
-CWCSEL CSEL VSS 20f
-CWPARK PARK VSS 20f
-CWPRE PRE_N VSS 20f
-CWSAE SAE VSS 20f
-CWLAT LAT VSS 20f
-CWRSEL RSEL VSS 20f
-CWVREFN VREFN VSS 20f
-CWVCLAMP VCLAMP VSS 20f
-CWVBT VBT VSS 30f
+* estimated wire: each word line from its driver to the array (about 20 um)
+CWWL0 WL0 VSS 3f
+CWWL1 WL1 VSS 3f
+CWWL2 WL2 VSS 3f
+CWWL3 WL3 VSS 3f
+CWWL4 WL4 VSS 3f
+CWWL5 WL5 VSS 3f
+CWWL6 WL6 VSS 3f
+CWWL7 WL7 VSS 3f
+CWWL8 WL8 VSS 3f
+CWWL9 WL9 VSS 3f
+CWWL10 WL10 VSS 3f
+CWWL11 WL11 VSS 3f
+CWWL12 WL12 VSS 3f
+CWWL13 WL13 VSS 3f
+CWWL14 WL14 VSS 3f
+CWWL15 WL15 VSS 3f
+* estimated wire: control and bias lines from their drivers to the array (about 50 um)
+CWCSEL CSEL VSS 6.5f
+CWPARK PARK VSS 6.5f
+CWPRE PRE_N VSS 6.5f
+CWSAE SAE VSS 6.5f
+CWLAT LAT VSS 6.5f
+CWRSEL RSEL VSS 6.5f
+CWVREFN VREFN VSS 6.5f
+CWVCLAMP VCLAMP VSS 6.5f
+CWVBT VBT VSS 6.5f
 .ends
