@@ -1,65 +1,108 @@
-Otptrim: cases of the second review of the plan
-================================================
+Otptrim: the design review table
+================================
 
-Three cases were found by reading the plan and the specification after its first review
-(docs/review.md holds R1-R12). Each was checked against the circuit as built, with the shortest
-simulation that shows it; each one held for the plan. Their runs and rows are named below.
+One row for each finding of the reviews (../shared/design-review.md: R1-R12 on the plan, R13-R14
+on the first circuit, R15-R19 on the plan for the later steps) and for the three cases of the
+plan's second review, each with the run, row or test that shows it. Which runs passed, at which
+corners, is in the README's results, with the run that made them; nothing here claims more than
+the bench named was built to show.
 
-Case 1: the reference after a range change
-------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 56 14
 
-The plan let the replica clamp scale with the range. That would move the replica's bit-line
-voltage by n*Vt*ln(1/k) and so I_ref by a quarter or more, and VREFN (several pF fed by a diode
-of a few microamps) could not follow in the two cycles between RSEL and the decision; no bench
-read a sensitive cell right after a range change.
+   * - id
+     - finding, in short
+     - shown by
+     - status
+   * - R1
+     - output latch closed on the precharge edge; bridges drove 32 gates with no driver
+     - read_checker, read_mixed (rows checker, mixed): the sequencer (rtl/otp_seq.sv) drops LAT at E6, one cycle before WLEN, SAE and PRE_N at E7; every control line leaves the sequencer through a kit buffer (spice/otp_seq_cosim.spice); reset drops VALID. The directed sequencer test (tests/rtl/otp_seq_tb.sv) and the co-simulation smoke test (tests/sim/seq_cosim.sp) check the edge order and fail a sequencer whose latch closes a cycle early (make seq-fault-check).
+     - built; the self-checking bench against the model (seq_bench) not yet: it comes with the real-number model
+   * - R2
+     - reference not settled at the first read after reset and after a range change
+     - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold each settling time under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26).
+     - built
+   * - R3
+     - access measured at the SA node; a 1 GOhm read resolves late
+     - access (t_access_ns, t_access0_ns): word line at 50 % to DOUT settled, with the output latch transparent from E4; the latch resolves at SAE (E3) for every cell, so t_access0 is no longer a C*V/I tail.
+     - built
+   * - R4
+     - BL drained to 0 V by a "1" read, tail current in the next read
+     - leak (ratio_leak): a transient that reads a 5 kOhm row and then the 1 GOhm row, taken at the decision; the latch is cut from SN while it regenerates (ISO), and a bleed (otp_clamp MB1-MB3, switched by PARK) parks BL between reads.
+     - built
+   * - R5
+     - BT becomes the clamp at fs, -40 C
+     - margin prints v_bl_v and bt_overdrive_v (V_GS - V_T of the selected BT) at every corner; VCLAMP tracks the clamp's V_GS (otp_refgen MD), and the BT is in the replica.
+     - built
+   * - R6
+     - deciding columns kick VREFN and VCLAMP; single-SA benches cannot see it
+     - read_mixed at every corner and in both ranges, with the aggressor words 13 and 14; the dummy clamp cascodes each mirror output, MSR keeps the mirror saturated through the latch phase, CCL and CRN decouple VCLAMP and VREFN.
+     - built
+   * - R7
+     - margin ratio falls at ss/fs; one small unit gives 13-15 % sigma
+     - margin_500k (30 samples, 3 sigma, every corner): k_n is one 0.5 / 8 um unit of 16 in the diode, each a separate matched instance.
+     - built
+   * - R8
+     - read current lacked terms; gates idling at mid-rail
+     - supply (i_read_ua) covers both ranges; only LAT-gated input pairs read the SA's nodes; the figure states that the sequencer's logic is left out while it runs by d_cosim.
+     - built; the routed sequencer netlist in the supply bench not yet: it comes with the real-number model
+   * - R9
+     - CI time
+     - The README's CI table (each bench's core-minutes on this machine, the whole .ci/run on 8 cores and under taskset -c 0,1); whole-macro decks use KLU and a 5 ns step ceiling (N9, N27); the cost cuts of R14 and R18.
+     - built; see R14
+   * - R10
+     - verify trip spread by res corner and temperature; stretch out of reach
+     - verify_trip (30 samples, 3 sigma, every corner), verify_trip_stretch printed; R_ref of the same unit as the other poly resistors, centred in 60-160 kOhm.
+     - built
+   * - R11
+     - divider current at res low, -40 C; output latch loaded one node only
+     - supply prints i_vpp_ua; the divider is 2 x about 220 kOhm; the output latch loads A and B with one equal gate each (otp_sa MM1, MM2).
+     - built
+   * - R12
+     - sf/fs reasons swapped
+     - the corners are the locked ones, with the corrected reasons; margin_leak and verify_trip run at all five.
+     - built
+   * - R13
+     - the verify trip depended on what the column read before (the output latch's stored data set the gate load on A and B)
+     - Fixed at the cause (N29): the output latch's input nfets are sourced at VSS under a drain-side LAT switch. Bench trip searches both histories in each sample's one run (benches/trip_circuit.sp): row verify_trip after a 5 kOhm "1", the project's row verify_trip_after0 after a 1 GOhm "0", 30 samples at every corner. `make trip-history` (doc/trip-history.md) records the trip nominal at every corner after a "1" and a "0" read, with and without a range change, and the normal range's trip in both histories. Rows read_500k_after0 (margin: a 500 kOhm read whose output latch held a "0") and read_1g_after1 (leak: a 1 GOhm read after a 5 kOhm "1", 125 C), every sample.
+     - built
+   * - R14
+     - CI cost, measured on a loaded host
+     - Cut at the source: the trip search alters the cell's resistor instead of re-expanding the netlist, places its steps by false position and starts a later history from the one before (N32, N33); the whole-macro benches' cuts (N34 on). The README gives each bench's core-minutes and the whole .ci/run in a clean clone under taskset -c 0,1 and on all cores.
+     - built; see the README
+   * - R15
+     - a schematic-only fault patch on a drawn block leaves the extraction unchanged or breaks LVS
+     - The planted circuit fault patches the layout script and the schematic together (tests/faults), so that LVS passes and the extraction carries the slip; the layout fault (tests/faults/layout_tail_via.patch) is caught by lvs in signoff/otp_slice.toml.
+     - built
+   * - R16
+     - @m probes name no device once the slice is extracted; a deck that includes the slice's schematic would keep it
+     - margin and leak are command benches (benches/probed.tcl) that find each compared device and inner net in $SIGNOFF_NETLIST by its terminal nets (tools/devfind.tcl, tests in tests/devfind) and fail on no match or several; the trip bench finds its inner nets the same way. `make probe-compare` showed the new figures equal the @m figures on the schematic within 0.0 % at the five corners. No bench or level includes spice/otp_slice.spice: otp_slice is a listed cell with its layout, and each command bench logs which view it simulated (flat: extracted).
+     - built
+   * - R17
+     - access is set by the clock, so a model with currents wrong by 2x still matches
+     - Rows on figures that depend on the currents: comes with the model.
+     - not yet: the model step
+   * - R18
+     - the two-core budget does not close with the cuts named
+     - The README's budget table, bench by bench, in two-core minutes, with the cut that pays for each and the next step's additions.
+     - built; see the README
+   * - R19
+     - a reset synchroniser moves the end of the warm-up by two edges
+     - Comes with the synchroniser.
+     - not yet: the sequencer step
+   * - C1
+     - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
+     - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.
+     - built
+   * - C2
+     - the idle bit line creeps up
+     - A PARK-switched bleed in each column parks BL between reads; the margin bench reads its first 500 kOhm cell straight out of the settled idle: the project's row margin_500k_idle.
+     - built
+   * - C3
+     - warm-up from power-up
+     - The read benches start from 0 V supplies and take their first read right after the warm-up; the 1:4 fold into a 64-unit diode (N26). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner.
+     - built
 
-As built the refgen does not depend on the range at all: RSEL reaches each column only through
-drain switches. The case still held in a smaller form. Cutting the 15 verify units' drains let
-them fall to 0 V, and their gate charge pulled VREFN down 13 mV, which took more than 100 ns to
-recover: the verify trip right after a normal read was 102.0 kOhm against 95.6 kOhm after a
-verify read (tt, nominal). Fixed by steering those units to a dump clamp in the normal range,
-and by holding the mirror saturated through the latch phase (design notes N7 and N8); the two
-trips now agree within a few tenths of a percent.
-
-Rows that keep it: verify_trip (its bench reads a normal cell first, so every trip is taken
-right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read),
-and read_mixed, whose range alternates on every read.
-
-Case 2: the idle bit line creeps up
------------------------------------
-
-In idle nothing but leakage loads the bit line, so the source-follower clamp lets it creep up
-towards VCLAMP - V_T over about a millisecond; the first 500 kOhm read after a long idle then
-starts with the cell side drawing almost nothing. As built each column has a bleed (three long
-nfets off VREFN, about a quarter of a mirror unit) switched on by PARK between reads, which
-parks BL near the level of a 1 GOhm read; PARK falls with the word line, so the bleed never adds
-to a sensed current.
-
-Row that keeps it: the column benches start from their operating point, which is the settled end
-of an idle of any length. The margin bench reads its first 500 kOhm cell straight out of it and
-prints ratio_500k_idle beside ratio_500k; the project's row margin_500k_idle holds it to the
-same limit as margin_500k (at least 2 at 3 sigma, every corner).
-
-Case 3: warm-up from power-up
------------------------------
-
-Refgen and btdiv have no reset, so a bench that starts from the operating point and releases
-RST_N finds the bias nodes settled and justifies any warm-up count. On the chip VDD and VPP rise
-first; VBT charges through about 110 kOhm into its decoupling.
-
-As built the read benches start from 0 V: VDD and VPP ramp in 200 ns, RST_N rises at 205 ns,
-and the first read of each pattern is taken right after the sequencer's 128-cycle warm-up. The
-benches print the settling of VREFN, VCLAMP and VBT from the start of the ramp and the time at
-which BUSY falls; the macro's documentation states that RST_N stays low until both supplies are
-in range.
-
-The case held, and more than the plan expected: from 0 V, VREFN (about 270 unit gates, 6-7 pF)
-rises at the diode's current over its capacitance, not with its small-signal time constant. At
-the 1:1 fold it needed 2.7 us, longer than the warm-up, and the first reads of a word of 1 GOhm
-cells came out 0xFFFF (supply bench, tt). The fold is now 1:4 into a 64-unit diode (design note
-N26): VREFN settles 0.97-1.34 us after the start of the ramp and BUSY falls at 1.48 us, over the
-five corners (read_checker, the run named in the README).
-
-Rows that keep it: checker and mixed (their first read follows power-up and warm-up directly),
-and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt, which hold the warm-up's
-slack over each settling time at zero or more at every corner.
+Cases C1-C3 were found by reading the plan and the specification after its first review,
+and each was checked against the circuit with the shortest simulation that shows it.
