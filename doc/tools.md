@@ -208,6 +208,52 @@ SPICE read: a line starting with + continues the line before (comment lines betw
 are skipped); * starts a comment line; $ or ; after a blank starts an inline comment; a
 token holding = (or after params:) and all that follows it are parameters.
 
+## netcap (tools/netcap.tcl)
+
+Each net's wire capacitance in an extracted SPICE netlist, and the difference of matched pairs.
+
+A capacitor loads both of its nets: a net's total is the sum of every C element with an end on
+it, coupling to other nets included (Magic's extraction writes the wiring as C elements, Cw0,
+Cw1, ..., to VSS and between nets; devices, the MIM capacitors among them, are X instances and
+take no part). A capacitor with both ends on one net loads nothing and counts for neither.
+
+```
+  tclsh tools/netcap.tcl NETLIST [-subckt NAME] [-pair A B]... [-to "NET ..."] [-within PCT FF] [NET ...]
+  package require netcap        (or source this file)
+  set nc [netcap::load NETLIST ?SUBCKT?]
+  netcap::total   $nc NET                 -> farads
+  netcap::between $nc A B                 -> farads (0 when no capacitor joins them)
+  netcap::pair    $nc A B ?{PCT FF}?      -> {CA CB DIFF PCT ?LIMIT within|over?}, fF and %
+```
+
+Prints, in fF, a heading (the file, the subcircuit, the number of capacitors and the sum of
+those that join two nets), then one line a named net (every net when none is named and no pair
+is given), then one line a pair:
+```
+  # netcap: <file>, subcircuit <name>, <n> capacitors, <sum> fF in all
+  net <name> <C> fF
+  pair <a> <b> <Ca> <Cb> fF diff <Ca-Cb> fF <percent of the larger total> % [limit <L> fF within|over]
+    to <net> <Ca,net> <Cb,net> fF diff <d> fF          (one line a net of -to, under each pair)
+```
+With -within PCT FF a pair is within when its difference is at most the larger of PCT % of the
+larger total and FF; the tool exits 3 when a pair is over (the table is printed first). Names
+match without regard to case and are printed as the netlist spells them. `make slice-pairs`
+prints the drawn slice's pairs.
+
+Without -subckt the file's capacitors must all lie in one subcircuit (or all outside any); with
+it, only that subcircuit's are read. Values are SPICE numbers: a mantissa, an exponent, a scale
+(t g meg k mil m u n p f a, any case) and any unit letters after it (14fF is 14 fF; 15F is 15 fF,
+as SPICE reads it). A capacitor may carry m= (a multiplier) and ic=; any other parameter is
+refused.
+
+Any doubt is an error on stderr, exit status 1 and no figure: a missing or unreadable file, no
+capacitor in it, capacitors in several subcircuits with none named, a subcircuit that is not
+there, a garbled line (a capacitor with no value, a value that is not a number or has an unknown
+scale, a parameter that is not read, a continuation with nothing to continue, a .subckt with no
+name or no .ends, a nested .subckt), and a net, pair or -to net with no capacitor on it. A wrong
+command line exits 2. SPICE read as devfind reads it: + continues a line, * starts a comment
+line, $ or ; after a blank starts an inline comment.
+
 ## probecompare (tools/probecompare.tcl)
 
 The figures of benches margin and leak as benches/probed.tcl takes them (devices.
