@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1220 150 0 1 {name=l37 lab=VSS}
 T {Replica path, each device the column's own: MRCL clamp, MRCS
 column select and MRAT access (gates at VDD, as CSEL and a word
 line are when on), MRBT blocking (gate VBT).} 1260 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RREF W=0.35 L=91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RREF W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l38 lab=RAF}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1200 300 0 0 {name=l40 lab=VSS}
