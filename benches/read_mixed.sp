@@ -17,6 +17,8 @@ save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(d
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
 tran 1n 4.7u 0 5n
+* The run's cost: time points (accepted, rejected), iterations, analysis time.
+rusage time tranpoints accept rejected traniter
 wrdata read_mixed.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 meas tran vrefn_f FIND v(xtop.xcore.vrefn) AT=1485n

@@ -17,6 +17,8 @@ set num_threads=1
 save i(VDD) i(VPP) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 1n 2.3u 0 5n
+* The run's cost: time points (accepted, rejected), iterations, analysis time.
+rusage time tranpoints accept rejected traniter
 wrdata supply.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 meas tran ivdd AVG i(VDD) FROM=1490n TO=2290n
