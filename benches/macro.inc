@@ -3,7 +3,11 @@
 * in 200 ns; RST_N stays low until both are in range and rises at 205 ns, between clock edges;
 * the sequencer then holds BUSY for its 128 warm-up cycles while VREFN, VCLAMP and VBT settle,
 * and takes the first read at 1490 ns (the stimulus file's tfirst). Every input comes from a
-* source through 100 Ohm into the macro's pin; the clock has 200 ps edges.
+* source through 100 Ohm into the macro's pin; the clock has 200 ps edges. Every edge, the clock's
+* and the inputs', is centred on its time (50 % there), and the inputs change with the clock's
+* falling edge (reset at 205 ns, the stimulus at E0 - tck/2), so that they add no breakpoints of
+* their own (after each breakpoint ngspice restarts the step at a tenth of the last step or of the
+* gap to the next breakpoint, whichever is less).
 * The including deck adds the pattern's oxide resistors and the read stimulus (build/cases).
 * Supply nodes are vddm and vppm, never vdd or vpp: in a long subcircuit call ngspice takes a
 * node named as a .param (vdd, vpp) for that parameter's value (design note N4).
@@ -15,7 +19,7 @@ RVDD vddm_s vddm 1
 VPP vppm_s 0 PWL(0 0 {tramp} {vpp})
 RVPP vppm_s vppm 100
 VCLK clk_s 0 PULSE(0 {vdd} {tck-0.1n} 0.2n 0.2n {tck/2-0.2n} {tck})
-VRST rst_s 0 PWL(0 0 {trst} 0 {trst+0.2n} {vdd})
+VRST rst_s 0 PWL(0 0 {trst-0.1n} 0 {trst+0.1n} {vdd})
 RCLK clk_s clk 100
 RRST rst_s rst_n 100
 RRD rd_s rd 100

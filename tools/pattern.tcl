@@ -26,9 +26,11 @@
 # between each antifuse node AF and ground.
 #
 # stim: PWL voltage sources VRD, VA0..VA3, VVERIFY on nodes rd_s, a0_s..a3_s, verify_s, between
-# 0 and {vdd} (the bench's .param). Every input starts low; an edge starts at the time given
-# here and takes 0.2 ns. A and VERIFY take read k's values at E0_k - tck/2 and hold them until
-# read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
+# 0 and {vdd} (the bench's .param). Every input starts low; an edge takes 0.2 ns and is centred
+# on the time given here (its 50 % point there; an edge at time 0 starts there), as the benches'
+# clock edges are centred on theirs: an edge at E0_k - tck/2 falls together with the clock and
+# adds no breakpoint of its own. A and VERIFY take read k's values at E0_k - tck/2 and hold them
+# until read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
 # the sequencer ignores RD during its warm-up and takes it at its first idle edge, E0_0; for
 # k >= 1 it is high from E0_k - tck/2 to E0_k + tck/2. A comment line "* tstop <seconds>" gives
 # the stimulus's end, the last E0 + 10*tck.
@@ -290,7 +292,8 @@ proc pattern::oxide {patpath out cmdline} {
 }
 
 # A PWL source for a 0 / {vdd} signal that starts low, from its edges {time level} (level 0
-# or 1) in time order; each edge starts at its time. The last level holds to tstop.
+# or 1) in time order; each edge is centred on its time, except one at time 0, which starts
+# there. The last level holds to tstop.
 proc pattern::pwl {name node edges tstop} {
     variable edge
     set lv [list 0 "{vdd}"]
@@ -301,12 +304,15 @@ proc pattern::pwl {name node edges tstop} {
         lassign $e t to
         if {$t == 0 && [llength $pts] == 1} {
             # An edge at time 0 starts from the first point.
-        } elseif {$t <= $last} {
-            fail "internal: edges of $name overlap at [ns $t]"
+            set t0 0.0
         } else {
-            lappend pts [list [ns $t] [lindex $lv $level]]
+            set t0 [expr {$t - $edge / 2.0}]
+            if {$t0 <= $last} {
+                fail "internal: edges of $name overlap at [ns $t]"
+            }
+            lappend pts [list [ns $t0] [lindex $lv $level]]
         }
-        set last [expr {$t + $edge}]
+        set last [expr {$t0 + $edge}]
         lappend pts [list [ns $last] [lindex $lv $to]]
         set level $to
     }
@@ -376,7 +382,7 @@ proc pattern::stim {schedpath out tfirst tck trd0 cmdline} {
     set lines [header $cmdline [list $schedpath]]
     lappend lines \
         "* The sequencer's inputs for [llength $reads] reads: tfirst [ns $tfirst], tck [ns $tck], RD from [ns $trd0]." \
-        "* Levels 0 and {vdd} (the bench's .param), 0.2 ns edges starting at the times below." \
+        "* Levels 0 and {vdd} (the bench's .param), 0.2 ns edges centred on the times below." \
         "* Read k samples at E0_k = tfirst + 10*k*tck; A and VERIFY change at E0_k - tck/2." \
         [format "* tstop %.12g" $tstop]
     lappend lines {*}$comments

@@ -219,8 +219,8 @@ if {$status != 0} {
 # Default trd0 = 0: RD rises from the first point.
 set out2 [file join $work stim two.sp]
 lassign [tool stim $cases/two.sched $out2 -tfirst 100n -tck 10n] status o err
-report [expr {$status == 0 && [string first "VRD rd_s 0 PWL(\n+ 0 0   0.2n {vdd}   105n {vdd}   105.2n 0" [readtext $out2]] >= 0}] \
-    stim_rd_default "RD from 0 to E0_0 + tck/2 = 105n"
+report [expr {$status == 0 && [string first "VRD rd_s 0 PWL(\n+ 0 0   0.2n {vdd}   104.9n {vdd}   105.1n 0" [readtext $out2]] >= 0}] \
+    stim_rd_default "RD from 0 (an edge at time 0 starts there) to E0_0 + tck/2 = 105n (centred)"
 
 # ngspice in a work folder; returns the log's text, or an error.
 proc ngspice {dir deck} {
@@ -242,25 +242,31 @@ proc ngspice {dir deck} {
 
 # --- stim in ngspice: input levels at chosen times, worked by hand from tests/pattern/cases/stim4.sched
 set sdir [file join $work stim]
+# Each edge is centred on its time: half-way (0.5) there, the old level 0.1 ns before it, the new
+# one 0.1 ns after it (an edge 0.1 ns late or early, or one that starts at its time, fails).
 set probes {
-    10n   0 0 0 0 0 0
-    19.9n 0 0 0 0 0 0
-    20.3n 1 0 0 0 0 0
-    94.9n 1 0 0 0 0 0
-    95.3n 1 1 0 1 0 0
+    10n    0 0 0 0 0 0
+    19.9n  0 0 0 0 0 0
+    20n    0.5 0 0 0 0 0
+    20.1n  1 0 0 0 0 0
+    94.9n  1 0 0 0 0 0
+    95n    1 0.5 0 0.5 0 0
+    95.1n  1 1 0 1 0 0
     104.9n 1 1 0 1 0 0
-    105.3n 0 1 0 1 0 0
-    150n  0 1 0 1 0 0
+    105n   0.5 1 0 1 0 0
+    105.1n 0 1 0 1 0 0
+    150n   0 1 0 1 0 0
     194.9n 0 1 0 1 0 0
-    195.3n 1 0 1 0 1 1
+    195.1n 1 0 1 0 1 1
     204.9n 1 0 1 0 1 1
-    205.3n 0 0 1 0 1 1
+    205.1n 0 0 1 0 1 1
     294.9n 0 0 1 0 1 1
-    295.3n 1 0 1 0 1 0
-    305.3n 0 0 1 0 1 0
-    395.3n 1 1 1 0 0 1
-    405.3n 0 1 1 0 0 1
-    499n  0 1 1 0 0 1
+    295n   0.5 0 1 0 1 0.5
+    295.1n 1 0 1 0 1 0
+    305.1n 0 0 1 0 1 0
+    395.1n 1 1 1 0 0 1
+    405.1n 0 1 1 0 0 1
+    499n   0 1 1 0 0 1
 }
 set lines [list "* stimulus test: tools/pattern.tcl stim on tests/pattern/cases/stim4.sched" \
     ".param vdd=1.8" ".include stim4.sp" ".control" "set num_threads=1" "tran 0.05n 500n"]
