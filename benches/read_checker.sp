@@ -13,6 +13,10 @@ read_checker: the whole macro reads the checker pattern, 16 words in each range,
 .include $ROOT/build/cases/read_checker_stim.sp
 .control
 set num_threads=1
+* With any XSPICE 'A' device (the sequencer's bridges and d_cosim) ngspice lowers the truncation
+* error tolerance of the whole circuit from 7 to 1; those devices hold no analog state, so the
+* transistors keep the default of every other bench here (access, margin, leak, trip).
+set xtrtol=7
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
