@@ -7,7 +7,9 @@ read_checker: the whole macro reads the checker pattern, 16 words in each range,
 * the bias nodes from the start of the supply ramp (the last time before the first read that each
 * was below 99 % of its value then), ready_ns, the time at which BUSY falls after the warm-up
 * count, and the warm-up's slack over each settling time.
-.option klu bypass=1
+* No device bypass: it left the bias nodes' slow settling behind by up to 5 % (VBT, read_checker
+* at tt: 740 ns with bypass, 703 ns without, trtol 1 or 7 alike) for a few per cent of CPU time.
+.option klu bypass=0
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/checker_rox.sp
 .include $ROOT/build/cases/read_checker_stim.sp

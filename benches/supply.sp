@@ -8,7 +8,9 @@ supply: VDD current of back-to-back reads at 10 MHz, whole macro
 * runs by d_cosim and draws nothing here: it is left out of this figure until its routed netlist
 * is simulated with the kit's cell SPICE. Also printed: the idle current before the first read
 * (1400-1480 ns) and I(VPP) in read. The post command checks the 8 words read.
-.option klu bypass=1
+* No device bypass: it left the bias nodes' slow settling behind by up to 5 % (VBT, read_checker
+* at tt: 740 ns with bypass, 703 ns without, trtol 1 or 7 alike) for a few per cent of CPU time.
+.option klu bypass=0
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/mixed_rox.sp
 .include $ROOT/build/cases/supply_stim.sp
