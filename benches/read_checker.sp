@@ -7,16 +7,24 @@ read_checker: the whole macro reads the checker pattern, 16 words in each range,
 * the bias nodes from the start of the supply ramp (the last time before the first read that each
 * was below 99 % of its value then), ready_ns, the time at which BUSY falls after the warm-up
 * count, and the warm-up's slack over each settling time.
-.option klu bypass=1
+* No device bypass: it left the bias nodes' slow settling behind by up to 5 % (VBT, read_checker
+* at tt: 740 ns with bypass, 703 ns without, trtol 1 or 7 alike) for a few per cent of CPU time.
+.option klu bypass=0
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/checker_rox.sp
 .include $ROOT/build/cases/read_checker_stim.sp
 .control
 set num_threads=1
+* With any XSPICE 'A' device (the sequencer's bridges and d_cosim) ngspice lowers the truncation
+* error tolerance of the whole circuit from 7 to 1; those devices hold no analog state, so the
+* transistors keep the default of every other bench here (access, margin, leak, trip).
+set xtrtol=7
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
 tran 1n 4.7u 0 5n
+* The run's cost: time points (accepted, rejected), iterations, analysis time.
+rusage time tranpoints accept rejected traniter
 wrdata read_checker.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 meas tran vrefn_f FIND v(xtop.xcore.vrefn) AT=1485n

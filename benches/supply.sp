@@ -8,15 +8,23 @@ supply: VDD current of back-to-back reads at 10 MHz, whole macro
 * runs by d_cosim and draws nothing here: it is left out of this figure until its routed netlist
 * is simulated with the kit's cell SPICE. Also printed: the idle current before the first read
 * (1400-1480 ns) and I(VPP) in read. The post command checks the 8 words read.
-.option klu bypass=1
+* No device bypass: it left the bias nodes' slow settling behind by up to 5 % (VBT, read_checker
+* at tt: 740 ns with bypass, 703 ns without, trtol 1 or 7 alike) for a few per cent of CPU time.
+.option klu bypass=0
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/cases/mixed_rox.sp
 .include $ROOT/build/cases/supply_stim.sp
 .control
 set num_threads=1
+* With any XSPICE 'A' device (the sequencer's bridges and d_cosim) ngspice lowers the truncation
+* error tolerance of the whole circuit from 7 to 1; those devices hold no analog state, so the
+* transistors keep the default of every other bench here (access, margin, leak, trip).
+set xtrtol=7
 save i(VDD) i(VPP) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 1n 2.3u 0 5n
+* The run's cost: time points (accepted, rejected), iterations, analysis time.
+rusage time tranpoints accept rejected traniter
 wrdata supply.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 meas tran ivdd AVG i(VDD) FROM=1490n TO=2290n

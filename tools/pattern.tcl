@@ -243,7 +243,8 @@ proc pattern::oxide {patpath out cmdline} {
 }
 
 # A PWL source for a 0 / {vdd} signal that starts low, from its edges {time level} (level 0
-# or 1) in time order; each edge starts at its time. The last level holds to tstop.
+# or 1) in time order; each edge is centred on its time, except one at time 0, which starts
+# there. The last level holds to tstop.
 proc pattern::pwl {name node edges tstop} {
     variable edge
     set lv [list 0 "{vdd}"]
@@ -254,12 +255,15 @@ proc pattern::pwl {name node edges tstop} {
         lassign $e t to
         if {$t == 0 && [llength $pts] == 1} {
             # An edge at time 0 starts from the first point.
-        } elseif {$t <= $last} {
-            fail "internal: edges of $name overlap at [ns $t]"
+            set t0 0.0
         } else {
-            lappend pts [list [ns $t] [lindex $lv $level]]
+            set t0 [expr {$t - $edge / 2.0}]
+            if {$t0 <= $last} {
+                fail "internal: edges of $name overlap at [ns $t]"
+            }
+            lappend pts [list [ns $t0] [lindex $lv $level]]
         }
-        set last [expr {$t + $edge}]
+        set last [expr {$t0 + $edge}]
         lappend pts [list [ns $last] [lindex $lv $to]]
         set level $to
     }
@@ -329,7 +333,7 @@ proc pattern::stim {schedpath out tfirst tck trd0 cmdline} {
     set lines [header $cmdline [list $schedpath]]
     lappend lines \
         "* The sequencer's inputs for [llength $reads] reads: tfirst [ns $tfirst], tck [ns $tck], RD from [ns $trd0]." \
-        "* Levels 0 and {vdd} (the bench's .param), 0.2 ns edges starting at the times below." \
+        "* Levels 0 and {vdd} (the bench's .param), 0.2 ns edges centred on the times below." \
         "* Read k samples at E0_k = tfirst + 10*k*tck; A and VERIFY change at E0_k - tck/2." \
         [format "* tstop %.12g" $tstop]
     lappend lines {*}$comments

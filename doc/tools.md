@@ -80,6 +80,7 @@ for a wrong command line), and no figure.
 The read benches' test patterns (read_checker, read_mixed), turned into the bench's oxide
 resistors and the sequencer's input stimulus, and the check of what the macro read.
 
+
 ```
   tclsh tools/pattern.tcl oxide PATTERN OUT
   tclsh tools/pattern.tcl stim SCHEDULE OUT -tfirst T -tck T [-trd0 T]
@@ -106,9 +107,11 @@ oxide: a SPICE fragment of 256 resistors "ROX<i> af<i> 0 <ohms>", i = 16*word + 
 between each antifuse node AF and ground.
 
 stim: PWL voltage sources VRD, VA0..VA3, VVERIFY on nodes rd_s, a0_s..a3_s, verify_s, between
-0 and {vdd} (the bench's .param). Every input starts low; an edge starts at the time given
-here and takes 0.2 ns. A and VERIFY take read k's values at E0_k - tck/2 and hold them until
-read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
+0 and {vdd} (the bench's .param). Every input starts low; an edge takes 0.2 ns and is centred
+on the time given here (its 50 % point there; an edge at time 0 starts there), as the benches'
+clock edges are centred on theirs: an edge at E0_k - tck/2 falls together with the clock and
+adds no breakpoint of its own. A and VERIFY take read k's values at E0_k - tck/2 and hold them
+until read k+1's change. RD is high from trd0 (default 0) to E0_0 + tck/2 for the first read, since
 the sequencer ignores RD during its warm-up and takes it at its first idle edge, E0_0; for
 k >= 1 it is high from E0_k - tck/2 to E0_k + tck/2. A comment line "* tstop <seconds>" gives
 the stimulus's end, the last E0 + 10*tck.
