@@ -1,33 +1,5 @@
 // otp_seq: read sequencer of the Otptrim macro (16 words x 16 bits, antifuse OTP).
-//
-// One clock (100 MHz, 10 ns a state), asynchronous active-low reset rst_n. Every output is a
-// flip-flop, so the control lines into the array never glitch.
-//
-// Edges are counted from E0, the rising edge at which rd = 1 is sampled while idle (busy = 0):
-//   E0         a_q <= a, rsel <= verify, busy <= 1, valid <= 0
-//   E(T_WL)    wlen <= 1, park <= 0          word line up; the bit-line bleed stops
-//   E(T_REL)   pre_n <= 1                    sense amplifier released: its nodes integrate
-//   E(T_SAE)   sae <= 1                      regenerative latch enabled
-//   E(T_LATON) lat <= 1                      output latch transparent, once the SA has resolved
-//   E(T_LATOFF) lat <= 0                     output latch holds DOUT before anything is released
-//   E(T_END)   wlen <= 0, sae <= 0, pre_n <= 0, park <= 1, valid <= 1, busy <= 0
-// A read takes T_END + 1 cycles: the next rd is accepted at E(T_END + 1) at the earliest.
-//
-// Idle: wlen 0, park 1, csel 1, pre_n 0, sae 0, lat 0; a_q and rsel keep their last values;
-// valid stays 1 until the next read is accepted.
-// In reset (rst_n low): all of the idle levels, except csel = 0 (array isolated), busy = 1,
-// valid = 0, rsel = 0, a_q = 0.
-// After rst_n rises, csel goes to 1 at the first rising edge, and busy stays 1 while the bias
-// nodes settle: rd is ignored at the first WARMUP rising edges, busy falls at the WARMUP-th, and
-// the first read can start at edge WARMUP + 1. rd during warm-up or during a read is ignored
-// (no queueing).
-//
-// Safety: LAT falls at least one cycle before WLEN, SAE and PRE_N are released, for any legal
-// parameter values; the order T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END is checked at
-// elaboration. LAT opens after SAE: the output latch's input gates sit on the SA's nodes, and
-// opening it while they integrate kicks them by tens of millivolts, data-dependently.
-// rst_n is used as it comes (no synchroniser here): its release must meet the flip-flops'
-// recovery and removal times, as the benches' reset edges, placed between clock edges, do.
+// Timing, idle and reset levels, and the order checked at elaboration: doc/sequencer.md.
 `timescale 1ns / 1ps
 
 module otp_seq #(

@@ -1,14 +1,5 @@
 // otp_seq_cosim: otp_seq as ngspice's d_cosim sees it (Icarus route, simulation="ivlng").
-//
-// d_cosim takes the top module's ports in order and hands each vector to SPICE most significant
-// bit first, so one input vector and one output vector keep the mapping in one place:
-//   din  = {a[3:0], verify, rd, rst_n, clk}                         din[0]  = clk
-//   dout = {valid, busy, rsel, lat, sae, pre_n, csel, park, wlen, a_q[3:0]}   dout[0] = a_q[0]
-// In the d_cosim instance (spice/otp_seq_cosim.spice) the first element of each vector is its
-// most significant bit: [a3 a2 a1 a0 verify rd rst_n clk] and
-// [valid busy rsel lat sae pre_n csel park wlen a_q3 a_q2 a_q1 a_q0].
-// WARMUP and the step parameters pass through; the build uses the defaults unless told
-// otherwise (iverilog -P otp_seq_cosim.WARMUP=N).
+// Its port vectors and their bit order: doc/sequencer.md (otp_seq_cosim).
 `timescale 1ns / 1ps
 
 module otp_seq_cosim #(
