@@ -75,17 +75,17 @@ C {devices/lab_pin.sym} 1220 150 0 1 {name=l37 lab=VSS}
 T {Replica path, each device the column's own: MRCL clamp, MRCS
 column select and MRAT access (gates at VDD, as CSEL and a word
 line are when on), MRBT blocking (gate VBT).} 1260 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RREF W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RREF W=0.35 L=84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l38 lab=RAF}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1200 300 0 0 {name=l40 lab=VSS}
-T {RREF: 91 / 0.35 um, the width of RC and RT1-RT4 (about 85 kOhm
+T {RREF: 84 / 0.35 um, the width of RC and RT1-RT4 (about 78 kOhm
 at tt). With the k = 1 verify mirror the verify trip is about R_ref;
 the res corner and the tc (+0.51e-3/K) move it by -18 % (res low,
--40 C) to +20 % (res high, 125 C), R10. 91 um centres the 3-sigma
-spread of the trip (about 7.7 % sigma) in 60-160 kOhm: 30 samples
-gave 67.8 kOhm (fs) and 147.2 kOhm (sf) at 3 sigma, nominal trip
-96.7 kOhm at tt (trip bench, both histories).} 1280 270 0 0 0.2 0.2 {}
+-40 C) to +20 % (res high, 125 C), R10. The length centres the
+3-sigma spread of the trip in 60-160 kOhm on the extracted slice:
+at 88 um 30 samples gave 68.3 kOhm (fs, sigma 4.9 %) and 153.5 kOhm
+(sf, sigma 9.2 %) at 3 sigma; 84 um scales both by 0.955.} 1280 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MP1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l42 lab=RD}
