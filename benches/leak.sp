@@ -24,7 +24,7 @@ ROX0 af0 0 1G
 .control
 set num_threads=1
 save v(dout) v({@bl}) {@cl}[id] {@dc}[id]
-tran 0.5n 200n
+tran 0.5n 200n 0 1n
 * read 2: E0 = 120 ns, SAE at 150 ns, DOUT held from 170 ns
 meas tran icol FIND {@cl}[id] AT=149.9n
 meas tran iref FIND {@dc}[id] AT=149.9n

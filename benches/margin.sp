@@ -31,7 +31,7 @@ ROX0 af0 0 500k
 set num_threads=1
 save v(dout) v({@bl}) v(vbt) v(af0) v({@a}) v({@b}) {@cl}[id]
 + {@dc}[id] {@bt0}[vth]
-tran 0.5n 200n
+tran 0.5n 200n 0 1n
 meas tran icell1 FIND {@cl}[id] AT=39.9n
 meas tran iref1 FIND {@dc}[id] AT=39.9n
 meas tran vdout1 FIND v(dout) AT=85n

@@ -305,6 +305,7 @@ proc probed::main {argv} {
         fail "ngspice not found on PATH"
     }
     set status 0
+    tripsearch::spiceinit $workdir
     cd $workdir
     if {[catch {exec ngspice -b $deckfile >& $ngslog} msg eopts]} {
         set ec [dict get $eopts -errorcode]

@@ -52,6 +52,16 @@ proc tripsearch::reads {value threshold one} {
     return [expr {$value < $threshold ? 1 : 0}]
 }
 
+# The work folder's .spiceinit, which ngspice reads from the folder it runs in: one thread, and
+# the settings under which signoff runs its own decks (the kit's models expand about 3 times
+# faster with ngbehavior=hsa and no model check: 2.4 s against 8.6 s for the column, measured
+# on one transient of bench trip's deck).
+proc tripsearch::spiceinit {dir} {
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    close $f
+}
+
 proc tripsearch::checkfile {what path} {
     if {$path eq ""} {
         error "tripsearch: no $what file given"
@@ -324,6 +334,7 @@ proc tripsearch::run {args} {
         # warning) stays there; the deck names its files by absolute path.
         set status 0
         set here [pwd]
+        spiceinit $workdir
         cd $workdir
         set failed [catch {exec {*}$ngcmd -b $deckfile >& $ngslog} msg eopts]
         cd $here
