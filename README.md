@@ -2,17 +2,17 @@
 
 Otptrim is a 256-bit antifuse one-time-programmable memory macro on SKY130 (sky130A), 16 words
 of 16 bits, that holds the trim and calibration codes of an automotive sensor interface. A word
-reads in one access of about 31 ns (word line to latched data; 30.3-30.6 ns over the corners), from -40 to 125 C on a
+reads in one access of about 31 ns (word line to latched data), from -40 to 125 C on a
 1.62-1.98 V supply, in a normal range or a tighter program-verify range selected by a pin. The
 cell is the three-transistor gate-oxide antifuse (antifuse, thick-oxide blocking transistor,
 access transistor); the sense path is ratiometric, so that the trip resistance tracks the bit
 line's clamp voltage and, in the verify range, neither the supply nor the cell's on-resistance
 moves it.
 
-This release is the first whole circuit: every analog block as transistors (schematics), with
-the read sequencer that runs them. The drawn slice, the real-number model, the sequencer's
-flow and self-checking bench come next; what is not built or not met yet is listed in
-`signoff/pending`.
+Built: every analog block as transistors, the read sequencer that runs them, and the column
+slice drawn in Magic, which every bench simulates as extracted from its layout. The real-number
+model, the sequencer's flow and its self-checking bench are not built yet; what is not built or
+not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -59,25 +59,48 @@ A read takes 8 cycles (80 ns) from the edge that samples RD; reads can follow ea
 31 ns later. After reset the macro holds BUSY for 128 cycles while its always-on reference
 settles.
 
-## Where the circuit departs from the plan
+## Design choices
 
-Each change has its cause in docs/design-notes.md.
+Each has its cause in doc/design-notes.md.
 - Sense amplifier: the input nfets are cascodes (gate ISO) that hold both clamps in saturation
   while the latch nodes integrate for one cycle; SAE, one cycle after release, cuts them and fires
   a separate latch (N1, N5). Verify capacitors (MIM, pfet-switched) keep the verify swing like the
   normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8).
-- Read sequence: PRE_N rises at E2, SAE at E3 and LAT at E4 (the plan had SAE and LAT at E2): the
-  output latch opens once the latch has resolved (N2). LAT still falls at E6, one cycle before
-  WLEN, SAE and PRE_N are released at E7 (R1).
+- The output latch's input nfets sit with their sources at VSS under a drain-side LAT switch, so
+  the gate load that they put on the latch nodes does not depend on the data stored: the
+  decision is free of the previous read's data (N29, design review R13).
+- Read sequence: PRE_N rises at E2, SAE at E3 and LAT at E4: the output latch opens once the
+  latch has resolved (N2). LAT falls at E6, one cycle before WLEN, SAE and PRE_N are released at
+  E7 (R1).
 - otp_clamp has two more ports, PARK and VREFN, for the bit-line bleed that parks BL between reads
   (the second review's case 2); the sequencer has a PARK output that falls with the word line.
 - The verify mirror units are steered to a dump clamp in the normal range instead of being cut
   (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
   warm-up from power-up (N26).
+- The drawn slice is mirror-symmetric about its centre line, so that the two sides of the sense
+  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref is centred for the
+  extracted slice (N30).
 - The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
   (spice/otp_seq_cosim.spice), at the boundary between the logic and the core.
 - The hand-written levels name their supply ports VDDM and VPPM, and the benches' supply nodes are
   vddm and vppm (N4).
+
+## The drawn slice
+
+`layout/otp_slice.tcl` draws otp_slice in Magic (`make layout`, build/gds/otp_slice.gds), with
+the kit's devices from Magic's own generators and every wire painted by the script: 16 cells on
+one bit line at a 1.5 um pitch, the clamp with its column select and bleed, and the sense
+amplifier with its dummy clamp and the column's 16 mirror units in one row, dummy units at both
+ends. The matched pairs (clamp and dummy clamp, MNA/MNB, MP1/MP2) sit between dummies. The slice
+is 20.00 x 71.41 um (1428.2 um2, signoff's otp_slice.area_um2); slices abut at a 20 um column
+pitch, the word lines and the shared lines running from edge to edge. `signoff run
+signoff/otp_slice.toml` checks DRC (KLayout and Magic), LVS against spice/otp_slice.spice, the
+capacitance-only extraction and the slice's own row, slice_access, on the extracted slice alone
+(refgen and btdiv as its schematic biases).
+
+![otp_slice](doc/otp_slice_layout.png)
+
+doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`make layout-png`).
 
 ## Results
 
@@ -141,55 +164,45 @@ this view; its drivers (kit buffers) are in the figure.
 The project needs:
 - **signoff** (on this kind of machine's PATH): the project's sign-off command. It runs the
   project's benches at the five corners of `signoff/otptrim.limits.toml`, with fixed-seed
-  mismatch where a row asks for it, and holds each figure to the specification. Its last line is
-  its verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything that
-  failed stands in `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim (Icarus route), Icarus Verilog 13, xschem, Tcl 8.6, GNU
-  make, and the sky130A kit under `$PDK_ROOT`.
+  mismatch where a row asks for it, and holds each figure to the specification; for the drawn
+  slice (`signoff/otp_slice.toml`) it also runs DRC, LVS and the extraction that the benches
+  simulate. Its last line is its verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
+  means that everything that failed stands in `signoff/pending`.
+- ngspice 45 with XSPICE and d_cosim (Icarus route), Icarus Verilog 13, xschem, Magic, Tcl 8.6,
+  GNU make, and the sky130A kit under `$PDK_ROOT`; KLayout's Python module for the layout's PNG.
 
 ## Building and testing
 
-- `make build`: netlists from the xschem schematics (build/netlist), the sequencer for d_cosim
-  (build/rtl), the bench cases (build/cases).
+- `make build`: netlists from the xschem schematics (build/netlist), the drawn slice
+  (build/gds/otp_slice.gds), the sequencer for d_cosim (build/rtl), the bench cases (build/cases).
 - `make`: build, then the main job: both patterns read by the whole macro at 27 C, each word
   printed against the expected one.
-- `make test`: what CI runs (`.ci/run` calls it): build, the project's own tests (trip search,
-  read checker, access extraction, sequencer, decoder), `signoff run` on every configuration in
-  `signoff/`, then `signoff/pending`.
-- `make unit-test`: the project's own tests only.
+- `make test`: what CI runs (`.ci/run` calls it): build, the project's own tests, `signoff run`
+  on every configuration in `signoff/`, then `signoff/pending`.
+- `make unit-test`: the project's own tests only (trip search, pattern and read checker, access
+  extraction, device finder, net capacitance, crossings reader, sequencer, decoder).
+- Records, not part of CI, each writing its table to doc/: `make crossings` (doc/crossings.md,
+  the column's and the decoder's shortest benches at the crossings of the ranges),
+  `make trip-history` (doc/trip-history.md, the trip after each history and range),
+  `make probe-compare` (the margin and leak figures against the former @m probes, schematic),
+  `make slice-pairs` (the drawn slice's matched nets' wire capacitance), `make layout-png`.
+
+Usage and formats of the project's measurements are in doc/tools.md; the sequencer's timing in
+doc/sequencer.md.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | xschem/ | the six leaf cells, drawn in xschem, with the reason for each size beside the device |
-| spice/ | the levels above, hand-written: otp_slice (a column), otp_core, otptrim; the sequencer's d_cosim wrapper |
+| spice/ | the levels above, hand-written: otp_slice (a column, the drawn block's schematic), otp_core, otptrim; the sequencer's d_cosim wrapper |
+| layout/ | the Magic script that draws otp_slice |
 | rtl/ | the read sequencer (SystemVerilog) and its d_cosim wrapper |
-| benches/ | the ngspice decks and the trip command bench |
-| tools/ | the project's measurements: trip search, pattern and read checker, access extraction |
-| tests/ | their tests, the patterns and read schedules (tests/cases), the planted faults |
-| signoff/ | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
-| docs/ | design notes (each failure met, its cause and fix) and the review table (R1-R12) |
-| doc/ | the cases of the plan's second review |
+| benches/ | the ngspice decks and the command benches (trip, probed) |
+| records/ | the corners and bench bodies of the records (crossings, trip history) |
+| tools/ | the project's measurements: trip search, pattern and read checker, access extraction, device finder, net capacitance, crossings, layout PNG |
+| tests/ | their tests, the patterns and read schedules (tests/cases), the planted faults (tests/faults) |
+| signoff/ | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
+| doc/ | design notes (each failure met, its cause and fix), the review table, tools and sequencer notes, the records, the layout PNG |
 
-## CI cost
-
-Measured on this machine (8 cores), each bench by `signoff sim signoff/otptrim.toml BENCH` at the
-corners named, CPU time of the ngspice runs; the whole CI's wall time is from `.ci/run` in a
-clean clone (the run named under Results).
-
-| bench | runs in CI | core-minutes |
-|---|---|---|
-| read_checker | 5 corners, one run each (4.7 us of the whole macro from power-up) | 11.3 at tt; 51.3 for ss, ff, sf, fs |
-| read_mixed | 5 corners | 11.4 at tt; 52.7 for ss, ff, sf, fs |
-| supply | tt | 8.0 |
-| trip | 5 corners x 30 samples, 12 transients a sample | about 10-13 a corner |
-| margin | 5 corners x 30 samples | about 1.5 a corner |
-| leak | 5 corners x 30 samples, at 125 C | about 1.4 a corner |
-| access | 5 corners, one run each | about 0.7 a corner |
-| fault sa_dout_pullup_length | access at 5 corners in a patched copy | under 1 minute of wall time |
-| project tests (make unit-test) | once | about 1.5 |
-
-A whole-macro read costs 11-14 core-minutes, over the plan's budget of 8 (R9): it stands in
-`signoff/pending`. The whole `.ci/run` took 2072 s (34.5 minutes) in the run named under
-Results: the project's tests, then `signoff run` (spec 1964 s, the planted fault 41 s).
+CI_COST_SECTION

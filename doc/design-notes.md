@@ -95,7 +95,35 @@ Cause: the old trip had been centred (N28) in the history that loaded A more. Fi
 (from 98). Nominal, both histories (`signoff sim signoff/otptrim.toml trip --samples 0`): tt 96.7,
 ss 81.5, ff 118.8, sf 119.3, fs 79.3 kOhm. With 30 samples: sf 92.2-147.2 kOhm at 3 sigma
 (sigma 9.2 kOhm), fs 67.8-91.3 kOhm (`signoff sim ... trip --corner sf|fs --samples 30`):
-13 % of room below and 9 % above.
+13 % of room below and 9 % above. Once the slice was drawn (N34) the spread moved up again:
+at 88 um, 68.3 kOhm (fs, sigma 4.9 %) to 153.5 kOhm (sf, sigma 9.2 %); R_ref is now 84 um, which
+scales both by 0.955; the README's run gives the figures at 84 um.
+
+**N34. The drawn slice's sense-amplifier nodes were unequal (first drawing).** Wire capacitance
+from the extraction: A 8.45 fF against B 9.67 fF, KA 5.36 against KB 6.33, SN 0.82 against SR
+3.16 (SR also carried the keeper MSR's drain run), Y1 4.99 against Y2 4.38. The verify trip at
+tt moved from 96.7 kOhm (schematic) to 105.3 kOhm, and the latch nodes' capacitance estimate in
+the margin bench rose from 4.8 to 10.9 fF on A. Cause: the two halves were routed as they came,
+with control buses crossing one side only. Fix: the sense amplifier and the clamp pair are drawn
+as mirror images about the slice's centre line, with single equal lanes for A and B, mirrored
+capacitor leads, and dummy metal where one side must carry a run the other has not (a 1.8 um SN
+stub over the VDDM rail against MSR's pads on SR; a Y2 stub lane against the output inverter's
+gate lane on Y1). Every pair now within 0.015 fF (tools/netcap.tcl, `make slice-pairs`); the
+trip at tt came back to 101.7 kOhm. What is left of the rise comes from SR's absolute
+capacitance (1.9 fF), which the reference current must discharge after release: with every wire
+capacitor removed from a copy of the extraction the trip was 97.8 kOhm, with SR and X alone kept
+103.6 kOhm. R_ref was then cut to 84 um (N30) rather than the keeper moved.
+
+**N35. The first drawing failed DRC and LVS on the way.** Magic crashed on the tenth identical
+`gencell` followed by a delete: each distinct device is now generated once and placed with
+`getcell`. Jog bars narrower than the via pads left metal1 notches beside taller device pads:
+jog bars are 0.32 um tall. Two vias of one net 0.45 um apart on one track broke metal spacing:
+the track proc joins pads closer than 0.5 um. Gate vias 0.115 um from the source and drain pads:
+moved 0.05 um out. The n-tap at the slice's edge broke the well's enclosure, and abutted slices'
+tap implants left 0.03 um gaps: taps stop 0.32 um short of the edges. The two mirror dummies'
+gate contacts stopped short of the VSS rail (LVS counted 62 nfets against 60): the metal runs
+down to the rail. Saving with a path renamed the top cell to ./otp_slice, and a FIXED_BBOX in
+the wrong units gave a 4000 um box: the script writes the GDS, then saves by name, with no box.
 
 ## Benches and tools
 
@@ -174,7 +202,7 @@ Fix: one array per field and a loop over (time, value) pairs; back to the origin
 each clock edge costs about 17 time points of the whole circuit, idle or not (1 us of idle: 3,460
 points and 151 s; the same with the clock stopped: 280 points and 18 s), and the clock input
 buffer's own edge added more. Fixes: device bypass (`.option bypass=1`; the access time moved by
-0.1 ps), a 5 ns step ceiling, the sequencer's input pins loaded by an estimated 5 fF each
+0.1 ps; since withdrawn, N38), a 5 ns step ceiling, the sequencer's input pins loaded by an estimated 5 fF each
 instead of a kit buffer (the logic behind them is the d_cosim model, which reads the pin's
 voltage), and reset released at 205 ns, right after the supply ramp, instead of 405 ns.
 
@@ -202,4 +230,40 @@ to the last digit at 96, 96.5 and 97 kOhm); the transients' step ceiling is 2 ns
 TSTEP's 0.5 ns (trip 96.735 against 96.73 kOhm); and a later history starts from the trip of
 the one before, with ends 0.45 % apart that move out only when they read the wrong way (two
 transients where the histories agree). 21 s a sample at tt, nominal, both histories.
+
+**N36. Device probes could not survive extraction (design review R16).** margin and leak read
+the clamps' drain currents with @m probes, which name devices that extraction renumbers, and
+column.inc's .ic named the output latch's inner nodes: on a flat netlist ngspice only warns
+("IC on non-existent node ... ignored") and drops it. Fix: benches/probed.tcl finds each device
+and inner net in $SIGNOFF_NETLIST by its terminal nets (tools/devfind.tcl) and treats that
+warning as an error; the trip bench resolves its inner nets the same way. On the way: signoff
+lists a listed cell's children again inside otp_slice, so a second definition that matches the
+first is read once and one that differs is an error; nets joined only to R, C or V elements
+were missed until every element's nets were read; a flat net name holding '/' was split until
+the walk used a separator of its own.
+
+**N37. The access bench failed on the extracted core with ".ic syntax error".** Cause: its .ic
+named every column's output latch node by the schematic's hierarchy (xcore.xs0.xsa.y1), which
+the flat extraction names xcore.xs0.xsa_y1. Fix: no .ic; read 1 writes every output latch
+before the timed read 2.
+
+**N38. The whole-macro benches spent a third of their time points on tolerances nobody set.**
+Causes: with any XSPICE device in the circuit (the sequencer's bridges and d_cosim) ngspice
+lowers the truncation-error tolerance of the whole circuit from 7 to 1 ("Reducing trtol to 1
+for xspice 'A' devices"); the stimulus edges started at E0 - tck/2 while the clock's falling
+edge was centred there, two breakpoints 0.1 ns from the clock's; and device bypass left the
+slow bias nodes behind (VBT's settling at tt 740 ns with bypass against 703 ns without, at sf
+VCLAMP 728 against 1025 ns; a run to 1.5 us at trtol 1 without bypass agrees with the latter
+within 0.15 ns). Fixes: `set xtrtol=7` (the transistors keep the default of every other bench),
+every edge centred on its time, bypass off. read_checker at tt: 26,586 time points to 17,002,
+1063 to 764 CPU seconds (schematic, measured against a rerun of the old deck under the same
+load). A smooth clock with no breakpoints was tried and refused: the error control put no point
+on its edges, so the sequencer would miss them.
+
+**N39. The command benches expanded the kit's models three times more slowly than signoff's
+decks.** Cause: ngspice reads .spiceinit from the folder it runs in, and signoff writes its own
+(ngbehavior=hsa, ng_nomodcheck) only where its decks run. Fix: tools/tripsearch.tcl and
+benches/probed.tcl write that .spiceinit into their work folder: 2.4 s against 8.6 s of
+expansion for the column (one transient of bench trip, loaded machine); margin 7.1 s against
+12.1 s a run.
 
