@@ -70,7 +70,7 @@ the bench named was built to show.
    * - R14
      - CI cost, measured on a loaded host
      - Cut at the source: the trip search alters the cell's resistor instead of re-expanding the netlist, places its steps by false position and starts a later history from the one before (N32, N33); the whole-macro benches' cuts (N34 on). The README gives each bench's core-minutes and the whole .ci/run in a clean clone under taskset -c 0,1 and on all cores.
-     - built; see the README
+     - cuts built; the two-core target (90 minutes) is not met: signoff/pending row ci_two_cores
    * - R15
      - a schematic-only fault patch on a drawn block leaves the extraction unchanged or breaks LVS
      - The planted circuit fault patches the layout script and the schematic together (tests/faults), so that LVS passes and the extraction carries the slip; the layout fault (tests/faults/layout_tail_via.patch) is caught by lvs in signoff/otp_slice.toml.
@@ -86,7 +86,7 @@ the bench named was built to show.
    * - R18
      - the two-core budget does not close with the cuts named
      - The README's budget table, bench by bench, in two-core minutes, with the cut that pays for each and the next step's additions.
-     - built; see the README
+     - the table is in the README; the budget does not close on two cores (signoff/pending row ci_two_cores)
    * - R19
      - a reset synchroniser moves the end of the warm-up by two edges
      - Comes with the synchroniser.

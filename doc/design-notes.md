@@ -267,3 +267,12 @@ benches/probed.tcl write that .spiceinit into their work folder: 2.4 s against 8
 expansion for the column (one transient of bench trip, loaded machine); margin 7.1 s against
 12.1 s a run.
 
+**N40. The normal range's trip still moves a little with the column's history.** After the fix
+of N29 the verify trip agrees within 1 % after a "1" and after a "0" read at every corner, but
+the normal trip (near 2 MOhm, where the latch nodes carry a tenth of the verify capacitance)
+reads 2641 kOhm after a "1" and 2444 kOhm after a "0" at sf, 2223 against 2181 kOhm at tt
+(`make trip-history`, doc/trip-history.md, nominal). Both lie four times or more above the
+500 kOhm cell that must read 1 and far below the 1 GOhm cell that must read 0, and rows
+read_500k_after0 and read_1g_after1 hold each read after the other kind; the cause is not traced
+yet (the bit line's and SN's state after a strong "1" is the first suspect).
+
