@@ -3,6 +3,7 @@
 
 package require Tcl 8.6
 package provide netcap 1.0
+source [file join [file dirname [file normalize [info script]]] devfind.tcl]
 
 namespace eval netcap {
     namespace export value load total between pair
@@ -44,34 +45,11 @@ proc netcap::load {path {sub ""}} {
     set text [read $f]
     close $f
     set want [string tolower $sub]
-    # logical lines: continuations joined, comment lines and inline comments ($ ; after a blank) gone
-    set lines {}
-    set cur ""
-    set curno 0
-    set n 0
-    foreach line [split [string map {"\r" ""} $text] \n] {
-        incr n
-        regsub {[ \t][$;].*$} $line "" line
-        set t [string trim $line]
-        if {$t eq "" || [string index $t 0] eq "*"} {
-            continue
-        }
-        if {[string index $t 0] eq "+"} {
-            if {$cur eq ""} {
-                error "netcap: $path line $n: a continuation line (+) with no line to continue"
-            }
-            append cur " " [string range $t 1 end]
-            continue
-        }
-        if {$cur ne ""} {
-            lappend lines $curno $cur
-        }
-        set cur $t
-        set curno $n
+    # logical lines: continuations joined, comment lines and inline comments gone (devfind's reader)
+    if {[catch {devfind::logical $text $path} logical]} {
+        error [regsub {^devfind:} $logical {netcap:}]
     }
-    if {$cur ne ""} {
-        lappend lines $curno $cur
-    }
+    set lines [concat {*}$logical]
     set open ""
     set seen 0
     set holders {}

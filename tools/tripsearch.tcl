@@ -360,8 +360,8 @@ proc tripsearch::run {args} {
     }
 }
 
-# Reads ngspice's log; checks it line by line against the deck's own bisection.
-proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
+# ngspice's log split into the deck's own TRIP_ lines and the lines that void a run.
+proc tripsearch::scanlog {log} {
     variable errpatterns
     set marks {}
     set errs {}
@@ -377,6 +377,12 @@ proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
             }
         }
     }
+    return [list $marks $errs]
+}
+
+# Reads ngspice's log; checks it line by line against the deck's own bisection.
+proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
+    lassign [scanlog $log] marks errs
     foreach m $marks {
         if {[regexp {^TRIP_MEAS_FAILED (\S+) (\S+)} $m -> tag r]} {
             error "tripsearch: the decision measure failed at the $tag step, R = $r ohm; log $ngslog"
@@ -695,21 +701,7 @@ proc tripsearch::ideck {header netlist body rname measure name save tran thresho
 # wider than the resolution. What the false position chose is not replayed: any placement
 # inside the bracket gives a true bracket.
 proc tripsearch::iparse {log status threshold one lo hi steps tstop ngslog lf res histories} {
-    variable errpatterns
-    set marks {}
-    set errs {}
-    foreach line [split $log \n] {
-        if {[regexp {^TRIP_} $line]} {
-            lappend marks $line
-            continue
-        }
-        foreach p $errpatterns {
-            if {[regexp -nocase -- $p $line]} {
-                lappend errs [string trim $line]
-                break
-            }
-        }
-    }
+    lassign [scanlog $log] marks errs
     foreach m $marks {
         if {[regexp {^TRIP_MEAS_FAILED (\S+) (\S+)} $m -> tag r]} {
             error "tripsearch: a measure failed at the $tag step, R = $r ohm; log $ngslog"
