@@ -47,3 +47,30 @@ proc summary {} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed ? 1 : 0}]
 }
+
+# Runs script in the caller's frame with the environment variables of the dict vars set (an
+# empty value unsets one), and puts every one back as it was afterwards. Element by element:
+# unsetting the whole env array would cut it from the process's environment.
+proc with_env {vars script} {
+    set saved {}
+    dict for {k v} $vars {
+        if {[info exists ::env($k)]} {
+            dict set saved $k $::env($k)
+        }
+        if {$v eq ""} {
+            unset -nocomplain ::env($k)
+        } else {
+            set ::env($k) $v
+        }
+    }
+    set code [catch {uplevel 1 $script} result opts]
+    dict for {k v} $vars {
+        if {[dict exists $saved $k]} {
+            set ::env($k) [dict get $saved $k]
+        } else {
+            unset -nocomplain ::env($k)
+        }
+    }
+    return -options $opts $result
+}
+

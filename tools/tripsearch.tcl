@@ -380,6 +380,24 @@ proc tripsearch::scanlog {log} {
     return [list $marks $errs]
 }
 
+# One step's line: every value finite, the transient run to its end, a new plot (appended to
+# the caller's list plotsVar).
+proc tripsearch::checkstep {label values r tend plot tstop plotsVar ngslog} {
+    upvar 1 $plotsVar plots
+    foreach {what x} $values {
+        if {![finite $x]} {
+            error "tripsearch: $label step: $what is not a finite number: '$x'; log $ngslog"
+        }
+    }
+    if {$tend < $tstop * (1 - 1e-6)} {
+        error "tripsearch: $label step at R = $r ohm: the transient stopped at $tend s, short of $tstop s; log $ngslog"
+    }
+    if {$plot in $plots} {
+        error "tripsearch: $label step at R = $r ohm: no new transient plot ($plot again); log $ngslog"
+    }
+    lappend plots $plot
+}
+
 # Reads ngspice's log; checks it line by line against the deck's own bisection.
 proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
     lassign [scanlog $log] marks errs
@@ -399,18 +417,8 @@ proc tripsearch::parse {log status threshold one lo hi steps tstop ngslog lf} {
     set result {}
     foreach m $marks {
         if {[regexp {^TRIP_STEP (\S+) (\S+) (\S+) (\S+) (\S+)$} $m -> tag r v tend plot]} {
-            foreach {what x} [list resistance $r "decision value" $v "end time" $tend] {
-                if {![finite $x]} {
-                    error "tripsearch: $tag step: $what is not a finite number: '$x'; log $ngslog"
-                }
-            }
-            if {$tend < $tstop * (1 - 1e-6)} {
-                error "tripsearch: $tag step at R = $r ohm: the transient stopped at $tend s, short of $tstop s; log $ngslog"
-            }
-            if {$plot in $plots} {
-                error "tripsearch: $tag step at R = $r ohm: no new transient plot ($plot again); log $ngslog"
-            }
-            lappend plots $plot
+            checkstep $tag [list resistance $r "decision value" $v "end time" $tend] $r $tend $plot \
+                $tstop plots $ngslog
             set read [reads $v $threshold $one]
             puts $lf [format "%-3s R = %12.6g ohm  decision %12.6g  reads %d" $tag $r $v $read]
             switch -- $tag {
@@ -722,18 +730,8 @@ proc tripsearch::iparse {log status threshold one lo hi steps tstop ngslog lf re
             if {[dict exists $results $hist]} {
                 error "tripsearch: history $hist has a step after its result; log $ngslog"
             }
-            foreach {what x} [list resistance $r "decision value" $v "interpolant" $fv "end time" $tend] {
-                if {![finite $x]} {
-                    error "tripsearch: $hist $tag step: $what is not a finite number: '$x'; log $ngslog"
-                }
-            }
-            if {$tend < $tstop * (1 - 1e-6)} {
-                error "tripsearch: $hist $tag step at R = $r ohm: the transient stopped at $tend s, short of $tstop s; log $ngslog"
-            }
-            if {$plot in $plots} {
-                error "tripsearch: $hist $tag step at R = $r ohm: no new transient plot ($plot again); log $ngslog"
-            }
-            lappend plots $plot
+            checkstep "$hist $tag" [list resistance $r "decision value" $v "interpolant" $fv \
+                "end time" $tend] $r $tend $plot $tstop plots $ngslog
             set read [reads $v $threshold $one]
             puts $lf [format "%-8s %-3s R = %12.6g ohm  decision %12.6g  interpolant %+12.6g  reads %d" \
                 $hist $tag $r $v $fv $read]

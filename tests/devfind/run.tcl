@@ -138,26 +138,7 @@ proc runbench {name deck netlist {envset {}} {envunset {}}} {
     foreach v $envunset {
         dict set vars $v {}
     }
-    set saved {}
-    dict for {k v} $vars {
-        if {[info exists ::env($k)]} {
-            dict set saved $k $::env($k)
-        }
-        if {$v eq ""} {
-            unset -nocomplain ::env($k)
-        } else {
-            set ::env($k) $v
-        }
-    }
-    set r [run_tool $dir benches/probed.tcl t $deck]
-    dict for {k v} $vars {
-        if {[dict exists $saved $k]} {
-            set ::env($k) [dict get $saved $k]
-        } else {
-            unset -nocomplain ::env($k)
-        }
-    }
-    return $r
+    return [with_env $vars {run_tool $dir benches/probed.tcl t $deck}]
 }
 
 # The figures ("name = number" lines) of a run's stdout.

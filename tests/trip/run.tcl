@@ -172,34 +172,17 @@ proc runbench {name body envset {envunset {}}} {
     foreach v $envunset {
         dict set vars $v {}
     }
-    # Element by element: unsetting the whole env array would cut it from the environment.
-    set saved {}
-    dict for {k v} $vars {
-        if {[info exists ::env($k)]} {
-            dict set saved $k $::env($k)
-        }
-        if {$v eq ""} {
-            unset -nocomplain ::env($k)
-        } else {
-            set ::env($k) $v
-        }
-    }
     set errfile [file join $dir stderr.txt]
     set status 0
     set cmd [list tclsh benches/trip.tcl]
     if {$body ne ""} {
         lappend cmd $body
     }
-    if {[catch {exec {*}$cmd 2> $errfile} out eopts]} {
-        set ec [dict get $eopts -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
-        regsub {(^|\n)child process exited abnormally$} $out {} out
-    }
-    dict for {k v} $vars {
-        if {[dict exists $saved $k]} {
-            set ::env($k) [dict get $saved $k]
-        } else {
-            unset -nocomplain ::env($k)
+    with_env $vars {
+        if {[catch {exec {*}$cmd 2> $errfile} out eopts]} {
+            set ec [dict get $eopts -errorcode]
+            set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+            regsub {(^|\n)child process exited abnormally$} $out {} out
         }
     }
     set f [open $errfile r]
