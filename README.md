@@ -104,15 +104,21 @@ doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`mak
 
 ## Results
 
-The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied here
-unchanged) from `.ci/run` in a clean clone of commit 9295239, on this machine (8 cores),
-2026-12-20; later commits change documents, comments in the schematics and the planted fault's
-patch context only (the netlists built from the schematics are identical). "Worst" is the worst over the five corners and,
-where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch samples. Every figure is
-from the schematic: no block is drawn yet. The rows "not measured" are the parts not built yet,
-each listed in `signoff/pending`; verify_trip_stretch is a stretch row and gates nothing (out of
-reach by the analysis of review finding R10). The last four rows are the project's own (the
-plan's second review, doc/design_review.rst).
+The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied unchanged)
+from `.ci/run` in a clean clone of commit 83556cd on this machine, under `taskset -c 2-7`, on
+2026-12-21 (the run of the CI table below). Every transistor figure there is from the drawn
+slice as extracted (capacitance only) in every column, with the decoder, the reference, the
+divider and the kit buffers as schematics: signoff prints "met on the schematic" because those
+blocks have no layout. "Worst" is the worst over the five corners and, where a row has samples,
+the 3-sigma bound of 30 fixed-seed mismatch samples. The rows "not measured" are the parts not
+built yet, each listed in `signoff/pending`; verify_trip_stretch is a stretch row and gates
+nothing (out of reach by the analysis of review finding R10). After the locked rows come the
+project's own. The same run gave `SIGNOFF PASS` for the drawn slice (signoff/otp_slice.toml:
+DRC, LVS, extraction, slice_access 30.46-30.96 ns on the extracted slice alone, the layout
+fault caught by lvs) and `SIGNOFF OPEN` for otptrim, with only the model's and the sequencer's
+items open. Later commits change documents, the test harness and two internal helpers of the
+trip search and the net-capacitance reader (refactors; their tests pass); no circuit, bench or
+configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,13 +126,13 @@ plan's second review, doc/design_review.rst).
 | mixed-resistance pattern, 16 words in each range, whole macro, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | checkerboard read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | mixed-resistance pattern read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| normal range, word line at 50 % to latched data (DOUT) settled, 500 kOhm cell | at most 60 | 30.643 | ns | ss | 30.324 | 30.643 | met on the schematic |
-| stretch: normal access of 35 ns or less | at most 35 | 30.643 | ns | ss | 30.324 | 30.643 | met on the schematic (stretch) |
-| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.3871 | x | fs, 3sigma of 30 samples | 3.3871 | 6.2885 | met on the schematic |
-| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.24473 | x | ss temp=125, 3sigma of 30 samples | 0.11159 | 0.24473 | met on the schematic |
-| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 66.39 | kOhm | ss, 3sigma of 30 samples | 66.39 | 144.81 | met on the schematic |
-| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 144.81 | kOhm | sf, 3sigma of 30 samples | 66.39 | 144.81 | missed on the schematic (stretch) |
-| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 70.477 | uA | tt | 70.477 | 70.477 | met on the schematic |
+| normal range, word line at 50 % to latched data (DOUT) settled, 500 kOhm cell | at most 60 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic |
+| stretch: normal access of 35 ns or less | at most 35 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic (stretch) |
+| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.1139 | x | fs, 3sigma of 30 samples | 3.1139 | 5.561 | met on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.25881 | x | ss temp=125, 3sigma of 30 samples | 0.12897 | 0.25881 | met on the schematic |
+| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 62.497 | kOhm | ss, 3sigma of 30 samples | 62.497 | 146.56 | met on the schematic |
+| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 146.56 | kOhm | sf, 3sigma of 30 samples | 62.497 | 146.56 | missed on the schematic (stretch) |
+| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 93.62 | uA | tt | 93.62 | 93.62 | met on the schematic |
 | real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 |  | % |  |  |  | not measured |
 | self-checking sequencer bench against the model, ranges mixed with reset | at most 0 |  | checks |  |  |  | not measured |
 | outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -135,26 +141,31 @@ plan's second review, doc/design_review.rst).
 | routed sequencer, setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | routed sequencer, hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | routed sequencer: detailed-route DRC violations | at most 0 |  | violations |  |  |  | not measured |
-| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.37 | x | fs, 3sigma of 30 samples | 3.37 | 6.2189 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 138.87 | ns | sf | 138.87 | 509.29 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 448.76 | ns | sf | 448.76 | 1005.4 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 532.42 | ns | sf | 532.42 | 864.71 | met on the schematic |
+| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.0914 | x | ss, 3sigma of 30 samples | 3.0914 | 5.4461 | met on the schematic |
+| verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 62.435 | kOhm | ss, 3sigma of 30 samples | 62.435 | 146.38 | met on the schematic |
+| normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 16 | 1.6198 | 1.98 | met on the schematic |
+| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00043648 | V | ff temp=125 sample 18 | -6.6105e-05 | 0.00043648 | met on the schematic |
+| verify range, nominal: a 60 kOhm cell (the lowest verify trip allowed) reads 1 (DOUT) | at least 1 | 1.6201 | V | ss | 1.6201 | 1.9801 | met on the schematic |
+| verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1617e-05 | 0.00028565 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 135.91 | ns | sf | 135.91 | 533.36 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 443.97 | ns | sf | 443.97 | 703.76 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 545.76 | ns | ff | 545.76 | 836.11 | met on the schematic |
 
-Other figures the same run printed (benches margin, leak, supply, read_checker, access; least
-and greatest over the corners and samples):
-
-| figure | least | greatest | bench |
-|---|---|---|---|
-| V_BL at release, 500 kOhm read (budget 0.2-0.35 V) | 0.210 V (ss) | 0.339 V (ff) | margin |
-| selected BT's overdrive V_GS - V_T (budget >= 0.25 V, R5) | 0.254 V (fs) | 0.865 V (sf) | margin |
-| latch node capacitance, estimated from its fall (budget <= 8 fF) | 2.6 fF | 7.5 fF | margin |
-| k_n * I_ref, the normal reference at the SA | 0.077 uA (sf) | 0.155 uA (fs) | margin |
-| 1 GOhm read: column current at the decision, 125 C | 14.3 nA | 22.5 nA | leak |
-| access to a 1 GOhm "0" (t_access0_ns) | 30.55 ns (ff) | 31.12 ns (ss) | access |
-| idle VDD current (reference and 16 columns), tt | 38.6 uA | | supply |
-| I(VPP) in read, tt | 7.0 uA | | supply |
-| settling from power-up of VREFN / VCLAMP / VBT | 971 / 475 / 616 ns (fs) | 1342 / 1032 / 948 ns (sf) | read_checker |
-| BUSY falls (warm-up over) | 1480 ns | 1481 ns | read_checker |
+Other figures (extracted slice unless said):
+- The verify trip's 3-sigma spread, 62.5 kOhm (ss) to 146.6 kOhm (sf), both histories alike
+  within 0.2 kOhm; ss is now the low end, with 4 % of room to 60 kOhm (R_ref 84 um, N30).
+- The trip after each history and range, nominal: doc/trip-history.md (`make trip-history`):
+  the verify trip within 1 % after a "1" and after a "0", with and without a range change; the
+  normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
+- The crossings of the ranges that the five corners do not take, nominal: doc/crossings.md
+  (`make crossings`), every judged figure met (trip 80.6-115.4 kOhm, margin ratio 3.81-4.83,
+  ratio_leak 0.076-0.265, slice access 30.46-30.97 ns).
+- The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
+  1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`). The latch nodes'
+  capacitance estimate in the margin bench (its current times 9 ns over its fall) is 8.5-10 fF
+  on A against the plan's budget of 8 fF: not a specification row, recorded in N34.
+- The margin and leak figures taken by finding the devices in the netlist equal the former @m
+  probes' within 0.0 % on the schematic at the five corners (`make probe-compare`, N36).
 
 The read current leaves out the sequencer's own logic, which runs by d_cosim and draws nothing in
 this view; its drivers (kit buffers) are in the figure.
@@ -205,4 +216,50 @@ doc/sequencer.md.
 | signoff/ | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
 | doc/ | design notes (each failure met, its cause and fix), the review table, tools and sequencer notes, the records, the layout PNG |
 
-CI_COST_SECTION
+## CI cost
+
+`.ci/run` was measured in two clean clones of commit 83556cd, each with an empty HOME and a
+copy of shared/ beside it, started together on this machine (8 cores): one under
+`taskset -c 2-7` (six cores; a bound for eight), one under `taskset -c 0,1` (two cores).
+
+| run | wall time | verdict |
+|---|---|---|
+| six cores (`taskset -c 2-7`) | 4509 s (75 minutes): the project's tests and build about 4 minutes, signoff/otp_slice.toml under 1, signoff/otptrim.toml the rest | exit 0; otp_slice SIGNOFF PASS, otptrim SIGNOFF OPEN (only the pending items open) |
+| two cores (`taskset -c 0,1`) | over 90 minutes: at 78 minutes it had finished the tests, the slice's configuration and 7 of the 10 whole-macro read runs (read_checker at five corners, read_mixed at tt and two more under way); by the six-core run's bench costs the whole run needs about 215 minutes | not finished within 90 minutes; listed in signoff/pending (ci_two_cores) |
+
+Each bench's cost in that six-core run: the sum of its runs' wall times (one ngspice run a
+core, so about its CPU time), from the run folders' file times; two-core minutes are half of
+it (signoff runs one ngspice a core).
+
+| bench | runs | core-minutes | two-core minutes |
+|---|---|---|---|
+| read_checker | 5 | 125.4 | 62.7 |
+| read_mixed | 5 | 109.8 | 54.9 |
+| supply | 1 | 6.1 | 3.0 |
+| trip | 150 | 123.0 | 61.5 |
+| margin | 150 | 17.8 | 8.9 |
+| leak | 150 | 17.2 | 8.6 |
+| access | 5 | 5.6 | 2.8 |
+| verify_reads | 5 | 0.5 | 0.2 |
+| all benches of signoff/otptrim.toml | 471 | 405.4 | 202.7 |
+
+The whole-macro benches dominate: one read of 4.7 us from power-up costs 22-25 core-minutes
+on the extracted slices (16,300 time points at tt, 1,470 s of analysis), twice the schematic's
+(17,000 points, 764 s, design note N38): the extraction adds about 540 capacitors a slice,
+many of them couplings, and doubles each time point's cost.
+
+Budget on two cores (minutes), with the cut that pays for each addition. Measured figures are
+the six-core run's halved; the next step's are estimates, marked so.
+
+| item | now | cut made or named |
+|---|---|---|
+| read_checker, read_mixed (10 runs) | 117.6 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38, a third of the time points). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up (a quarter of the points) can shrink; coupling capacitances below a threshold lumped to ground in a project extraction (extracted = path) |
+| supply (1 run) | 3.1 | as above |
+| trip (150 samples, two histories each) | 61.5 | made: alter instead of re-expansion, a 2 ns step ceiling, false position and a later history started from the one before (N32, N33): both histories in about 9 transients a sample, where one took 12; each transient costs more on the extracted slice |
+| margin, leak (300 runs) | 17.5 | made: signoff's .spiceinit in the command benches (N39), a 1 ns step ceiling |
+| access, verify_reads, slice_access, DRC, LVS, extraction, faults, tests | about 7 (access 2.8, verify_reads 0.3; the tests, build, DRC, LVS, extraction and the two faults about 4) | - |
+| next step, estimate: the model bench (block simulations and a 500 kOhm transistor read at 5 corners) | about 5 | its transistor read as short as bench access's |
+| next step, estimate: the flow (sky130hd, a sequencer of some 100 cells) | about 5 | - |
+| next step, estimate: the routed logic in the supply bench | about 5 | - |
+| next step, estimate: three faults (one on a model row, one on seq_bench, one circuit) | about 5 | each aimed at a short bench |
+| total | about 227 (207 measured, 20 estimated) | against 90 |
