@@ -56,7 +56,7 @@ through cascodes that hold the clamps in saturation, then a latch resolves the d
 
 A read takes 8 cycles (80 ns) from the edge that samples RD; reads can follow each other every
 10 cycles (10 MHz). The word line rises one cycle after RD is sampled and DOUT is settled about
-31 ns later. After reset the macro holds BUSY for 128 cycles while its always-on reference
+31 ns later (30.4-30.9 ns over the corners, extracted slice, the run under Results). After reset the macro holds BUSY for 128 cycles while its always-on reference
 settles.
 
 ## Design choices
@@ -162,8 +162,11 @@ Other figures (extracted slice unless said):
   ratio_leak 0.076-0.265, slice access 30.46-30.97 ns).
 - The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
   1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`). The latch nodes'
-  capacitance estimate in the margin bench (its current times 9 ns over its fall) is 8.5-10 fF
-  on A against the plan's budget of 8 fF: not a specification row, recorded in N34.
+  capacitance estimate in the margin bench (its current times 9 ns over its fall, the current
+  taken as constant) is 8.3-8.9 fF on A and 4.3-5.6 fF on B over the corners and samples of the
+  run, against the architecture's budget of 8 fF: not a specification row; the wires on A and B
+  are equal, and the estimate's constant current is rough on A, whose cell current settles with
+  the bit line during the 9 ns.
 - The margin and leak figures taken by finding the devices in the netlist equal the former @m
   probes' within 0.0 % on the schematic at the five corners (`make probe-compare`, N36).
 
