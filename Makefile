@@ -1,10 +1,13 @@
 # Otptrim build.
 #   make             build everything, then read both patterns at 27 C (the main job): the words
 #                    read are printed against the expected ones
-#   make build       netlists from the schematics, the sequencer for d_cosim, the bench cases
+#   make build       netlists from the schematics, the drawn slice (Magic), the sequencer for
+#                    d_cosim, the bench cases
 #   make test        what CI runs: build, the project's own tests, then `signoff run` on each
 #                    configuration in signoff/, and the pending list
 #   make unit-test   the project's own tests only (measurements, sequencer, decoder)
+# Records, not part of CI (mk/*.mk): make crossings, trip-history, probe-compare, slice-pairs,
+# layout-png.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
