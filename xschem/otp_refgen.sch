@@ -84,8 +84,9 @@ at tt). With the k = 1 verify mirror the verify trip is about R_ref;
 the res corner and the tc (+0.51e-3/K) move it by -18 % (res low,
 -40 C) to +20 % (res high, 125 C), R10. The length centres the
 3-sigma spread of the trip in 60-160 kOhm on the extracted slice:
-at 88 um 30 samples gave 68.3 kOhm (fs, sigma 4.9 %) and 153.5 kOhm
-(sf, sigma 9.2 %) at 3 sigma; 84 um scales both by 0.955.} 1280 270 0 0 0.2 0.2 {}
+at 88 um 30 samples gave 68.3 kOhm (fs) and 153.5 kOhm (sf) at 3
+sigma; at 84 um the README's run gave 62.5 kOhm (ss) to 146.6 kOhm
+(sf).} 1280 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MP1 L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l42 lab=RD}
