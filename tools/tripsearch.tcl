@@ -152,19 +152,17 @@ proc tripsearch::stepblock {indent tag rname measure name save tran threshold on
     return $indent[join $lines "\n$indent"]
 }
 
+# The lines every search deck opens with: header, netlist, body, and the .control block's start.
+proc tripsearch::deckhead {what header netlist body lo} {
+    return [list "* trip search: $what, in one run" ".include \"$header\"" ".include \"$netlist\"" \
+        ".param rcell=$lo" ".include \"$body\"" "" ".control" "set num_threads=1" "set noaskquit" \
+        "setplot const"]
+}
+
 proc tripsearch::deck {header netlist body rname measure name save tran threshold one lo hi steps} {
     set ev [list $measure $name $save $tran $threshold $one]
     set lines [list \
-        "* trip search: bisection on log(rcell) in one run" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".param rcell=$lo" \
-        ".include \"$body\"" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set noaskquit" \
-        "setplot const" \
+        {*}[deckhead "bisection on log(rcell)" $header $netlist $body $lo] \
         "let trip_lo = $lo" \
         "let trip_hi = $hi" \
         "let trip_r = trip_lo" \
@@ -552,17 +550,7 @@ proc tripsearch::istepblock {indent hist tag rname measure name interp iname ith
 
 proc tripsearch::ideck {header netlist body rname measure name save tran threshold one lo hi steps interp iname ithreshold res histories} {
     set ev [list $measure $name $interp $iname $ithreshold $save $tran $threshold $one]
-    set lines [list \
-        "* trip search: false position on log(rcell) with an interpolant, in one run" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".param rcell=$lo" \
-        ".include \"$body\"" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "set noaskquit" \
-        "setplot const"]
+    set lines [deckhead "false position on log(rcell) with an interpolant" $header $netlist $body $lo]
     foreach v {trip_lo trip_hi trip_r trip_one trip_f trip_fa trip_fb trip_n trip_last trip_xa
                trip_xb trip_w trip_x trip_m trip_tend trip_g trip_havelo trip_havehi trip_k} {
         lappend lines "let $v = 0"
