@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module otp_seq #(
-    parameter int WARMUP   = 128,  // cycles after reset with busy = 1 and rd ignored (>= 1)
+    parameter int WARMUP   = 128,  // edges after rst_n rises with busy = 1 and rd ignored,
+                                   // the reset synchroniser's two included (>= 3)
     parameter int T_WL     = 1,    // edge after E0 at which the word line rises (>= 1)
     parameter int T_REL    = 2,    // edge at which PRE_N rises (the SA's nodes integrate)
     parameter int T_SAE    = 3,    // edge at which the sense amplifier's latch is enabled
@@ -34,14 +35,15 @@ module otp_seq #(
     begin : g_bad_order
       $error("otp_seq: the parameters must satisfy 1 <= T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END");
     end
-  if (WARMUP < 1) begin : g_bad_warmup
-    $error("otp_seq: WARMUP must be at least 1");
+  if (WARMUP < 3) begin : g_bad_warmup
+    $error("otp_seq: WARMUP must be at least 3 (the reset synchroniser takes two of its edges)");
   end
 
-  localparam int WW = (WARMUP < 2) ? 1 : $clog2(WARMUP + 1);  // warm-up counter width
+  localparam int WC = WARMUP - 2;                              // edges counted after release
+  localparam int WW = (WC < 2) ? 1 : $clog2(WC + 1);           // warm-up counter width
   localparam int SW = $clog2(T_END + 1);                       // read step counter width
 
-  localparam logic [WW-1:0] WARM_INIT = WW'(WARMUP);
+  localparam logic [WW-1:0] WARM_INIT = WW'(WC);
   localparam logic [SW-1:0] S_WL      = SW'(T_WL);
   localparam logic [SW-1:0] S_REL     = SW'(T_REL);
   localparam logic [SW-1:0] S_SAE     = SW'(T_SAE);
@@ -52,8 +54,19 @@ module otp_seq #(
   logic [WW-1:0] warm;  // warm-up edges still to come; 0 once warmed up
   logic [SW-1:0] step;  // index of the next edge of the read in progress (E1 .. E(T_END))
 
+  // Reset synchroniser: rst_n clears it at once (asserted asynchronously) and its release
+  // reaches the rest of the sequencer two rising edges later, away from any recovery or removal
+  // window of theirs.
+  logic [1:0] rst_sync;
+  logic       rst_ni;  // rst_n, released in step with clk
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
+  end
+  assign rst_ni = rst_sync[1];
+
+  always_ff @(posedge clk or negedge rst_ni) begin
+    if (!rst_ni) begin
       warm  <= WARM_INIT;
       step  <= '0;
       a_q   <= '0;
@@ -69,7 +82,7 @@ module otp_seq #(
     end else begin
       csel <= 1'b1;
       if (warm != '0) begin
-        // Warm-up: rd is ignored; busy falls at the WARMUP-th edge after reset.
+        // Warm-up: rd is ignored; busy falls at the WARMUP-th edge after rst_n rose.
         warm <= warm - 1'b1;
         if (warm == WW'(1)) busy <= 1'b0;
       end else if (!busy) begin

@@ -4,7 +4,8 @@
 // against the real-number model. For three parameter sets (the defaults, a slower read, the
 // shortest legal one) it checks, cycle by cycle against the expected levels:
 //   - the outputs while rst_n is low, before any clock edge and at clock edges;
-//   - warm-up: busy for WARMUP edges after rst_n rises, csel at the first edge, rd ignored;
+//   - warm-up: busy for WARMUP edges after rst_n rises, the reset levels at the two edges of the
+//     reset synchroniser, csel at the third edge, rd ignored;
 //   - the edge of every output in a read (E0, T_WL, T_REL, T_SAE, T_LATON, T_LATOFF, T_END), in the normal
 //     and the verify range, with rd and other inputs toggled during the read (ignored);
 //   - back to back: rd held high starts the next read at E(T_END + 1), and reads every 10 cycles;
@@ -55,9 +56,10 @@ module otp_seq_harness #(
     return pack(1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 4'h0);
   endfunction
 
-  // After the j-th rising edge since rst_n rose (1 <= j <= WARMUP), no read accepted.
+  // After the j-th rising edge since rst_n rose (1 <= j <= WARMUP), no read accepted; the reset
+  // synchroniser holds the reset levels for the first two edges.
   function automatic outs_t warm_levels(int j);
-    return pack(1'b0, j < WARMUP, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 4'h0);
+    return pack(1'b0, j < WARMUP, 1'b0, 1'b0, 1'b0, 1'b0, j >= 3, 1'b1, 1'b0, 4'h0);
   endfunction
 
   // After edge Ek of a read (0 <= k <= T_END) of address aq in range rs.
@@ -238,7 +240,7 @@ module otp_seq_tb;
       .WARMUP(3), .T_WL(2), .T_REL(4), .T_SAE(5), .T_LATON(6), .T_LATOFF(8), .T_END(9), .NAME("slow read")
   ) h_slow ();
   otp_seq_harness #(
-      .WARMUP(1), .T_WL(1), .T_REL(2), .T_SAE(3), .T_LATON(4), .T_LATOFF(5), .T_END(6), .NAME("shortest")
+      .WARMUP(3), .T_WL(1), .T_REL(2), .T_SAE(3), .T_LATON(4), .T_LATOFF(5), .T_END(6), .NAME("shortest")
   ) h_short ();
 
   int passed, failed;

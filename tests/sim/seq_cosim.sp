@@ -3,7 +3,8 @@
 * Typical models, 1.8 V, 27 C. CLK at 100 MHz from a pulse source through 100 Ohm with 200 ps
 * edges (rising edge n, counted from 0, at 5.1 ns + n * 10 ns at 50 %); the other inputs through
 * 100 Ohm with 200 ps edges, changed 2.9 ns after a rising edge; each output loaded with 50 fF.
-* RST_N rises at 22 ns; the default warm-up (WARMUP = 128 edges: 2 .. 129) runs in full.
+* RST_N rises at 22 ns; the default warm-up (WARMUP = 128 edges: 2 .. 129, of which the reset
+* synchroniser takes 2 and 3, so that csel rises at 4) runs in full.
 * RD pulses, each over one rising edge:
 *   edge  60  during warm-up, A = F, VERIFY = 1: ignored
 *   edge 130  read 1: A = 5, normal (the first edge after warm-up)
@@ -91,7 +92,7 @@ let failed = 0
 * first 0.3 ns are XSPICE's start, with every output at 0 V), and the clock edge (counted from
 * 0) that should cause it. Each is timed from that clock edge, and must fall within its cycle.
 * The entries numbered "last" check that no output has an edge beyond those listed.
-set edges = ( csel_rise1 csel rise 1 2
+set edges = ( csel_rise1 csel rise 1 4
 + busy_fall1 busy fall 1 129
 + a_q0_rise1 a_q0 rise 1 130 a_q2_rise1 a_q2 rise 1 130 busy_rise1 busy rise 1 130
 + wlen_rise1 wlen rise 1 131 park_fall1 park fall 1 131
@@ -122,7 +123,7 @@ set edges = ( csel_rise1 csel rise 1 2
 + lat_fall4 lat fall 4 166
 + wlen_fall4 wlen fall 4 167 park_rise4 park rise 4 167 pre_n_fall4 pre_n fall 4 167
 + sae_fall4 sae fall 4 167 busy_fall5 busy fall 5 167 valid_rise4 valid rise 4 167
-+ csel_rise_last csel rise last 2 busy_rise_last busy rise last 160
++ csel_rise_last csel rise last 4 busy_rise_last busy rise last 160
 + busy_fall_last busy fall last 167 wlen_rise_last wlen rise last 161
 + wlen_fall_last wlen fall last 167 park_fall_last park fall last 161
 + park_rise_last park rise last 167 pre_n_rise_last pre_n rise last 162

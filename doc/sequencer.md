@@ -21,17 +21,22 @@ Idle: wlen 0, park 1, csel 1, pre_n 0, sae 0, lat 0; a_q and rsel keep their las
 valid stays 1 until the next read is accepted.
 In reset (rst_n low): all of the idle levels, except csel = 0 (array isolated), busy = 1,
 valid = 0, rsel = 0, a_q = 0.
-After rst_n rises, csel goes to 1 at the first rising edge, and busy stays 1 while the bias
-nodes settle: rd is ignored at the first WARMUP rising edges, busy falls at the WARMUP-th, and
-the first read can start at edge WARMUP + 1. rd during warm-up or during a read is ignored
-(no queueing).
+rst_n is asserted asynchronously (every output takes its reset level at once) and released
+through a two-flop synchroniser: the rest of the sequencer leaves reset at the second rising
+edge after rst_n rises. csel goes to 1 at the third edge, and busy stays 1 while the bias nodes
+settle: rd is ignored at the first WARMUP rising edges after rst_n rises (the synchroniser's two
+included, so WARMUP >= 3), busy falls at the WARMUP-th, and the first read can start at edge
+WARMUP + 1. With the default WARMUP = 128 the first read after reset is taken at the same edge
+as before the synchroniser (the pattern benches' first read at 1490 ns, 128 edges after the
+reset edge at 205 ns). rd during warm-up or during a read is ignored (no queueing).
 
 Safety: LAT falls at least one cycle before WLEN, SAE and PRE_N are released, for any legal
 parameter values; the order T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END is checked at
 elaboration. LAT opens after SAE: the output latch's input gates sit on the SA's nodes, and
 opening it while they integrate kicks them by tens of millivolts, data-dependently.
-rst_n is used as it comes (no synchroniser here): its release must meet the flip-flops'
-recovery and removal times, as the benches' reset edges, placed between clock edges, do.
+Only the synchroniser's two flops see rst_n's release unsynchronised; the first can go
+metastable on a release near an edge and has a whole cycle to settle before the second samples
+it (design review R19).
 
 ## otp_seq_cosim (rtl/otp_seq_cosim.sv)
 
