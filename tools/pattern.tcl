@@ -242,6 +242,67 @@ proc pattern::oxide {patpath out cmdline} {
     writelines $out $lines
 }
 
+# The cell file of the real-number model (otp_model's load_cells) and of the sequencer bench's
+# scoreboard: '#' comment lines, then 256 resistances in ohms, one a line, line i (from 0) the
+# cell of word i / 16, column i % 16.
+proc pattern::cells {patpath out cmdline} {
+    variable words
+    variable cols
+    set rows [readpattern $patpath]
+    set lines {}
+    foreach l [header $cmdline [list $patpath]] {
+        lappend lines "#[string range $l 1 end]"
+    }
+    lappend lines "# $words words x $cols columns, ohms; value i (from 0) is word i / $cols, column i % $cols."
+    for {set r 0} {$r < $words} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            lappend lines [format %.12g [lindex $rows $r $c]]
+        }
+    }
+    writelines $out $lines
+}
+
+# A random pattern, fixed by its seed: each cell takes one of the three bands that lie outside
+# both read windows (at or below 50k: reads 1 in both ranges; 200k to 500k: 1 in normal, 0 in
+# verify; 1G and up: 0 in both), with equal odds, then a value log-uniform in the band, or one
+# of the band's edges (the specification's thresholds) one time in four.
+variable pattern::bands {{2e3 50e3} {200e3 500e3} {1e9 10e9}}
+
+proc pattern::random {seed out cmdline} {
+    variable bands
+    variable words
+    variable cols
+    if {![regexp {^[0-9]{1,9}$} $seed]} {
+        fail "the seed must be a whole number of at most 9 digits, not '$seed'"
+    }
+    expr {srand([scan $seed %d])}
+    set lines {}
+    foreach l [header $cmdline {}] {
+        lappend lines "#[string range $l 1 end]"
+    }
+    lappend lines "# A random pattern, seed $seed: every value outside both read windows" \
+        "# (<= 50k, 200k..500k, >= 1G); format as in tests/cases/checker.pat." \
+        "#"
+    for {set r 0} {$r < $words} {incr r} {
+        set row {}
+        for {set c 0} {$c < $cols} {incr c} {
+            lassign [lindex $bands [expr {int(rand() * 3)}]] lo hi
+            if {rand() < 0.25} {
+                set v [expr {rand() < 0.5 ? $lo : $hi}]
+                # 2k is no threshold: the band's low edge of programmed cells.
+                if {$v == 2e3} {
+                    set v $hi
+                }
+            } else {
+                set v [expr {$lo * pow($hi / $lo, rand())}]
+            }
+            lappend row [format %10s [ohms $v]]
+        }
+        lappend lines "[join $row { }]   # word $r"
+    }
+    writelines $out $lines
+}
+
 # A PWL source for a 0 / {vdd} signal that starts low, from its edges {time level} (level 0
 # or 1) in time order; each edge is centred on its time, except one at time 0, which starts
 # there. The last level holds to tstop.
@@ -489,6 +550,8 @@ proc pattern::check {patpath schedpath wavespath tfirst tck vdd} {
 proc pattern::usage {{why ""}} {
     set text "usage:
   tclsh tools/pattern.tcl oxide PATTERN OUT
+  tclsh tools/pattern.tcl cells PATTERN OUT
+  tclsh tools/pattern.tcl random SEED OUT
   tclsh tools/pattern.tcl stim SCHEDULE OUT -tfirst T -tck T \[-trd0 T\]
   tclsh tools/pattern.tcl check PATTERN SCHEDULE WAVES -tfirst T -tck T -vdd V"
     if {$why ne ""} {
@@ -507,6 +570,18 @@ proc pattern::main {argv} {
                 usage "oxide takes PATTERN OUT"
             }
             oxide {*}$rest $cmdline
+        }
+        cells {
+            if {[llength $rest] != 2} {
+                usage "cells takes PATTERN OUT"
+            }
+            cells {*}$rest $cmdline
+        }
+        random {
+            if {[llength $rest] != 2} {
+                usage "random takes SEED OUT"
+            }
+            random {*}$rest $cmdline
         }
         stim {
             if {[llength $rest] < 2} {
