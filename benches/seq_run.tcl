@@ -1,14 +1,6 @@
 #!/usr/bin/env tclsh
-# seq_run: the sequencer's Icarus benches as signoff command benches (no_corners).
-#
-#   tclsh benches/seq_run.tcl bench    seq_bench: otp_seq driving otp_model, prints "failures = N"
-#   tclsh benches/seq_run.tcl reset    seq_reset: prints "unknown_outputs = N"
-#
-# Run from the project's root; works in $SIGNOFF_DIR (the run's folder), where it writes the
-# cell files, the compiled bench, and iverilog.log and vvp.log. Prints what the simulation
-# printed. Exits 1, whatever was printed, when anything is missing, iverilog or vvp fails or
-# times out, or the count is not printed exactly once as the simulation's last line: a crash is
-# never a count of 0.
+# seq_run: the sequencer's Icarus benches (seq_bench, seq_reset) as signoff command benches.
+# Usage, what it writes and what it refuses: doc/tools.md, section "seq_run".
 
 package require Tcl 8.6
 

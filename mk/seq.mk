@@ -4,6 +4,11 @@
 #   make test-seq-rtl   elaboration checks + directed Icarus test (tests/rtl/otp_seq_tb.sv)
 #   make test-seq-cosim ngspice smoke test of spice/otp_seq_cosim.spice (tests/sim/seq_cosim.sp)
 #   make test-seq       both tests
+#   make seq-bench      seq_bench: otp_seq driving otp_model, self-checking (build/rtl/seq_bench)
+#   make seq-reset      seq_reset: otp_seq's outputs x or z after reset (build/rtl/seq_reset)
+#   make test-seq-bench the bench's scoreboard and runner (tests/seq/run.tcl), in unit-test
+# seq-bench and seq-reset run signoff's command benches (benches/seq_run.tcl) in a folder of
+# their own, as `signoff sim signoff/otptrim.toml seq_bench` does in its run folder.
 # `make seq-fault-check` shows that the smoke test fails a sequencer whose latch closes one cycle
 # early (not part of test-seq: it runs the deck a second time).
 
@@ -20,9 +25,9 @@ SEQ_SIM := $(BUILD)/sim/seq_cosim
 SEQ_DECK := tests/sim/seq_cosim.sp
 SEQ_SUBCKT := spice/otp_seq_cosim.spice
 
-.PHONY: seq test-seq test-seq-rtl test-seq-cosim seq-fault-check
+.PHONY: seq test-seq test-seq-rtl test-seq-cosim seq-fault-check seq-bench seq-reset test-seq-bench
 build: seq
-unit-test: test-seq
+unit-test: test-seq test-seq-bench
 
 seq: $(SEQ_VVP)
 
@@ -84,3 +89,15 @@ seq-fault-check: $(BUILD)/rtl/otp_seq_fault.vvp $(SEQ_DECK) $(SEQ_SUBCKT)
 .PHONY: seq-fault-run
 seq-fault-run:
 	$(call seq_cosim_run,$(BUILD)/rtl/otp_seq_fault.vvp,$(BUILD)/sim/seq_cosim_fault)
+
+# The Icarus benches: compiled and run by the same command as signoff's, each in its own folder.
+seq-bench:
+	@mkdir -p $(BUILD)/rtl/seq_bench
+	SIGNOFF_DIR=$(BUILD)/rtl/seq_bench tclsh benches/seq_run.tcl bench
+
+seq-reset:
+	@mkdir -p $(BUILD)/rtl/seq_reset
+	SIGNOFF_DIR=$(BUILD)/rtl/seq_reset tclsh benches/seq_run.tcl reset
+
+test-seq-bench:
+	tclsh tests/seq/run.tcl $(BUILD)/tests/seq

@@ -51,3 +51,53 @@ most significant bit: [a3 a2 a1 a0 verify rd rst_n clk] and
 [valid busy rsel lat sae pre_n csel park wlen a_q3 a_q2 a_q1 a_q0].
 WARMUP and the step parameters pass through; the build uses the defaults unless told
 otherwise (iverilog -P otp_seq_cosim.WARMUP=N).
+
+## seq_bench (benches/seq_bench.sv)
+
+The self-checking bench of otp_seq driving the real-number model of the core (rtl/otp_model.sv),
+in Icarus: signoff bench seq_bench, `tclsh benches/seq_run.tcl bench` (also `make seq-bench`).
+The runner writes the cell files with tools/pattern.tcl (`cells` from tests/cases/checker.pat and
+mixed.pat, `random` with seeds 1, 2 and 3, then `cells`), compiles benches/seq_score.sv,
+benches/seq_bench.sv, rtl/otp_seq.sv and rtl/otp_model.sv, and runs them with the model's typical
+parameters (tests/cases/model_tt.params) and stimulus seed 1. It prints `failures = N` last, and
+exits 1 when anything is missing, iverilog or vvp fails, or the count is not the last line.
+
+What it expects is the datasheet's and the specification's, kept apart from the RTL: BUSY for
+128 edges after rst_n rises, a read of 8 cycles from the edge that samples RD (at most 10),
+VALID from the read's last edge to the next accepted read, DOUT the word of the last read by
+the specification's thresholds (benches/seq_score.sv: normal 1 for R <= 500 kOhm, 0 for
+R >= 1 GOhm; verify 1 for R <= 50 kOhm, 0 for R >= 200 kOhm), never by the model's equations.
+At every falling edge (half a cycle after the rising one) it checks:
+- no sequencer output x or z once reset has been applied;
+- BUSY and VALID against the expected levels, cycle by cycle: busy in reset, through warm-up
+  and through each read; valid dropped by reset and at the next accepted read;
+- DOUT while VALID is high: the expected word, no x;
+- A_Q and RSEL through a read: the address and range sampled with RD at E0;
+- DOUT held through the next read's first four cycles, until LAT opens (README, DOUT);
+- the order of design review R1: WLEN, SAE and PRE_N fall only after LAT has been low a cycle,
+  and LAT rises only with SAE, WLEN and PRE_N up;
+- design review R19: a first read after reset with RD held high from the release is taken at
+  edge WARMUP + 1 (129) after rst_n rose, no sooner and no later.
+Right after each assertion of rst_n (0.2 ns) it checks the reset levels at once: busy 1,
+valid 0, wlen, sae, pre_n, lat 0, park 1.
+
+Stimulus, seed 1, at 100 MHz: for each cell file (checker, mixed, three random patterns), every
+word in both ranges in a shuffled order, then random reads; back to back with RD held, or after
+1 to 6 idle cycles; RD pulses, A and VERIFY wandering during BUSY; reset after each edge E0..E7
+of a read and in idle, in the low or the high clock phase, held 1 to 4 cycles; reset during
+warm-up (before its first edge, at edges 1, 2, 3, 65, 127, 128); after each release, RD held
+high through warm-up or pulsed. Run of this commit: 571 reads (288 normal, 283 verify), 56
+resets (10 in warm-up), 12814 checks, 28 first reads after reset checked at edge 129. Words
+never read or read edges never reset count as failures.
+
+## seq_reset (benches/seq_reset.sv)
+
+The reset test in Icarus: signoff bench seq_reset, `tclsh benches/seq_run.tcl reset` (also `make
+seq-reset`). One instance of otp_seq for each input state (the 64 combinations of rd, verify and
+a[3:0], and all four inputs x) and clock mode (stopped low, stopped high, running, running with
+rst_n falling at a rising edge); each goes through 17 sequencer states: power-up (every flop x,
+rst_n unknown until it falls), warm-up (before the first edge after the release, after edges 1,
+2, 3, 64, 127, 128) and a read (after each edge E0..E7, and in idle after it). In each case the
+inputs take the instance's state and rst_n falls; the 13 output bits are looked at 0.1 ns later
+and 30 ns later (three rising edges when the clock runs), and a bit x or z at either look counts
+once. 4420 cases; prints `unknown_outputs = N` last, the sum over all cases.

@@ -83,6 +83,8 @@ resistors and the sequencer's input stimulus, and the check of what the macro re
 
 ```
   tclsh tools/pattern.tcl oxide PATTERN OUT
+  tclsh tools/pattern.tcl cells PATTERN OUT
+  tclsh tools/pattern.tcl random SEED OUT
   tclsh tools/pattern.tcl stim SCHEDULE OUT -tfirst T -tck T [-trd0 T]
   tclsh tools/pattern.tcl check PATTERN SCHEDULE WAVES -tfirst T -tck T -vdd V
 ```
@@ -105,6 +107,17 @@ E0_k = tfirst + 10*k*tck: the sequencer samples RD, A[3:0] and VERIFY there.
 
 oxide: a SPICE fragment of 256 resistors "ROX<i> af<i> 0 <ohms>", i = 16*word + column, one
 between each antifuse node AF and ground.
+
+cells: the cell file of the real-number model (otp_model's load_cells) and of the sequencer
+bench's scoreboard (benches/seq_score.sv): '#' comment lines naming the command and the pattern,
+then 256 resistances in ohms, one a line (printf's %.12g), line i (from 0) word i / 16,
+column i % 16.
+
+random: a pattern file (the format above) fixed by SEED, a whole number of at most 9 digits
+(Tcl's srand): each cell takes one of the three bands outside both read windows (2k to 50k:
+reads 1 in both ranges; 200k to 500k: 1 in normal, 0 in verify; 1G to 10G: 0 in both) with
+equal odds, then a value log-uniform in the band, or one time in four a threshold (50k, 200k,
+500k, 1G; 10G for the top band's upper edge).
 
 stim: PWL voltage sources VRD, VA0..VA3, VVERIFY on nodes rd_s, a0_s..a3_s, verify_s, between
 0 and {vdd} (the bench's .param). Every input starts low; an edge takes 0.2 ns and is centred
@@ -372,3 +385,16 @@ Source and drain may be exchanged in an extraction. The kit's nfets (BSIM4) repo
 the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V read
 9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
 comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
+
+## seq_run (benches/seq_run.tcl)
+
+The sequencer's Icarus benches as signoff command benches (no_corners): `tclsh
+benches/seq_run.tcl bench` (seq_bench, prints "failures = N") and `tclsh benches/seq_run.tcl
+reset` (seq_reset, prints "unknown_outputs = N"); doc/sequencer.md says what each checks. Run
+from the project's root; works in $SIGNOFF_DIR (cell files, the compiled bench, iverilog.log,
+vvp.log). It echoes what the simulation printed, and exits 1 when SIGNOFF_DIR is not set, a
+source, the model's parameter file or a pattern is missing, tools/pattern.tcl, iverilog or vvp
+fails (iverilog within 300 s, vvp within 600 s), or the count is not printed exactly once as the
+last line: a crash is never a count of 0. Exit 2 for a wrong command line. Tests:
+tests/seq/run.tcl (`make test-seq-bench`): the scoreboard's words for known cell files and its
+refusals, and the runner's.
