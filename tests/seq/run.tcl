@@ -138,4 +138,28 @@ with_env [list SIGNOFF_DIR [file join $work runner]] {
 }
 report [expr {$status == 2 && $out eq "" && [string match "usage:*" $err]}] runner_usage "status $status, stderr '$err'"
 
+# The runner with a stand-in vvp (a shell script first on PATH), after a real compile of
+# seq_reset: a count is taken only from a simulation that exits 0 and ends with it.
+set fakebin [file join $work fakebin]
+file mkdir $fakebin
+set f [open [file join $fakebin vvp] w]
+puts $f {#!/bin/sh
+case "$FAKE_VVP" in
+  ok)      echo "seq_reset: stand-in"; echo "unknown_outputs = 0" ;;
+  crash)   echo "unknown_outputs = 0"; exit 1 ;;
+  silent)  echo "seq_reset: stand-in" ;;
+  twice)   echo "unknown_outputs = 0"; echo "unknown_outputs = 0" ;;
+  notlast) echo "unknown_outputs = 0"; echo "more" ;;
+esac}
+close $f
+file attributes [file join $fakebin vvp] -permissions 0755
+foreach {mode want} {ok 0 crash 1 silent 1 twice 1 notlast 1} {
+    with_env [list SIGNOFF_DIR [file join $work runner_$mode] FAKE_VVP $mode PATH $fakebin:$env(PATH)] {
+        lassign [run_tool $work benches/seq_run.tcl reset] status out err
+    }
+    set why [expr {$want ? "vvp exited with status|did not end with one line" : ""}]
+    set ok [expr {$status == $want && ($want == 0 ? [string match "*unknown_outputs = 0" $out] : [regexp $why $err])}]
+    report $ok runner_vvp_$mode "status $status, stderr '$err'"
+}
+
 summary

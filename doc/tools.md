@@ -397,4 +397,4 @@ source, the model's parameter file or a pattern is missing, tools/pattern.tcl, i
 fails (iverilog within 300 s, vvp within 600 s), or the count is not printed exactly once as the
 last line: a crash is never a count of 0. Exit 2 for a wrong command line. Tests:
 tests/seq/run.tcl (`make test-seq-bench`): the scoreboard's words for known cell files and its
-refusals, and the runner's.
+refusals, and the runner's, with a stand-in vvp that crashes, prints no count, two or not last.
