@@ -4,6 +4,7 @@
 #
 #   tclsh tools/datasheet.tcl table SPECDIR ROWS       markdown table, min/typ/max by row
 #   tclsh tools/datasheet.tcl samples SPECDIR BENCH FIGURE...   CSV: corner,sample,FIGURE...
+#   tclsh tools/datasheet.tcl cycles WAVES T0 TCK N [SCALE]   CSV: cycle,t_ns,mean
 #   tclsh tools/datasheet.tcl fill DOC SPECDIR ROWS RUN   the table into DOC, between its lines
 #       "<!-- BEGIN table" and "<!-- END table -->", with a line naming RUN
 #
@@ -13,6 +14,10 @@
 # max the greatest, typ the value at tt (nominal), the mean of the two tt 3-sigma bounds, or the
 # mean of the tt samples. A row that is missing, a line of values.csv that does not parse, or a
 # row with values in two units fails.
+# cycles: WAVES is ngspice wrdata output of one signal (lines "time value"); prints the mean of
+# the signal over each of N clock cycles from T0 (seconds; TCK the period), trapezoidal, times
+# SCALE (default 1). A line that is not two numbers, times that do not rise, or waves that do not
+# cover the N cycles fail.
 # samples: reads FIGURE = number from the log files of SPECDIR/BENCH/CORNER_sample_K/*.log, one
 # CSV line a sample; a sample folder without one of the figures fails.
 package require Tcl 8.6
@@ -103,6 +108,54 @@ proc datasheet::table {specdir rowsfile} {
     return [join $out \n]
 }
 
+proc datasheet::cycles {path t0 tck n scale} {
+    foreach {name v} [list T0 $t0 TCK $tck N $n SCALE $scale] {
+        if {![string is double -strict $v]} { fail "$name '$v' is no number" }
+    }
+    if {$tck <= 0 || $n < 1 || $n != int($n)} { fail "TCK must be positive and N a whole number >= 1" }
+    set ts {}
+    set vs {}
+    set k 0
+    foreach line [split [readfile $path] \n] {
+        incr k
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            fail "$path line $k: not 'time value'"
+        }
+        lassign $line t v
+        if {[llength $ts] && $t < [lindex $ts end]} { fail "$path line $k: time goes back" }
+        lappend ts $t
+        lappend vs $v
+    }
+    set tend [expr {$t0 + $n * $tck}]
+    if {[llength $ts] < 2 || [lindex $ts 0] > $t0 || [lindex $ts end] < $tend} {
+        fail "$path: the waves do not cover $t0 to $tend s"
+    }
+    # Integral of the linear interpolation over [a, b].
+    set out [list "cycle,t_ns,mean"]
+    for {set c 0} {$c < $n} {incr c} {
+        set a [expr {$t0 + $c * $tck}]
+        set b [expr {$a + $tck}]
+        set sum 0.0
+        for {set i 1} {$i < [llength $ts]} {incr i} {
+            set t1 [lindex $ts [expr {$i - 1}]]
+            set t2 [lindex $ts $i]
+            if {$t2 <= $a || $t1 >= $b || $t2 == $t1} continue
+            set v1 [lindex $vs [expr {$i - 1}]]
+            set v2 [lindex $vs $i]
+            set lo [expr {max($t1, $a)}]
+            set hi [expr {min($t2, $b)}]
+            set vlo [expr {$v1 + ($v2 - $v1) * ($lo - $t1) / ($t2 - $t1)}]
+            set vhi [expr {$v1 + ($v2 - $v1) * ($hi - $t1) / ($t2 - $t1)}]
+            set sum [expr {$sum + 0.5 * ($vlo + $vhi) * ($hi - $lo)}]
+        }
+        lappend out [format "%d,%.3f,%.6g" $c [expr {$a * 1e9}] [expr {$scale * $sum / $tck}]]
+    }
+    return [join $out \n]
+}
+
 proc datasheet::fill {doc specdir rowsfile run} {
     set text [readfile $doc]
     set re {(<!-- BEGIN table[^\n]*-->\n).*?(<!-- END table -->)}
@@ -141,11 +194,17 @@ proc datasheet::samples {specdir bench figures} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tools/datasheet.tcl table SPECDIR ROWS | samples SPECDIR BENCH FIGURE... | fill DOC SPECDIR ROWS RUN"
+    set usage "usage: tclsh tools/datasheet.tcl table SPECDIR ROWS | samples SPECDIR BENCH FIGURE... | cycles WAVES T0 TCK N \[SCALE\] | fill DOC SPECDIR ROWS RUN"
     switch -- [lindex $argv 0] {
         table {
             if {[llength $argv] != 3} { datasheet::fail $usage }
             puts [datasheet::table [lindex $argv 1] [lindex $argv 2]]
+        }
+        cycles {
+            if {[llength $argv] ni {5 6}} { datasheet::fail $usage }
+            lassign [lrange $argv 1 end] waves t0 tck n scale
+            if {$scale eq ""} { set scale 1 }
+            puts [datasheet::cycles $waves $t0 $tck $n $scale]
         }
         fill {
             if {[llength $argv] != 5} { datasheet::fail $usage }

@@ -60,6 +60,23 @@ must_fail samples_missing_figure {no 'r_trip_after0_kohm} samples $cases/datashe
 must_fail samples_no_folders {no sample folders} samples $cases/datasheet_spec margin ratio
 must_fail samples_usage {usage} samples $cases/datasheet_spec trip
 
+# --- cycles: a step at 1 ns and two ramps, by hand: [0, 2 ns] means 1, [2, 4 ns] 2; from 1 ns
+# with 1 ns cycles and a scale of -1e6: -2e6, -3e6, -1e6 (the sign and scale of a supply current).
+lassign [ok_run cycles_known cycles $cases/datasheet_waves.txt 0 2e-9 2] status out
+if {$status == 0} {
+    report [expr {[string trim $out] eq "cycle,t_ns,mean\n0,0.000,1\n1,2.000,2"}] cycles_known $out
+}
+lassign [ok_run cycles_scaled cycles $cases/datasheet_waves.txt 1e-9 1e-9 3 -1e6] status out
+if {$status == 0} {
+    report [expr {[string trim $out] eq "cycle,t_ns,mean\n0,1.000,-2e+06\n1,2.000,-3e+06\n2,3.000,-1e+06"}] \
+        cycles_scaled $out
+}
+must_fail cycles_short {do not cover} cycles $cases/datasheet_waves.txt 0 2e-9 3
+must_fail cycles_garbled {not 'time value'} cycles $cases/datasheet_waves_garbled.txt 0 1e-9 1
+must_fail cycles_time_back {time goes back} cycles $cases/datasheet_waves_back.txt 0 1e-9 1
+must_fail cycles_missing {cannot read} cycles $work/nothing.txt 0 1e-9 1
+must_fail cycles_bad_tck {positive} cycles $cases/datasheet_waves.txt 0 -1e-9 1
+
 # --- fill: the table between the markers, the run named, the rest of the document kept
 set doc [file join $work doc.md]
 set f [open $doc w]
