@@ -276,3 +276,14 @@ reads 2641 kOhm after a "1" and 2444 kOhm after a "0" at sf, 2223 against 2181 k
 read_500k_after0 and read_1g_after1 hold each read after the other kind; the cause is not traced
 yet (the bit line's and SN's state after a strong "1" is the first suspect).
 
+
+**N41. A reset synchroniser would have cost the pattern benches their first read.** The
+sequencer's reset is asserted asynchronously and now released through two flip-flops, so its
+flops leave reset two clock edges after RST_N rises. With the warm-up counted from there, BUSY
+would fall two edges later, and the benches, which hold RD only over the edge at 1490 ns, would
+lose their first read and judge every later one a read off (design review R19). Fix: WARMUP
+counts the edges from RST_N's rise, the synchroniser's two included (the counter loads
+WARMUP - 2, WARMUP >= 3 checked at elaboration), so BUSY falls and the first read is taken at
+the same edges as before. read_checker at tt after the change (`signoff sim` at tt, extracted
+slice): 0 bits wrong, warm-up slack of VREFN 347 ns; seq_bench checks that the first read after
+each reset is taken at edge WARMUP + 1 after RST_N rises (28 such reads in its run).
