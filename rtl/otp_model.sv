@@ -14,9 +14,10 @@
 // Cell current, the clamp holding the bit line at V_BL (README, reading principle):
 //   I_cell = V_BL(I_cell) / (R_on + R_cell)
 // refined where the transistors show it (DC operating points of the column, bench model):
-// V_BL is the clamp's source follower, whose V_GS grows with the current it carries, by
-// s_bl per e-fold (weak to moderate inversion):
-//   V_BL(I) = v_bl0 - s_bl * ln(I / 1 uA)
+// V_BL is the clamp's source follower, whose V_GS grows with the current it carries: by s_bl
+// (n * kT/q) per e-fold in weak inversion, faster in moderate inversion (EKV interpolation,
+// specific current i_bl):
+//   V_BL(I) = v_bl0 - 2 * s_bl * ln(exp(sqrt(I / i_bl)) - 1)
 // and the cell current settles after the word line rises, as the bit line moves from its parked
 // level to V_BL through the cell (the clamp's current of a 5 MOhm read in bench model's
 // transient, 28 % under its DC value at the release):
@@ -48,16 +49,16 @@ module otp_model (
     input  logic        wlen, park, csel, pre_n, sae, lat, rsel,
     output logic [15:0] dout
 );
-    localparam int NPAR = 22;
+    localparam int NPAR = 23;
     // The parameters' names, in the order of p[].
     function automatic string pname(input int i);
         case (i)
-            0: return "vdd";      1: return "v_bl0";    2: return "s_bl";     3: return "r_on";
-            4: return "r_ref";    5: return "k_n";      6: return "k_v";      7: return "f_bl";
-            8: return "c_bl";     9: return "c_n";     10: return "c_v";     11: return "dv_max_n";
-           12: return "dv_max_v"; 13: return "t0_n";   14: return "tau_n";   15: return "t0_v";
-           16: return "tau_v";   17: return "t_out1";  18: return "t_out0";  19: return "t_wl";
-           20: return "t_ctl";   21: return "r_unset";
+            0: return "vdd";      1: return "v_bl0";    2: return "s_bl";     3: return "i_bl";
+            4: return "r_on";     5: return "r_ref";    6: return "k_n";      7: return "k_v";
+            8: return "f_bl";     9: return "c_bl";    10: return "c_n";     11: return "c_v";
+           12: return "dv_max_n"; 13: return "dv_max_v"; 14: return "t0_n";  15: return "tau_n";
+           16: return "t0_v";    17: return "tau_v";   18: return "t_out1";  19: return "t_out0";
+           20: return "t_wl";    21: return "t_ctl";   22: return "r_unset";
             default: return "";
         endcase
     endfunction
@@ -207,21 +208,32 @@ module otp_model (
     endtask
 
     // ---- equations ----
-    // V_BL at the clamp's current I.
+    // V_BL at the clamp's current I: the follower's V_GS in the EKV interpolation, weak to
+    // strong inversion, u = sqrt(I / i_bl):
+    //   V_BL(I) = v_bl0 - 2 s_bl ln(exp(u) - 1)     (-> v_bl0 - s_bl ln(I / i_bl) in weak inversion)
     function automatic real v_bl(input real i);
-        return par("v_bl0") - par("s_bl") * $ln(i / 1.0e-6);
+        real u;
+        u = $sqrt(i / par("i_bl"));
+        return par("v_bl0") - 2.0 * par("s_bl") * (u + $ln(1.0 - $exp(-u)));
+    endfunction
+
+    // dV_BL/dI, negative.
+    function automatic real dv_bl(input real i);
+        real u;
+        u = $sqrt(i / par("i_bl"));
+        return -2.0 * par("s_bl") / (1.0 - $exp(-u)) / (2.0 * $sqrt(i * par("i_bl")));
     endfunction
 
     // I = V_BL(I) / R: the current through R (ohms, the whole path) with the clamp holding V_BL;
-    // solved by Newton's method on g(I) = I * R - V_BL(I), monotonic in I.
+    // Newton's method on g(I) = I * R - V_BL(I), which rises with I.
     function automatic real i_path(input real r);
         real i, g, dg;
-        i = (par("v_bl0") > 0.0 ? par("v_bl0") : 0.3) / r;
-        for (int n = 0; n < 60; n++) begin
+        i = 0.3 / r;
+        for (int n = 0; n < 100; n++) begin
             g = i * r - v_bl(i);
-            dg = r + par("s_bl") / i;
-            i = i - g / dg;
-            if (i <= 0.0) i = 1.0e-15;
+            dg = r - dv_bl(i);
+            if (i - g / dg <= 0.0) i = i / 10.0;
+            else i = i - g / dg;
         end
         return i;
     endfunction

@@ -1,0 +1,478 @@
+# model: bench of the real-number model (rtl/otp_model.sv) against the transistors, one corner.
+# Usage, formats and what it refuses: doc/tools.md, section "model".
+#
+#   tclsh benches/model.tcl          from the project's root, as signoff runs it
+#
+# 1. Block simulations (the column fixture with the slice that signoff hands the bench) give the
+#    model's parameters, written to $SIGNOFF_DIR/model.params:
+#    - DC operating points of the column at 20k, 50k, 100k, 200k, 1M, 2M, 5M and 10M (V_BL law
+#      and R_on; 5M is also the settling's DC end), and the reference currents at the SA in
+#      both ranges;
+#    - reads of 5 MOhm and 300 kOhm (normal), 50 kOhm and 1 MOhm (verify) and 5 kOhm (both):
+#      the latch nodes' differential capacitance and largest differential, the latch's law, the
+#      settling of the cell current, the output latch's delays, the drivers' delays.
+# 2. The model runs in Icarus with that file (benches/model_tb.sv) and prints its figures.
+# 3. The transistors, in the same run: a 1 GOhm then a 500 kOhm normal read (access of the
+#    second, decision times of both), and the normal and verify trips by bench trip's search
+#    (benches/model_trip_normal.sp, benches/model_trip_verify.sp).
+# Prints "name = number": the errors (access_error_pct, decide_500k_error_pct,
+# decide_1g_error_pct, trip_normal_error_pct, trip_verify_error_pct) and both sides' figures.
+# Exits 1, with no figure, on any failed simulation, measure, fit or Icarus run.
+#
+# MODEL_PARAMS_ONLY=1: the block simulations and the parameter file alone (make model-params).
+# MODEL_SWEEP_DIR=DIR: also writes DIR/model_sweep_CORNER.txt, the model's sweep; with
+# MODEL_SWEEP_POINTS=1 the transistors' points too (DIR/points_CORNER.txt) (make model-sweep).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(ROOT) $root
+source [file join $root tools devfind.tcl]
+source [file join $root tools tripsearch.tcl]
+source [file join $root tools modelfit.tcl]
+
+namespace eval model {
+    variable sentinel -1.5e30
+    variable errpatterns {
+        {non-existent node}
+        {no such vector}
+        {failed!}
+        {no convergence}
+        {^\s*warning.*ignored}
+        {MODEL_MEAS_FAILED}
+    }
+}
+
+proc model::fail {msg} {
+    puts stderr "model: $msg"
+    exit 1
+}
+
+proc model::readfile {path} {
+    set f [open $path r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc model::writefile {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# A guarded measure: the sentinel first, the check after (ngspice keeps a failed measure's
+# old value).
+proc model::meas {name spec} {
+    variable sentinel
+    return "let $name = $sentinel\nmeas tran $name $spec\nif $name = $sentinel\n  echo \"MODEL_MEAS_FAILED $name\"\nend\n"
+}
+
+# Runs one deck in the work folder; returns the figures (dict) named in names, after every check.
+proc model::spice {tag text names {tstop ""}} {
+    global work
+    set deck [file join $work $tag.cir]
+    set log [file join $work $tag.ngspice.log]
+    writefile $deck $text
+    set status 0
+    set here [pwd]
+    cd $work
+    if {[catch {exec ngspice -b $deck >& $log} msg eopts]} {
+        set ec [dict get $eopts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { set status [lindex $ec 2] }
+            CHILDKILLED { cd $here; fail "$tag: ngspice killed by [lindex $ec 2]; log $log" }
+            default     { cd $here; fail "$tag: ngspice could not run: $msg" }
+        }
+    }
+    cd $here
+    set text [readfile $log]
+    set errs {}
+    foreach line [split $text \n] {
+        foreach p [concat $tripsearch::errpatterns $model::errpatterns] {
+            if {[regexp -nocase -- $p $line]} {
+                lappend errs [string trim $line]
+                break
+            }
+        }
+    }
+    if {[llength $errs]} {
+        fail "$tag: ngspice error or failed measure: [join [lrange $errs 0 4] { | }]; log $log"
+    }
+    if {$status != 0} {
+        fail "$tag: ngspice exited with status $status; log $log"
+    }
+    if {$tstop ne ""} {
+        if {![regexp {MODEL_TEND (\S+)} $text -> tend] || ![modelfit::finite $tend]
+                || $tend < $tstop * (1 - 1e-6)} {
+            fail "$tag: the transient stopped short of $tstop s; log $log"
+        }
+    }
+    if {[catch {modelfit::figures $text $names} figs]} {
+        fail "$tag: $figs; log $log"
+    }
+    return $figs
+}
+
+proc model::echo {names} {
+    set out ""
+    foreach n $names {
+        append out "echo \"$n = \$&$n\"\n"
+    }
+    return $out
+}
+
+# ---- environment ----
+set missing {}
+foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists ::env($v)] || $::env($v) eq ""} {
+        lappend missing $v
+    }
+}
+if {[llength $missing]} {
+    model::fail "environment variable(s) not set: [join $missing {, }] (signoff sets them for a command bench)"
+}
+if {[llength $argv]} {
+    model::fail "usage: tclsh benches/model.tcl"
+}
+foreach {what path} [list header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST)] {
+    if {![file isfile $path] || ![file readable $path]} {
+        model::fail "$what file not found or not readable: $path"
+    }
+}
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        model::fail "$tool not found on PATH"
+    }
+}
+set vdd $::env(SIGNOFF_VDD)
+if {![modelfit::finite $vdd] || $vdd <= 0} {
+    model::fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+}
+set corner $::env(SIGNOFF_CORNER)
+file mkdir $::env(SIGNOFF_DIR)
+set work [file normalize $::env(SIGNOFF_DIR)]
+set header [file normalize $::env(SIGNOFF_HEADER)]
+set netlist [file normalize $::env(SIGNOFF_NETLIST)]
+tripsearch::spiceinit $work
+set t_start [clock milliseconds]
+
+# ---- the slice's devices and nets, found in the netlist handed to the bench ----
+if {[catch {
+    set nl [devfind::load $netlist]
+    set form [devfind::form $nl otp_slice]
+    set cl "@m.xs.[devfind::device $nl otp_slice -d SN -g VCLAMP -s XCL/X -model sky130_fd_pr__nfet_01v8].msky130_fd_pr__nfet_01v8\[id\]"
+    set dc "@m.xs.[devfind::device $nl otp_slice -d XSA/SR -g VCLAMP -s XSA/MX -model sky130_fd_pr__nfet_01v8].msky130_fd_pr__nfet_01v8\[id\]"
+    foreach {v net} {a XSA/A b XSA/B bl BL y1 XSA/Y1 y2 XSA/Y2} {
+        set n($v) "xs.[devfind::net $nl otp_slice $net]"
+    }
+} msg]} {
+    model::fail $msg
+}
+puts "# bench model: corner $corner, vdd $vdd V, temp $::env(SIGNOFF_TEMP) C; otp_slice in $netlist is [expr {$form eq "flat" ? "flat (extracted)" : "hierarchical (schematic)"}]"
+puts "# probes: clamp $cl, dummy clamp $dc, nets $n(a) $n(b) $n(bl)"
+
+set head "* bench model, corner $corner\n.include \"$header\"\n.include \"$netlist\"\n"
+
+# ---- 1a. DC operating points: WL0 up, bleed off, SA precharged (its nodes at VDD, the cascodes
+# on), so the clamp carries the cell's current and the dummy clamp k * I_ref. ----
+set dcbody {* The column held in a read's integration state, DC; the other 15 cells unprogrammed.
+VDD vddm 0 {vdd}
+VPP vppm 0 {vpp}
+XBT vppm vbt 0 otp_btdiv
+XRG vddm 0 vbt vclamp vrefn otp_refgen
+VWL0 wl0 0 {vdd}
+VPK park 0 0
+VPR pre_n 0 0
+VSA sae 0 0
+VLA lat 0 0
+VRS rsel 0 0
+VCS csel 0 {vdd}
+XS wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ af0 af1 af2 af3 af4 af5 af6 af7 af8 af9 af10 af11 af12 af13 af14 af15
++ 0 vbt csel park vclamp vrefn rsel pre_n sae lat dout vddm 0 otp_slice
+ROX0 af0 0 1meg
+}
+for {set i 1} {$i < 16} {incr i} {
+    append dcbody "ROX$i af$i 0 1G\n"
+}
+set dcr {20k 20e3 50k 50e3 100k 100e3 200k 200e3 1meg 1e6 2meg 2e6 5meg 5e6 10meg 10e6}
+set dcnames {}
+append dcbody ".control\n"
+foreach {s r} $dcr {
+    set tag $s
+    append dcbody "destroy all\nalter rox0 = $s\nop\nlet dc_i_$tag = $cl\nlet dc_v_$tag = v($n(bl))\n"
+    append dcbody [model::echo [list dc_i_$tag dc_v_$tag]]
+    lappend dcnames dc_i_$tag dc_v_$tag
+}
+append dcbody "destroy all\nop\nlet dc_irn = $dc\n[model::echo dc_irn]"
+append dcbody "destroy all\nalter vrs dc = $vdd\nop\nlet dc_irv = $dc\n[model::echo dc_irv]"
+append dcbody ".endc\n.end\n"
+lappend dcnames dc_irn dc_irv
+set dcf [model::spice model_dc "$head$dcbody" $dcnames]
+
+# ---- transient decks on the column fixture (benches/column.inc: read 1 on WL1 from 20 ns, read 2
+# on WL0 from 120 ns; E1 WL up, E2 release, E3 SAE, E4-E6 LAT, E7 release all). ----
+# Edge times at the sources' 50 % points: read 1 E1 30.1 ns, E2 40.1, E3 50.1, E4 60.1;
+# read 2 the same plus 100 ns.
+proc model::readdeck {r1 r0 vrs1 vrs} {
+    global n root
+    return "* Two reads: row 1 ($r1, range $vrs1), then row 0 ($r0, range $vrs).
+.param r1=$r1 runs=1G vrs1=$vrs1 vrs=$vrs
+.include $root/benches/column.inc
+ROX0 af0 0 $r0
+* The output latch starts in a defined state (DOUT low), as after a reset.
+.ic v($n(y1))={vdd} v($n(y2))=0
+"
+}
+
+# Measures of read k (1 or 2) whose E0 is e (ns): its lines' edges, the latch differential
+# B - A at SAE (50 %), the decision (|B - A| = vdd/2 on the side sign, +1 for a "1") from SAE;
+# sign 0: no decision (a read whose differential is past vdd/2 at SAE already).
+proc model::readmeas {k e wl sign} {
+    global n
+    set out ""
+    append out [meas t_wl$k "WHEN v($wl)=\$&vhalf RISE=1 FROM=${e}n"]
+    append out [meas t_pre$k "WHEN v(pre_n)=\$&vhalf RISE=1 FROM=${e}n"]
+    append out [meas t_sae$k "WHEN v(sae)=\$&vhalf RISE=1 FROM=${e}n"]
+    append out [meas t_lat$k "WHEN v(lat)=\$&vhalf RISE=1 FROM=${e}n"]
+    append out [meas dv$k "FIND dlat AT=\$&t_sae$k"]
+    if {$sign == 0} {
+        return $out
+    }
+    set lvl [expr {$sign > 0 ? "\$&vhalf" : "\$&mvhalf"}]
+    append out [meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]
+    append out "let t_dec$k = t_x$k - t_sae$k\n"
+    return $out
+}
+
+# Time points every 20 ps from 0.2 ns before to 1.6 ns after each read's SAE and LAT edges
+# (E3, E4 of reads at 20 and 120 ns), forced by the corners of a PWL source on a node of its
+# own: the decision and DOUT's edge are measured on them. tmax 0.5 ns elsewhere. (On the
+# 1 GOhm/500 kOhm pair at tt the decision times come within 0.3 % of a run with a 20 ps step
+# ceiling throughout, at a fifth of its cost; a 50 ps ceiling alone was 1 % off, 0.2 ns 7 %.)
+proc model::breakpoints {} {
+    set pts {0 0}
+    foreach e {50.1 60.1 150.1 160.1} {
+        for {set k -10} {$k <= 80} {incr k} {
+            lappend pts [format %.3fn [expr {$e + 0.02 * $k}]] [expr {$k % 2 ? 1e-3 : 0}]
+        }
+    }
+    return "* Time points for the measures (a source on its own node).\nVBRK brk 0 PWL([join $pts { }])\nRBRK brk 0 1k\n"
+}
+
+proc model::trancontrol {saves meas names tstop} {
+    return "[breakpoints].control
+save $saves
+tran 0.1n [expr {$tstop * 1e9}]n 0 0.5n
+let model_tend = time\[length(time)-1\]
+echo \"MODEL_TEND \$&model_tend\"
+meas tran vdd_f FIND v(vddm) AT=10n
+let vhalf = vdd_f / 2
+let mvhalf = -vdd_f / 2
+let v90 = vdd_f * 0.9
+let v10 = vdd_f * 0.1
+let dlat = v($::n(b)) - v($::n(a))
+$meas[echo $names].endc
+.end
+"
+}
+
+set saves "v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(dout) v(vddm) v($n(a)) v($n(b))"
+set readnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_dec1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2}
+
+# 1b. Normal range: read 1 a 5 MOhm "0" (the linear part; the settling current, measured at the
+# release and just before SAE), read 2 a 300 kOhm "1" (a larger differential, under vdd/2 at
+# SAE; DOUT rises: the output latch's rising delay).
+set m [model::readmeas 1 20 wl1 -1][model::readmeas 2 120 wl0 1]
+append m [model::meas i_a "FIND $cl AT=\$&t_pre1"]
+append m "let t_b = t_sae1 - 0.1e-9\n"
+append m [model::meas i_b "FIND $cl AT=\$&t_b"]
+append m [model::meas t_do2 "WHEN v(dout)=\$&v90 RISE=1 FROM=120n"]
+set fitn [model::spice model_fitn "$head[model::readdeck 5meg 300k 0 0][model::trancontrol "$saves $cl" $m [concat $readnames i_a i_b t_do2] 200e-9]" \
+    [concat $readnames i_a i_b t_do2] 200e-9]
+
+# 1c. Verify range: read 1 a 50 kOhm "1" (DOUT rises), read 2 a 1 MOhm "0" (the linear part;
+# DOUT falls: the output latch's falling delay).
+set m [model::readmeas 1 20 wl1 1][model::readmeas 2 120 wl0 -1]
+append m [model::meas t_do2 "WHEN v(dout)=\$&v10 FALL=1 FROM=120n"]
+set fitv [model::spice model_fitv "$head[model::readdeck 50k 1meg 1 1][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
+    [concat $readnames t_do2] 200e-9]
+
+# 1d. The largest differential: a 5 kOhm read in each range (read 1 normal, read 2 verify).
+set m [model::readmeas 1 20 wl1 0][model::readmeas 2 120 wl0 0]
+set satnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_wl2 t_pre2 t_sae2 t_lat2 dv2}
+set sat [model::spice model_sat "$head[model::readdeck 5k 5k 0 1][model::trancontrol $saves $m $satnames 200e-9]" \
+    $satnames 200e-9]
+
+# ---- 1e. the fit ----
+if {[catch {
+    set pts {}
+    foreach {s r} $dcr {
+        lappend pts [list $r [dict get $dcf dc_i_$s] [dict get $dcf dc_v_$s]]
+    }
+    lassign [modelfit::vbl_fit $pts] v0 sbl ibl ron
+    lassign [modelfit::ref_fit $v0 $sbl $ibl $ron [dict get $dcf dc_irn] [dict get $dcf dc_irv]] rref kn kv
+    set iref [modelfit::ipath $v0 $sbl $ibl [expr {$ron + $rref}]]
+    # Settling, read 1 of the normal deck (5 MOhm on WL1).
+    set g [dict get $fitn]
+    set ta [expr {[dict get $g t_pre1] - [dict get $g t_wl1]}]
+    set tb [expr {[dict get $g t_sae1] - 0.1e-9 - [dict get $g t_wl1]}]
+    set rp5 [expr {$ron + 5e6}]
+    lassign [modelfit::settle_fit $ta $tb [dict get $g i_a] [dict get $g i_b] [dict get $dcf dc_i_5meg] $rp5] fbl cbl
+    # Latch nodes' differential capacitance, from the model's own currents over the release.
+    set ic5 [modelfit::ipath $v0 $sbl $ibl $rp5]
+    set a [expr {[dict get $g t_pre1] - [dict get $g t_wl1]}]
+    set b [expr {[dict get $g t_sae1] - [dict get $g t_wl1]}]
+    set q [expr {[modelfit::qcell $ic5 $fbl $cbl $rp5 $a $b] - $kn * $iref * ($b - $a)}]
+    set cn [modelfit::cap_fit $q [dict get $g dv1]]
+    set dvmaxn [expr {abs([dict get $sat dv1])}]
+    lassign [modelfit::latch_fit [expr {$vdd / 2.0}] [dict get $g dv1] [dict get $g t_dec1] [dict get $g dv2] [dict get $g t_dec2]] t0n taun
+    set tout1 [expr {[dict get $g t_do2] - [dict get $g t_lat2]}]
+    set twl [expr {[dict get $g t_wl1] - 30.1e-9}]
+    set tctl [expr {[dict get $g t_sae1] - 50.1e-9}]
+    # Verify: read 2 (1 MOhm on WL0) linear; the latch's law through read 1 (50 kOhm) and it.
+    set h [dict get $fitv]
+    set rp1 [expr {$ron + 1e6}]
+    set ic1 [modelfit::ipath $v0 $sbl $ibl $rp1]
+    set a [expr {[dict get $h t_pre2] - [dict get $h t_wl2]}]
+    set b [expr {[dict get $h t_sae2] - [dict get $h t_wl2]}]
+    set q [expr {[modelfit::qcell $ic1 $fbl $cbl $rp1 $a $b] - $kv * $iref * ($b - $a)}]
+    set cv [modelfit::cap_fit $q [dict get $h dv2]]
+    set dvmaxv [expr {abs([dict get $sat dv2])}]
+    lassign [modelfit::latch_fit [expr {$vdd / 2.0}] [dict get $h dv1] [dict get $h t_dec1] [dict get $h dv2] [dict get $h t_dec2]] t0v tauv
+    set tout0 [expr {[dict get $h t_do2] - [dict get $h t_lat2]}]
+    set params [dict create vdd $vdd v_bl0 $v0 s_bl $sbl i_bl $ibl r_on $ron r_ref $rref k_n $kn k_v $kv \
+        f_bl $fbl c_bl $cbl c_n $cn c_v $cv dv_max_n $dvmaxn dv_max_v $dvmaxv t0_n $t0n tau_n $taun \
+        t0_v $t0v tau_v $tauv t_out1 $tout1 t_out0 $tout0 t_wl $twl t_ctl $tctl r_unset 1e9]
+    set pfile [file join $work model.params]
+    modelfit::write_params $pfile $params [list \
+        "Generated by bench model (benches/model.tcl) from its block simulations, corner $corner," \
+        "vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, otp_slice [expr {$form eq "flat" ? "extracted" : "schematic"}]:" \
+        "DC operating points at 20k 50k 100k 200k 1M 2M 5M 10M; reads 5M/300k normal, 50k/1M verify, 5k both." \
+        "SI units: volts, ohms, farads, seconds."]
+} msg]} {
+    model::fail "fit: $msg"
+}
+puts "# parameters: $pfile"
+dict for {k v} $params {
+    puts "# param $k = [format %.6g $v]"
+}
+if {[info exists ::env(MODEL_PARAMS_ONLY)] && $::env(MODEL_PARAMS_ONLY) eq "1"} {
+    puts "# MODEL_PARAMS_ONLY: block simulations and parameters alone, [expr {([clock milliseconds] - $t_start) / 1000.0}] s"
+    exit 0
+}
+
+# ---- 2. the model in Icarus ----
+set vvpf [file join $work model_tb.vvp]
+if {[catch {exec iverilog -g2012 -Wall -s model_tb -o $vvpf [file join $root benches model_tb.sv] \
+        [file join $root rtl otp_model.sv] 2>@1} msg]} {
+    model::fail "iverilog: $msg"
+}
+proc model::vvp {args} {
+    global vvpf work
+    set log [file join $work model_tb.log]
+    set failed [catch {exec vvp -n $vvpf {*}$args > $log 2>@1} msg]
+    set text [readfile $log]
+    if {$failed || [regexp -line {^(FATAL|ERROR|.*\$fatal)} $text] || [regexp {otp_model: } $text]} {
+        fail "vvp failed: [string range $text 0 600]; log $log"
+    }
+    return $text
+}
+set mtext [model::vvp +otp_params=$pfile]
+set mnames {t_access_model_ns t_decide_500k_model_ns t_decide_1g_model_ns r_trip_normal_model_kohm r_trip_verify_model_kohm dv_500k_model_v}
+if {[catch {modelfit::figures $mtext $mnames} mf]} {
+    model::fail "model: $mf"
+}
+
+# ---- 3. the transistors ----
+# A 1 GOhm "0" then a 500 kOhm "1" read, normal range (as slice_access): access of the second,
+# word line 0 at 50 % to DOUT's last rise through 90 % of VDD, DOUT checked high at the end.
+set m [model::readmeas 1 20 wl1 -1][model::readmeas 2 120 wl0 1]
+append m [model::meas t_dout "WHEN v(dout)=\$&v90 RISE=LAST FROM=120n"]
+append m [model::meas vdout_end "FIND v(dout) AT=199n"]
+append m [model::meas vdout_1 "FIND v(dout) AT=99n"]
+set rnames [concat $readnames t_dout vdout_end vdout_1]
+set rd [model::spice model_read "$head[model::readdeck 1G 500k 0 0][model::trancontrol $saves $m $rnames 200e-9]" $rnames 200e-9]
+if {[dict get $rd vdout_end] < 0.9 * $vdd || [dict get $rd vdout_1] > 0.1 * $vdd} {
+    model::fail "model_read: DOUT did not read 0 then 1 (DOUT [dict get $rd vdout_1] V after read 1, [dict get $rd vdout_end] V after read 2)"
+}
+
+# Trips: bench trip's search on the bodies below, each in its own folder (the history worse for
+# each range: after a 1 GOhm "0" in the normal range, whose trip is lower there by up to 8 %;
+# after a 5 kOhm "1" in verify, the history of the sign-off row verify_trip).
+proc model::trip {tag body} {
+    global work root
+    set dir [file join $work trip_$tag]
+    file mkdir $dir
+    set saved $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $dir
+    set failed [catch {exec tclsh [file join $root benches trip.tcl] [file join $root benches $body] 2>@1} out]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$failed} {
+        fail "trip $tag: $out"
+    }
+    if {[catch {modelfit::figures $out r_trip_kohm} f]} {
+        fail "trip $tag: $f"
+    }
+    return [dict get $f r_trip_kohm]
+}
+set trn [model::trip normal model_trip_normal.sp]
+set trv [model::trip verify model_trip_verify.sp]
+
+# ---- figures ----
+set tr [dict create \
+    t_access_ns [expr {([dict get $rd t_dout] - [dict get $rd t_wl2]) * 1e9}] \
+    t_decide_500k_ns [expr {[dict get $rd t_dec2] * 1e9}] \
+    t_decide_1g_ns [expr {[dict get $rd t_dec1] * 1e9}] \
+    r_trip_normal_kohm $trn r_trip_verify_kohm $trv]
+if {[catch {
+    set errs [dict create \
+        access_error_pct [modelfit::error_pct [dict get $mf t_access_model_ns] [dict get $tr t_access_ns]] \
+        decide_500k_error_pct [modelfit::error_pct [dict get $mf t_decide_500k_model_ns] [dict get $tr t_decide_500k_ns]] \
+        decide_1g_error_pct [modelfit::error_pct [dict get $mf t_decide_1g_model_ns] [dict get $tr t_decide_1g_ns]] \
+        trip_normal_error_pct [modelfit::error_pct [dict get $mf r_trip_normal_model_kohm] $trn] \
+        trip_verify_error_pct [modelfit::error_pct [dict get $mf r_trip_verify_model_kohm] $trv]]
+} msg]} {
+    model::fail $msg
+}
+
+if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
+    set sd [file normalize $::env(MODEL_SWEEP_DIR)]
+    file mkdir $sd
+    set stext [model::vvp +otp_params=$pfile +sweep]
+    set lines [regexp -all -inline -line {^sweep .*$} $stext]
+    if {[llength $lines] != 28} {
+        model::fail "model sweep: [llength $lines] lines, 28 expected"
+    }
+    writefile [file join $sd model_sweep_$corner.txt] "[join $lines \n]\n"
+    file copy -force $pfile [file join $sd model_$corner.params]
+    if {[info exists ::env(MODEL_SWEEP_POINTS)] && $::env(MODEL_SWEEP_POINTS) eq "1"} {
+        # The transistors' points: each read after one of the other value (row 1), row 0 timed.
+        set out ""
+        foreach {range vrs r sign} {normal 0 5k 1 normal 0 50k 1 normal 0 500k 1 normal 0 1G -1
+                                    verify 1 5k 1 verify 1 50k 1 verify 1 200k -1} {
+            set prev [expr {$sign > 0 ? "1G" : "5k"}]
+            set m [model::readmeas 2 120 wl0 $sign]
+            set lvl [expr {$sign > 0 ? "\$&v90 RISE" : "\$&v10 FALL"}]
+            append m [model::meas t_dout "WHEN v(dout)=$lvl=LAST FROM=120n"]
+            set pn {t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2 t_dout}
+            set p [model::spice point_${range}_$r "$head[model::readdeck $prev $r $vrs $vrs][model::trancontrol $saves $m $pn 200e-9]" $pn 200e-9]
+            append out [format "point %s %s %.4f %.4f\n" $range [tripsearch::spicenum $r] \
+                [expr {([dict get $p t_dout] - [dict get $p t_wl2]) * 1e9}] [expr {[dict get $p t_dec2] * 1e9}]]
+        }
+        writefile [file join $sd points_$corner.txt] $out
+    }
+}
+
+puts "# cost: [expr {([clock milliseconds] - $t_start) / 1000.0}] s wall, one ngspice at a time"
+foreach k {t_access_ns t_decide_500k_ns t_decide_1g_ns r_trip_normal_kohm r_trip_verify_kohm} {
+    puts [format "%s = %.6g" $k [dict get $tr $k]]
+}
+foreach k {t_access_model_ns t_decide_500k_model_ns t_decide_1g_model_ns r_trip_normal_model_kohm r_trip_verify_model_kohm} {
+    puts [format "%s = %.6g" $k [dict get $mf $k]]
+}
+puts [format "dv_500k_v = %.6g" [dict get $rd dv2]]
+puts [format "dv_500k_model_v = %.6g" [dict get $mf dv_500k_model_v]]
+dict for {k v} $errs {
+    puts [format "%s = %.4g" $k $v]
+}
+exit 0
