@@ -8,9 +8,10 @@
 #    - DC operating points of the column at 20k, 50k, 100k, 200k, 1M, 2M, 5M and 10M (V_BL law
 #      and R_on; 5M is also the settling's DC end), and the reference currents at the SA in
 #      both ranges;
-#    - reads of 5 MOhm and 300 kOhm (normal), 50 kOhm and 1 MOhm (verify) and 5 kOhm (both):
-#      the latch nodes' differential capacitance and largest differential, the latch's law, the
-#      settling of the cell current, the output latch's delays, the drivers' delays.
+#    - reads of 20 MOhm, 300 kOhm, 5 MOhm and 5 kOhm (normal) and 50 kOhm, 1 MOhm and 5 kOhm
+#      (verify): the latch nodes' differential capacitances and largest differential, the
+#      latch's law, the settling of the cell current, the output latch's and the drivers'
+#      delays.
 # 2. The model runs in Icarus with that file (benches/model_tb.sv) and prints its figures.
 # 3. The transistors, in the same run: a 1 GOhm then a 500 kOhm normal read (access of the
 #    second, decision times of both), and the normal and verify trips by bench trip's search
@@ -279,31 +280,62 @@ $meas[echo $names].endc
 set saves "v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(dout) v(vddm) v($n(a)) v($n(b))"
 set readnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_dec1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2}
 
-# 1b. Normal range: read 1 a 5 MOhm "0" (the linear part; the settling current, measured at the
-# release and just before SAE), read 2 a 300 kOhm "1" (a larger differential, under vdd/2 at
-# SAE; DOUT rises: the output latch's rising delay).
+# 1b. Normal range: read 1 a 20 MOhm "0" (the reference's node falls: c_n0; the latch's law at
+# a small differential), read 2 a 300 kOhm "1" (the cell's node falls: c_n1; the latch's law at
+# a large differential, under vdd/2 at SAE; DOUT rises: the output latch's rising delay).
 set m [model::readmeas 1 20 wl1 -1][model::readmeas 2 120 wl0 1]
-append m [model::meas i_a "FIND $cl AT=\$&t_pre1"]
-append m "let t_b = t_sae1 - 0.1e-9\n"
-append m [model::meas i_b "FIND $cl AT=\$&t_b"]
 append m [model::meas t_do2 "WHEN v(dout)=\$&v90 RISE=1 FROM=120n"]
-set fitn [model::spice model_fitn "$head[model::readdeck 5meg 300k 0 0][model::trancontrol "$saves $cl" $m [concat $readnames i_a i_b t_do2] 200e-9]" \
-    [concat $readnames i_a i_b t_do2] 200e-9]
+set fitn [model::spice model_fitn "$head[model::readdeck 20meg 300k 0 0][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
+    [concat $readnames t_do2] 200e-9]
 
-# 1c. Verify range: read 1 a 50 kOhm "1" (DOUT rises), read 2 a 1 MOhm "0" (the linear part;
-# DOUT falls: the output latch's falling delay).
+# 1c. Verify range: read 1 a 50 kOhm "1" (c_v1; DOUT rises), read 2 a 1 MOhm "0" (c_v0; DOUT
+# falls: the output latch's falling delay); the latch's law through both.
 set m [model::readmeas 1 20 wl1 1][model::readmeas 2 120 wl0 -1]
 append m [model::meas t_do2 "WHEN v(dout)=\$&v10 FALL=1 FROM=120n"]
 set fitv [model::spice model_fitv "$head[model::readdeck 50k 1meg 1 1][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
     [concat $readnames t_do2] 200e-9]
 
-# 1d. The largest differential: a 5 kOhm read in each range (read 1 normal, read 2 verify).
+# 1d. Read 1 a 5 MOhm normal read: the settling cell current, the clamp's current at the release
+# and just before SAE; read 2 a 5 kOhm normal read: the largest differential.
 set m [model::readmeas 1 20 wl1 0][model::readmeas 2 120 wl0 0]
-set satnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_wl2 t_pre2 t_sae2 t_lat2 dv2}
-set sat [model::spice model_sat "$head[model::readdeck 5k 5k 0 1][model::trancontrol $saves $m $satnames 200e-9]" \
+append m [model::meas i_a "FIND $cl AT=\$&t_pre1"]
+append m "let t_b = t_sae1 - 0.1e-9\n"
+append m [model::meas i_b "FIND $cl AT=\$&t_b"]
+set setnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 i_a i_b}
+set settle [model::spice model_settle "$head[model::readdeck 5meg 5k 0 0][model::trancontrol "$saves $cl" $m $setnames 200e-9]" \
+    $setnames 200e-9]
+
+# 1e. A 5 kOhm verify read (read 2; read 1 a 1 GOhm normal read before it): the verify range's
+# largest differential.
+set m [model::readmeas 2 120 wl0 0]
+set satnames {t_wl2 t_pre2 t_sae2 t_lat2 dv2}
+set sat [model::spice model_sat "$head[model::readdeck 1G 5k 0 1][model::trancontrol $saves $m $satnames 200e-9]" \
     $satnames 200e-9]
 
-# ---- 1e. the fit ----
+# The latch nodes' differential capacitance from read k of a deck's figures g at r ohms: the
+# charge difference that the model integrates over that read's release (its own currents, the
+# read's own edges) over the differential measured at SAE.
+proc model::cread {g k r kref} {
+    upvar 1 v0 v0 sbl sbl ibl ibl ron ron fbl fbl cbl cbl iref iref
+    set rp [expr {$ron + $r}]
+    set ic [modelfit::ipath $v0 $sbl $ibl $rp]
+    set a [expr {[dict get $g t_pre$k] - [dict get $g t_wl$k]}]
+    set b [expr {[dict get $g t_sae$k] - [dict get $g t_wl$k]}]
+    set q [expr {[modelfit::qcell $ic $fbl $cbl $rp $a $b] - $kref * $iref * ($b - $a)}]
+    return [modelfit::cap_fit $q [dict get $g dv$k]]
+}
+
+# The latch's law through reads 1 and 2 of a deck's figures g, the smaller differential first.
+proc model::latch {g vs} {
+    set p1 [list [dict get $g dv1] [dict get $g t_dec1]]
+    set p2 [list [dict get $g dv2] [dict get $g t_dec2]]
+    if {abs([lindex $p1 0]) > abs([lindex $p2 0])} {
+        lassign [list $p2 $p1] p1 p2
+    }
+    return [modelfit::latch_fit $vs {*}$p1 {*}$p2]
+}
+
+# ---- 1f. the fit ----
 if {[catch {
     set pts {}
     foreach {s r} $dcr {
@@ -312,43 +344,35 @@ if {[catch {
     lassign [modelfit::vbl_fit $pts] v0 sbl ibl ron
     lassign [modelfit::ref_fit $v0 $sbl $ibl $ron [dict get $dcf dc_irn] [dict get $dcf dc_irv]] rref kn kv
     set iref [modelfit::ipath $v0 $sbl $ibl [expr {$ron + $rref}]]
-    # Settling, read 1 of the normal deck (5 MOhm on WL1).
-    set g [dict get $fitn]
+    # Settling: read 1 of deck settle (5 MOhm on WL1), against the DC operating point at 5 MOhm.
+    set g $settle
     set ta [expr {[dict get $g t_pre1] - [dict get $g t_wl1]}]
     set tb [expr {[dict get $g t_sae1] - 0.1e-9 - [dict get $g t_wl1]}]
-    set rp5 [expr {$ron + 5e6}]
-    lassign [modelfit::settle_fit $ta $tb [dict get $g i_a] [dict get $g i_b] [dict get $dcf dc_i_5meg] $rp5] fbl cbl
-    # Latch nodes' differential capacitance, from the model's own currents over the release.
-    set ic5 [modelfit::ipath $v0 $sbl $ibl $rp5]
-    set a [expr {[dict get $g t_pre1] - [dict get $g t_wl1]}]
-    set b [expr {[dict get $g t_sae1] - [dict get $g t_wl1]}]
-    set q [expr {[modelfit::qcell $ic5 $fbl $cbl $rp5 $a $b] - $kn * $iref * ($b - $a)}]
-    set cn [modelfit::cap_fit $q [dict get $g dv1]]
-    set dvmaxn [expr {abs([dict get $sat dv1])}]
-    lassign [modelfit::latch_fit [expr {$vdd / 2.0}] [dict get $g dv1] [dict get $g t_dec1] [dict get $g dv2] [dict get $g t_dec2]] t0n taun
-    set tout1 [expr {[dict get $g t_do2] - [dict get $g t_lat2]}]
-    set twl [expr {[dict get $g t_wl1] - 30.1e-9}]
-    set tctl [expr {[dict get $g t_sae1] - 50.1e-9}]
-    # Verify: read 2 (1 MOhm on WL0) linear; the latch's law through read 1 (50 kOhm) and it.
-    set h [dict get $fitv]
-    set rp1 [expr {$ron + 1e6}]
-    set ic1 [modelfit::ipath $v0 $sbl $ibl $rp1]
-    set a [expr {[dict get $h t_pre2] - [dict get $h t_wl2]}]
-    set b [expr {[dict get $h t_sae2] - [dict get $h t_wl2]}]
-    set q [expr {[modelfit::qcell $ic1 $fbl $cbl $rp1 $a $b] - $kv * $iref * ($b - $a)}]
-    set cv [modelfit::cap_fit $q [dict get $h dv2]]
+    lassign [modelfit::settle_fit $ta $tb [dict get $g i_a] [dict get $g i_b] [dict get $dcf dc_i_5meg] [expr {$ron + 5e6}]] fbl cbl
+    set dvmaxn [expr {abs([dict get $settle dv2])}]
     set dvmaxv [expr {abs([dict get $sat dv2])}]
-    lassign [modelfit::latch_fit [expr {$vdd / 2.0}] [dict get $h dv1] [dict get $h t_dec1] [dict get $h dv2] [dict get $h t_dec2]] t0v tauv
-    set tout0 [expr {[dict get $h t_do2] - [dict get $h t_lat2]}]
+    # Normal range: 20 MOhm (read 1) and 300 kOhm (read 2).
+    set cn0 [model::cread $fitn 1 20e6 $kn]
+    set cn1 [model::cread $fitn 2 300e3 $kn]
+    lassign [model::latch $fitn [expr {$vdd / 2.0}]] t0n taun
+    set tout1 [expr {[dict get $fitn t_do2] - [dict get $fitn t_lat2]}]
+    set twl [expr {[dict get $fitn t_wl1] - 30.1e-9}]
+    set tctl [expr {[dict get $fitn t_sae1] - 50.1e-9}]
+    # Verify range: 50 kOhm (read 1) and 1 MOhm (read 2).
+    set cv1 [model::cread $fitv 1 50e3 $kv]
+    set cv0 [model::cread $fitv 2 1e6 $kv]
+    lassign [model::latch $fitv [expr {$vdd / 2.0}]] t0v tauv
+    set tout0 [expr {[dict get $fitv t_do2] - [dict get $fitv t_lat2]}]
     set params [dict create vdd $vdd v_bl0 $v0 s_bl $sbl i_bl $ibl r_on $ron r_ref $rref k_n $kn k_v $kv \
-        f_bl $fbl c_bl $cbl c_n $cn c_v $cv dv_max_n $dvmaxn dv_max_v $dvmaxv t0_n $t0n tau_n $taun \
-        t0_v $t0v tau_v $tauv t_out1 $tout1 t_out0 $tout0 t_wl $twl t_ctl $tctl r_unset 1e9]
+        f_bl $fbl c_bl $cbl c_n1 $cn1 c_n0 $cn0 c_v1 $cv1 c_v0 $cv0 dv_max_n $dvmaxn dv_max_v $dvmaxv \
+        t0_n $t0n tau_n $taun t0_v $t0v tau_v $tauv t_out1 $tout1 t_out0 $tout0 t_wl $twl t_ctl $tctl \
+        r_unset 1e9]
     set pfile [file join $work model.params]
     modelfit::write_params $pfile $params [list \
         "Generated by bench model (benches/model.tcl) from its block simulations, corner $corner," \
         "vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, otp_slice [expr {$form eq "flat" ? "extracted" : "schematic"}]:" \
-        "DC operating points at 20k 50k 100k 200k 1M 2M 5M 10M; reads 5M/300k normal, 50k/1M verify, 5k both." \
-        "SI units: volts, ohms, farads, seconds."]
+        "DC operating points at 20k 50k 100k 200k 1M 2M 5M 10M; reads 20M/300k/5M/5k normal," \
+        "50k/1M/5k verify. SI units: volts, ohms, farads, seconds."]
 } msg]} {
     model::fail "fit: $msg"
 }

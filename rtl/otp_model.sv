@@ -25,10 +25,14 @@
 // Reference current at the sense amplifier (otp_refgen's replica of the same path):
 //   I_ref = V_BL(I_ref) / (R_on + R_ref);  k_n * I_ref (rsel 0), k_v * I_ref (rsel 1)
 // Latch nodes: over the release (pre_n rise to sae rise) the differential of the two nodes is
-//   dV = (Q_cell - k * I_ref * t_rel) / C,   Q_cell = integral of I(t) over the release
-// with C the nodes' differential capacitance in the range (c_n, c_v; the verify range adds
-// its capacitors), and at most dv_max (dv_max_n, dv_max_v: the cell's node runs down to the
-// clamp's drain level, bench model's 20 kOhm reads).
+//   dV = dQ / C,   dQ = Q_cell - k * I_ref * t_rel,   Q_cell = integral of I(t) over the release
+// with C the nodes' differential capacitance in the range (the verify range adds its
+// capacitors), and at most dv_max (dv_max_n, dv_max_v: the falling node runs down to the
+// clamp's drain level, bench model's 5 kOhm reads). C depends on which node falls: the
+// transistors' charge over dV at SAE, integrated from the clamps' currents, was 10.8-10.9 fF for
+// 300 kOhm and 500 kOhm "1" reads and 17.6-18.9 fF for 5 MOhm and 20 MOhm "0" reads (ff,
+// normal range), so the model takes c_n1, c_v1 for dQ > 0 (the cell's node falls) and c_n0,
+// c_v0 for dQ < 0 (the reference's); the trip, dQ = 0, does not depend on them.
 // The latch resolves (its nodes' differential reaches vdd/2) at
 //   t_dec = t_sae + t0 + tau * ln((vdd / 2) / |dV|)       (t0_n, tau_n; t0_v, tau_v)
 // a regenerative latch's exponential growth from dV, with a fixed part t0 for the SAE edge
@@ -49,16 +53,17 @@ module otp_model (
     input  logic        wlen, park, csel, pre_n, sae, lat, rsel,
     output logic [15:0] dout
 );
-    localparam int NPAR = 23;
+    localparam int NPAR = 25;
     // The parameters' names, in the order of p[].
     function automatic string pname(input int i);
         case (i)
             0: return "vdd";      1: return "v_bl0";    2: return "s_bl";     3: return "i_bl";
             4: return "r_on";     5: return "r_ref";    6: return "k_n";      7: return "k_v";
-            8: return "f_bl";     9: return "c_bl";    10: return "c_n";     11: return "c_v";
-           12: return "dv_max_n"; 13: return "dv_max_v"; 14: return "t0_n";  15: return "tau_n";
-           16: return "t0_v";    17: return "tau_v";   18: return "t_out1";  19: return "t_out0";
-           20: return "t_wl";    21: return "t_ctl";   22: return "r_unset";
+            8: return "f_bl";     9: return "c_bl";    10: return "c_n1";    11: return "c_n0";
+           12: return "c_v1";    13: return "c_v0";    14: return "dv_max_n"; 15: return "dv_max_v";
+           16: return "t0_n";    17: return "tau_n";   18: return "t0_v";    19: return "tau_v";
+           20: return "t_out1";  21: return "t_out0";  22: return "t_wl";    23: return "t_ctl";
+           24: return "r_unset";
             default: return "";
         endcase
     endfunction
@@ -281,12 +286,13 @@ module otp_model (
 
     // SAE: the integration ends; every column's latch decides.
     always @(posedge sae) begin
-        real k, c, dvmax, t0, tau, rp, trel, ir;
+        real k, c1, c0, dq, dvmax, t0, tau, rp, trel, ir;
         if (armed && released && wlen && csel && pre_n) begin
             t_sae = $realtime + ns("t_ctl");
             range_v = rsel;
             k = rsel ? par("k_v") : par("k_n");
-            c = rsel ? par("c_v") : par("c_n");
+            c1 = rsel ? par("c_v1") : par("c_n1");
+            c0 = rsel ? par("c_v0") : par("c_n0");
             dvmax = rsel ? par("dv_max_v") : par("dv_max_n");
             t0 = rsel ? ns("t0_v") : ns("t0_n");
             tau = rsel ? ns("tau_v") : ns("tau_n");
@@ -296,9 +302,9 @@ module otp_model (
             for (int col = 0; col < 16; col++) begin
                 rp = par("r_on") + r_ox[16 * word + col];
                 i_cell[col] = i_path(rp);
-                // dV = (Q_cell - k I_ref t_rel) / C, at most dv_max either way (A*ns/F = V*1e-9)
-                dv[col] = (q_cell(i_cell[col], rp, t_pre - t_wlr, t_sae - t_wlr) - i_refk * trel)
-                          * 1.0e-9 / c;
+                // dV = dQ / C, at most dv_max either way (dQ in A*ns: A*ns/F = V*1e-9)
+                dq = q_cell(i_cell[col], rp, t_pre - t_wlr, t_sae - t_wlr) - i_refk * trel;
+                dv[col] = dq * 1.0e-9 / (dq > 0.0 ? c1 : c0);
                 if (dv[col] > dvmax) dv[col] = dvmax;
                 if (dv[col] < -dvmax) dv[col] = -dvmax;
                 if (dv[col] == 0.0)

@@ -7,7 +7,7 @@ package provide modelfit 1.0
 namespace eval modelfit {
     variable numre {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     # The model's parameters, in the order the file lists them (rtl/otp_model.sv, pname()).
-    variable names {vdd v_bl0 s_bl i_bl r_on r_ref k_n k_v f_bl c_bl c_n c_v dv_max_n dv_max_v
+    variable names {vdd v_bl0 s_bl i_bl r_on r_ref k_n k_v f_bl c_bl c_n1 c_n0 c_v1 c_v0 dv_max_n dv_max_v
         t0_n tau_n t0_v tau_v t_out1 t_out0 t_wl t_ctl r_unset}
 }
 
@@ -34,14 +34,17 @@ proc modelfit::need {what args} {
 # linear in v_bl0 and s_bl for a given i_bl: least squares for those two at each i_bl of a
 # geometric grid (10 a decade, 1 nA to 1 mA, then refined tenfold around the best), the i_bl
 # with the least squared error kept. The path's on-resistance is what the points leave beside
-# the cell:
-#   r_on = mean over the points of (V / I - R)
+# the cell, from the points of ronmax ohms or less (default 250 kOhm): at the high resistances
+# R_on is a small difference of large numbers, and the column's leakage in the clamp's current
+# moves it (sf: 2 kOhm from the points up to 10 MOhm, against about 20 kOhm at 200 kOhm):
+#   r_on = mean over those points of (V / I - R)
 # Returns {v_bl0 s_bl i_bl r_on}.
-proc modelfit::vbl_fit {points} {
+proc modelfit::vbl_fit {points {ronmax 250e3}} {
     if {[llength $points] < 3} {
         error "modelfit: V_BL fit needs 3 points or more, got [llength $points]"
     }
     set ron 0.0
+    set nron 0
     foreach pt $points {
         if {[llength $pt] != 3} {
             error "modelfit: V_BL fit: a point is {R I V}, not '$pt'"
@@ -51,9 +54,15 @@ proc modelfit::vbl_fit {points} {
         if {$i <= 0 || $r <= 0 || $v <= 0} {
             error "modelfit: V_BL fit: R, I and V must be positive, got R=$r I=$i V=$v"
         }
-        set ron [expr {$ron + $v / $i - $r}]
+        if {$r <= $ronmax} {
+            set ron [expr {$ron + $v / $i - $r}]
+            incr nron
+        }
     }
-    set ron [expr {$ron / [llength $points]}]
+    if {!$nron} {
+        error "modelfit: V_BL fit: no point of $ronmax ohms or less for R_on"
+    }
+    set ron [expr {$ron / $nron}]
     if {$ron <= 0} {
         error "modelfit: V_BL fit: on-resistance $ron ohms is not positive"
     }
@@ -220,7 +229,7 @@ proc modelfit::error_pct {model transistor} {
     if {$transistor == 0} {
         error "modelfit: error: the transistor figure is 0"
     }
-    return [expr {abs($model - $transistor) / abs($transistor) * 100.0}]
+    return [expr {abs(double($model) - $transistor) / abs(double($transistor)) * 100.0}]
 }
 
 # The worse of two figures: the lower for "low", the higher for "high". Returns {tag value}
