@@ -227,7 +227,8 @@ ROX0 af0 0 $r0
 
 # Measures of read k (1 or 2) whose E0 is e (ns): its lines' edges, the latch differential
 # B - A at SAE (50 %), the decision (|B - A| = vdd/2 on the side sign, +1 for a "1") from SAE;
-# sign 0: no decision (a read whose differential is past vdd/2 at SAE already).
+# sign 0: no decision; sign +-2: the decision, or 0 when the differential is past vdd/2 at SAE
+# already.
 proc model::readmeas {k e wl sign} {
     global n
     set out ""
@@ -240,8 +241,13 @@ proc model::readmeas {k e wl sign} {
         return $out
     }
     set lvl [expr {$sign > 0 ? "\$&vhalf" : "\$&mvhalf"}]
-    append out [meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]
-    append out "let t_dec$k = t_x$k - t_sae$k\n"
+    if {abs($sign) == 1} {
+        append out [meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]
+        append out "let t_dec$k = t_x$k - t_sae$k\n"
+        return $out
+    }
+    append out "if abs(dv$k) < vhalf\n[meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]"
+    append out "let t_dec$k = t_x$k - t_sae$k\nelse\nlet t_dec$k = 0\nend\n"
     return $out
 }
 
@@ -475,7 +481,7 @@ if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
         foreach {range vrs r sign} {normal 0 5k 1 normal 0 50k 1 normal 0 500k 1 normal 0 1G -1
                                     verify 1 5k 1 verify 1 50k 1 verify 1 200k -1} {
             set prev [expr {$sign > 0 ? "1G" : "5k"}]
-            set m [model::readmeas 2 120 wl0 $sign]
+            set m [model::readmeas 2 120 wl0 [expr {2 * $sign}]]
             set lvl [expr {$sign > 0 ? "\$&v90 RISE" : "\$&v10 FALL"}]
             append m [model::meas t_dout "WHEN v(dout)=$lvl=LAST FROM=120n"]
             set pn {t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2 t_dout}

@@ -36,7 +36,8 @@
 // The latch resolves (its nodes' differential reaches vdd/2) at
 //   t_dec = t_sae + t0 + tau * ln((vdd / 2) / |dV|)       (t0_n, tau_n; t0_v, tau_v)
 // a regenerative latch's exponential growth from dV, with a fixed part t0 for the SAE edge
-// and the tail's turn-on. A "1" (dV > 0) is the low-resistance read.
+// and the tail's turn-on; a differential past vdd/2 at SAE has decided at SAE (the
+// transistors' definition of the decision). A "1" (dV > 0) is the low-resistance read.
 // Output latch (DOUT): opens at lat rise, holds from lat fall. A decision reached while lat is
 // high reaches dout t_out after it (t_out1 rising, t_out0 falling); one reached before lat rises
 // reaches dout t_out after lat's rise. A latch that has not resolved when lat falls leaves dout
@@ -309,6 +310,8 @@ module otp_model (
                 if (dv[col] < -dvmax) dv[col] = -dvmax;
                 if (dv[col] == 0.0)
                     t_dec[col] = 1.0e30;        // no differential: never resolves
+                else if ((dv[col] > 0.0 ? dv[col] : -dv[col]) >= par("vdd") / 2.0)
+                    t_dec[col] = t_sae;         // past vdd/2 already: decided at SAE
                 else
                     t_dec[col] = t_sae + t0 + tau * $ln((par("vdd") / 2.0) / (dv[col] > 0.0 ? dv[col] : -dv[col]));
                 if (t_dec[col] < t_sae) t_dec[col] = t_sae;

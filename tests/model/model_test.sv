@@ -123,6 +123,9 @@ module model_test;
         dut.set_cell(8, 0, 5e3);
         read(8, 0, 0);
         check("dv_max_n", near(dut.dv[0], 1.5, 1e-9), $sformatf("dV %.5f V, 1.5 (dv_max_n)", dut.dv[0]));
+        // past vdd/2 = 0.9 V at SAE: decided at SAE.
+        check("decision_saturated", near(dut.t_dec[0] - dut.t_sae, 0.0, 1e-9),
+              $sformatf("%.5f ns after SAE, 0 (dV past vdd/2)", dut.t_dec[0] - dut.t_sae));
 
         // Cells from a file: load_cells.
         if (!$value$plusargs("cells=%s", s)) begin

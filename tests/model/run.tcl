@@ -216,7 +216,7 @@ for {set k 0} {$k < 256} {incr k} {
     puts $f [expr {$k == 0 ? "5e3" : ($k == 17 ? "580e3  # row 1, column 1" : "1e9")}]
 }
 close $f
-model_checks model 16 $vvp_test +otp_params=$hand +cells=$cells
+model_checks model 17 $vvp_test +otp_params=$hand +cells=$cells
 set late [file join $work late.params]
 writetext $late [regsub -line {^tau_n = .*$} $base {tau_n = 5e-9}]
 model_checks late 4 $vvp_test +otp_params=$late +late
