@@ -7,7 +7,7 @@
 #                    configuration in signoff/, and the pending list
 #   make unit-test   the project's own tests only (measurements, sequencer, decoder)
 # Records, not part of CI (mk/*.mk): make crossings, trip-history, probe-compare, slice-pairs,
-# layout-png.
+# layout-png, model-sweep; make model-params rewrites tests/cases/model_tt.params.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -27,20 +27,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::env(ROOT) $root
 source [file join $root tools devfind.tcl]
-source [file join $root tools tripsearch.tcl]
-source [file join $root tools modelfit.tcl]
+source [file join $root tools modeldeck.tcl]
 
-namespace eval model {
-    variable sentinel -1.5e30
-    variable errpatterns {
-        {non-existent node}
-        {no such vector}
-        {failed!}
-        {no convergence}
-        {^\s*warning.*ignored}
-        {MODEL_MEAS_FAILED}
-    }
-}
+namespace eval model {}
 
 proc model::fail {msg} {
     puts stderr "model: $msg"
@@ -60,65 +49,13 @@ proc model::writefile {path text} {
     close $f
 }
 
-# A guarded measure: the sentinel first, the check after (ngspice keeps a failed measure's
-# old value).
-proc model::meas {name spec} {
-    variable sentinel
-    return "let $name = $sentinel\nmeas tran $name $spec\nif $name = $sentinel\n  echo \"MODEL_MEAS_FAILED $name\"\nend\n"
-}
-
-# Runs one deck in the work folder; returns the figures (dict) named in names, after every check.
+# Runs one deck in the work folder (tools/modeldeck.tcl); any doubt ends the bench.
 proc model::spice {tag text names {tstop ""}} {
     global work
-    set deck [file join $work $tag.cir]
-    set log [file join $work $tag.ngspice.log]
-    writefile $deck $text
-    set status 0
-    set here [pwd]
-    cd $work
-    if {[catch {exec ngspice -b $deck >& $log} msg eopts]} {
-        set ec [dict get $eopts -errorcode]
-        switch -- [lindex $ec 0] {
-            CHILDSTATUS { set status [lindex $ec 2] }
-            CHILDKILLED { cd $here; fail "$tag: ngspice killed by [lindex $ec 2]; log $log" }
-            default     { cd $here; fail "$tag: ngspice could not run: $msg" }
-        }
-    }
-    cd $here
-    set text [readfile $log]
-    set errs {}
-    foreach line [split $text \n] {
-        foreach p [concat $tripsearch::errpatterns $model::errpatterns] {
-            if {[regexp -nocase -- $p $line]} {
-                lappend errs [string trim $line]
-                break
-            }
-        }
-    }
-    if {[llength $errs]} {
-        fail "$tag: ngspice error or failed measure: [join [lrange $errs 0 4] { | }]; log $log"
-    }
-    if {$status != 0} {
-        fail "$tag: ngspice exited with status $status; log $log"
-    }
-    if {$tstop ne ""} {
-        if {![regexp {MODEL_TEND (\S+)} $text -> tend] || ![modelfit::finite $tend]
-                || $tend < $tstop * (1 - 1e-6)} {
-            fail "$tag: the transient stopped short of $tstop s; log $log"
-        }
-    }
-    if {[catch {modelfit::figures $text $names} figs]} {
-        fail "$tag: $figs; log $log"
+    if {[catch {modeldeck::run $work $tag $text $names $tstop} figs]} {
+        fail $figs
     }
     return $figs
-}
-
-proc model::echo {names} {
-    set out ""
-    foreach n $names {
-        append out "echo \"$n = \$&$n\"\n"
-    }
-    return $out
 }
 
 # ---- environment ----
@@ -201,11 +138,11 @@ append dcbody ".control\n"
 foreach {s r} $dcr {
     set tag $s
     append dcbody "destroy all\nalter rox0 = $s\nop\nlet dc_i_$tag = $cl\nlet dc_v_$tag = v($n(bl))\n"
-    append dcbody [model::echo [list dc_i_$tag dc_v_$tag]]
+    append dcbody [modeldeck::echo [list dc_i_$tag dc_v_$tag]]
     lappend dcnames dc_i_$tag dc_v_$tag
 }
-append dcbody "destroy all\nop\nlet dc_irn = $dc\n[model::echo dc_irn]"
-append dcbody "destroy all\nalter vrs dc = $vdd\nop\nlet dc_irv = $dc\n[model::echo dc_irv]"
+append dcbody "destroy all\nop\nlet dc_irn = $dc\n[modeldeck::echo dc_irn]"
+append dcbody "destroy all\nalter vrs dc = $vdd\nop\nlet dc_irv = $dc\n[modeldeck::echo dc_irv]"
 append dcbody ".endc\n.end\n"
 lappend dcnames dc_irn dc_irv
 set dcf [model::spice model_dc "$head$dcbody" $dcnames]
@@ -225,62 +162,9 @@ ROX0 af0 0 $r0
 "
 }
 
-# Measures of read k (1 or 2) whose E0 is e (ns): its lines' edges, the latch differential
-# B - A at SAE (50 %), the decision (|B - A| = vdd/2 on the side sign, +1 for a "1") from SAE;
-# sign 0: no decision; sign +-2: the decision, or 0 when the differential is past vdd/2 at SAE
-# already.
-proc model::readmeas {k e wl sign} {
-    global n
-    set out ""
-    append out [meas t_wl$k "WHEN v($wl)=\$&vhalf RISE=1 FROM=${e}n"]
-    append out [meas t_pre$k "WHEN v(pre_n)=\$&vhalf RISE=1 FROM=${e}n"]
-    append out [meas t_sae$k "WHEN v(sae)=\$&vhalf RISE=1 FROM=${e}n"]
-    append out [meas t_lat$k "WHEN v(lat)=\$&vhalf RISE=1 FROM=${e}n"]
-    append out [meas dv$k "FIND dlat AT=\$&t_sae$k"]
-    if {$sign == 0} {
-        return $out
-    }
-    set lvl [expr {$sign > 0 ? "\$&vhalf" : "\$&mvhalf"}]
-    if {abs($sign) == 1} {
-        append out [meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]
-        append out "let t_dec$k = t_x$k - t_sae$k\n"
-        return $out
-    }
-    append out "if abs(dv$k) < vhalf\n[meas t_x$k "WHEN dlat=$lvl CROSS=1 FROM=\$&t_sae$k"]"
-    append out "let t_dec$k = t_x$k - t_sae$k\nelse\nlet t_dec$k = 0\nend\n"
-    return $out
-}
-
-# Time points every 20 ps from 0.2 ns before to 1.6 ns after each read's SAE and LAT edges
-# (E3, E4 of reads at 20 and 120 ns), forced by the corners of a PWL source on a node of its
-# own: the decision and DOUT's edge are measured on them. tmax 0.5 ns elsewhere. (On the
-# 1 GOhm/500 kOhm pair at tt the decision times come within 0.3 % of a run with a 20 ps step
-# ceiling throughout, at a fifth of its cost; a 50 ps ceiling alone was 1 % off, 0.2 ns 7 %.)
-proc model::breakpoints {} {
-    set pts {0 0}
-    foreach e {50.1 60.1 150.1 160.1} {
-        for {set k -10} {$k <= 80} {incr k} {
-            lappend pts [format %.3fn [expr {$e + 0.02 * $k}]] [expr {$k % 2 ? 1e-3 : 0}]
-        }
-    }
-    return "* Time points for the measures (a source on its own node).\nVBRK brk 0 PWL([join $pts { }])\nRBRK brk 0 1k\n"
-}
-
+# The transient's tail (tools/modeldeck.tcl): time points, transient, levels, measures, echoes.
 proc model::trancontrol {saves meas names tstop} {
-    return "[breakpoints].control
-save $saves
-tran 0.1n [expr {$tstop * 1e9}]n 0 0.5n
-let model_tend = time\[length(time)-1\]
-echo \"MODEL_TEND \$&model_tend\"
-meas tran vdd_f FIND v(vddm) AT=10n
-let vhalf = vdd_f / 2
-let mvhalf = -vdd_f / 2
-let v90 = vdd_f * 0.9
-let v10 = vdd_f * 0.1
-let dlat = v($::n(b)) - v($::n(a))
-$meas[echo $names].endc
-.end
-"
+    return [modeldeck::trancontrol $saves $meas $names $tstop $::n(a) $::n(b)]
 }
 
 set saves "v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(dout) v(vddm) v($n(a)) v($n(b))"
@@ -289,31 +173,31 @@ set readnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_dec1 t_wl2 t_pre2 t_sae2 t_lat2 
 # 1b. Normal range: read 1 a 20 MOhm "0" (the reference's node falls: c_n0; the latch's law at
 # a small differential), read 2 a 300 kOhm "1" (the cell's node falls: c_n1; the latch's law at
 # a large differential, under vdd/2 at SAE; DOUT rises: the output latch's rising delay).
-set m [model::readmeas 1 20 wl1 -1][model::readmeas 2 120 wl0 1]
-append m [model::meas t_do2 "WHEN v(dout)=\$&v90 RISE=1 FROM=120n"]
+set m [modeldeck::readmeas 1 20 wl1 -1][modeldeck::readmeas 2 120 wl0 1]
+append m [modeldeck::meas t_do2 "WHEN v(dout)=\$&v90 RISE=1 FROM=120n"]
 set fitn [model::spice model_fitn "$head[model::readdeck 20meg 300k 0 0][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
     [concat $readnames t_do2] 200e-9]
 
 # 1c. Verify range: read 1 a 50 kOhm "1" (c_v1; DOUT rises), read 2 a 1 MOhm "0" (c_v0; DOUT
 # falls: the output latch's falling delay); the latch's law through both.
-set m [model::readmeas 1 20 wl1 1][model::readmeas 2 120 wl0 -1]
-append m [model::meas t_do2 "WHEN v(dout)=\$&v10 FALL=1 FROM=120n"]
+set m [modeldeck::readmeas 1 20 wl1 1][modeldeck::readmeas 2 120 wl0 -1]
+append m [modeldeck::meas t_do2 "WHEN v(dout)=\$&v10 FALL=1 FROM=120n"]
 set fitv [model::spice model_fitv "$head[model::readdeck 50k 1meg 1 1][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
     [concat $readnames t_do2] 200e-9]
 
 # 1d. Read 1 a 5 MOhm normal read: the settling cell current, the clamp's current at the release
 # and just before SAE; read 2 a 5 kOhm normal read: the largest differential.
-set m [model::readmeas 1 20 wl1 0][model::readmeas 2 120 wl0 0]
-append m [model::meas i_a "FIND $cl AT=\$&t_pre1"]
+set m [modeldeck::readmeas 1 20 wl1 0][modeldeck::readmeas 2 120 wl0 0]
+append m [modeldeck::meas i_a "FIND $cl AT=\$&t_pre1"]
 append m "let t_b = t_sae1 - 0.1e-9\n"
-append m [model::meas i_b "FIND $cl AT=\$&t_b"]
+append m [modeldeck::meas i_b "FIND $cl AT=\$&t_b"]
 set setnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 i_a i_b}
 set settle [model::spice model_settle "$head[model::readdeck 5meg 5k 0 0][model::trancontrol "$saves $cl" $m $setnames 200e-9]" \
     $setnames 200e-9]
 
 # 1e. A 5 kOhm verify read (read 2; read 1 a 1 GOhm normal read before it): the verify range's
 # largest differential.
-set m [model::readmeas 2 120 wl0 0]
+set m [modeldeck::readmeas 2 120 wl0 0]
 set satnames {t_wl2 t_pre2 t_sae2 t_lat2 dv2}
 set sat [model::spice model_sat "$head[model::readdeck 1G 5k 0 1][model::trancontrol $saves $m $satnames 200e-9]" \
     $satnames 200e-9]
@@ -416,10 +300,10 @@ if {[catch {modelfit::figures $mtext $mnames} mf]} {
 # ---- 3. the transistors ----
 # A 1 GOhm "0" then a 500 kOhm "1" read, normal range (as slice_access): access of the second,
 # word line 0 at 50 % to DOUT's last rise through 90 % of VDD, DOUT checked high at the end.
-set m [model::readmeas 1 20 wl1 -1][model::readmeas 2 120 wl0 1]
-append m [model::meas t_dout "WHEN v(dout)=\$&v90 RISE=LAST FROM=120n"]
-append m [model::meas vdout_end "FIND v(dout) AT=199n"]
-append m [model::meas vdout_1 "FIND v(dout) AT=99n"]
+set m [modeldeck::readmeas 1 20 wl1 -1][modeldeck::readmeas 2 120 wl0 1]
+append m [modeldeck::meas t_dout "WHEN v(dout)=\$&v90 RISE=LAST FROM=120n"]
+append m [modeldeck::meas vdout_end "FIND v(dout) AT=199n"]
+append m [modeldeck::meas vdout_1 "FIND v(dout) AT=99n"]
 set rnames [concat $readnames t_dout vdout_end vdout_1]
 set rd [model::spice model_read "$head[model::readdeck 1G 500k 0 0][model::trancontrol $saves $m $rnames 200e-9]" $rnames 200e-9]
 if {[dict get $rd vdout_end] < 0.9 * $vdd || [dict get $rd vdout_1] > 0.1 * $vdd} {
@@ -473,7 +357,7 @@ if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
     if {[llength $lines] != 28} {
         model::fail "model sweep: [llength $lines] lines, 28 expected"
     }
-    writefile [file join $sd model_sweep_$corner.txt] "[join $lines \n]\n"
+    model::writefile [file join $sd model_sweep_$corner.txt] "[join $lines \n]\n"
     file copy -force $pfile [file join $sd model_$corner.params]
     if {[info exists ::env(MODEL_SWEEP_POINTS)] && $::env(MODEL_SWEEP_POINTS) eq "1"} {
         # The transistors' points: each read after one of the other value (row 1), row 0 timed.
@@ -481,15 +365,15 @@ if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
         foreach {range vrs r sign} {normal 0 5k 1 normal 0 50k 1 normal 0 500k 1 normal 0 1G -1
                                     verify 1 5k 1 verify 1 50k 1 verify 1 200k -1} {
             set prev [expr {$sign > 0 ? "1G" : "5k"}]
-            set m [model::readmeas 2 120 wl0 [expr {2 * $sign}]]
+            set m [modeldeck::readmeas 2 120 wl0 [expr {2 * $sign}]]
             set lvl [expr {$sign > 0 ? "\$&v90 RISE" : "\$&v10 FALL"}]
-            append m [model::meas t_dout "WHEN v(dout)=$lvl=LAST FROM=120n"]
+            append m [modeldeck::meas t_dout "WHEN v(dout)=$lvl=LAST FROM=120n"]
             set pn {t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2 t_dout}
             set p [model::spice point_${range}_$r "$head[model::readdeck $prev $r $vrs $vrs][model::trancontrol $saves $m $pn 200e-9]" $pn 200e-9]
             append out [format "point %s %s %.4f %.4f\n" $range [tripsearch::spicenum $r] \
                 [expr {([dict get $p t_dout] - [dict get $p t_wl2]) * 1e9}] [expr {[dict get $p t_dec2] * 1e9}]]
         }
-        writefile [file join $sd points_$corner.txt] $out
+        model::writefile [file join $sd points_$corner.txt] $out
     }
 }
 

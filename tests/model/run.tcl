@@ -174,6 +174,94 @@ must_fail read_params_no_file {modelfit::read_params [file join $work none.param
 must_fail write_params_missing {modelfit::write_params [file join $work w.params] [dict remove $p r_on] {}} {r_on missing}
 must_fail write_params_unknown {modelfit::write_params [file join $work w.params] [dict set p r_off 1] {}} {unknown parameter}
 
+# ---- the transient measures (tools/modeldeck.tcl) on plain sources, in ngspice ----
+# Read 1 (E0 20 ns): WL1 30.0-30.2 ns (50 % at 30.1), PRE_N 40.1, SAE 50.0-50.4 (50.2), LAT 60.1;
+# B falls from 1.8 V at 40.1 ns to 1.6 V at 50.2 ns, then to 0.2 V at 50.6 ns, A stays at 1.8:
+# dV = B - A = -0.2 V at SAE; B - A reaches -0.9 V (vdd/2) when B = 0.9 V, 0.7 / 3.5 V/ns
+# = 0.2 ns after SAE. Read 2 (E0 120 ns): edges 100 ns later; A falls to 1.5 V at SAE
+# (150.2 ns), then to 0.3 V at 151.2 ns: dV = +0.3 V, B - A = 0.9 V when A = 0.9 V, 0.5 ns
+# after SAE. Read 3 deck: A at 0.6 V at SAE (dV = 1.2 V, past vdd/2): decided at SAE (sign 2),
+# or no crossing at all for a measure that wants one (sign 1): a failed measure.
+source [file join $root tools modeldeck.tcl]
+set src {* modeldeck test: two reads of plain sources
+VDD vddm 0 1.8
+VWL1 wl1 0 PWL(0 0 30n 0 30.2n 1.8 90n 1.8 90.2n 0)
+VWL0 wl0 0 PWL(0 0 130n 0 130.2n 1.8 190n 1.8 190.2n 0)
+VPR pre_n 0 PWL(0 0 40n 0 40.2n 1.8 90n 1.8 90.2n 0 140n 0 140.2n 1.8 190n 1.8 190.2n 0)
+VSA sae 0 PWL(0 0 50n 0 50.4n 1.8 90n 1.8 90.2n 0 150n 0 150.4n 1.8 190n 1.8 190.2n 0)
+VLA lat 0 PWL(0 0 60n 0 60.2n 1.8 80n 1.8 80.2n 0 160n 0 160.2n 1.8 180n 1.8 180.2n 0)
+VB b 0 PWL(0 1.8 40.1n 1.8 50.2n 1.6 50.6n 0.2 80n 0.2 90n 1.8)
+RA a 0 1k
+RB b 0 1k
+}
+set a2 {VA a 0 PWL(0 1.8 140.1n 1.8 150.2n 1.5 151.2n 0.3 195n 0.3)}
+set a3 {VA a 0 PWL(0 1.8 140.1n 1.8 150.2n 0.6 151.2n 0.3 195n 0.3)}
+set saves {v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(vddm) v(a) v(b)}
+set names {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_dec1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2}
+set m [modeldeck::readmeas 1 20 wl1 -1][modeldeck::readmeas 2 120 wl0 1]
+if {[catch {modeldeck::run $work deck_known "$src$a2\n[modeldeck::trancontrol $saves $m $names 200e-9 a b]" $names 200e-9} g]} {
+    report 0 modeldeck_known $g
+} else {
+    set want {t_wl1 30.1e-9 t_pre1 40.1e-9 t_sae1 50.2e-9 t_lat1 60.1e-9 dv1 -0.2 t_dec1 0.2e-9
+              t_wl2 130.1e-9 t_pre2 140.1e-9 t_sae2 150.2e-9 t_lat2 160.1e-9 dv2 0.3 t_dec2 0.5e-9}
+    set bad {}
+    dict for {k v} $want {
+        if {abs([dict get $g $k] - $v) > 1e-3 * abs($v) + 1e-13} {
+            lappend bad "$k [dict get $g $k] ($v)"
+        }
+    }
+    report [expr {![llength $bad]}] modeldeck_known [expr {[llength $bad] ? [join $bad {; }] : "edges, dV -0.2/+0.3 V, decisions 0.2/0.5 ns as by hand"}]
+}
+set m [modeldeck::readmeas 2 120 wl0 2]
+set n2 {t_sae2 dv2 t_dec2}
+if {[catch {modeldeck::run $work deck_sat "$src$a3\n[modeldeck::trancontrol $saves $m $n2 200e-9 a b]" $n2 200e-9} g]} {
+    report 0 modeldeck_saturated $g
+} else {
+    report [expr {abs([dict get $g dv2] - 1.2) < 1e-3 && [dict get $g t_dec2] == 0}] modeldeck_saturated "dV [dict get $g dv2] V, decision [dict get $g t_dec2] (1.2 V, 0)"
+}
+set m [modeldeck::readmeas 2 120 wl0 1]
+must_fail modeldeck_no_crossing {modeldeck::run $work deck_nocross "$src$a3\n[modeldeck::trancontrol $saves $m $n2 200e-9 a b]" $n2 200e-9} {failed measure.*t_x2}
+must_fail modeldeck_missing_figure {modeldeck::run $work deck_missing "$src$a2\n[modeldeck::trancontrol $saves [modeldeck::readmeas 2 120 wl0 1] {t_sae2 dv2 t_dec2 t_other} 200e-9 a b]" {t_sae2 dv2 t_dec2 t_other} 200e-9} {t_other}
+must_fail modeldeck_bad_node {modeldeck::run $work deck_badnode "$src$a2\n[modeldeck::trancontrol $saves [modeldeck::readmeas 2 120 wl7 1] $n2 200e-9 a b]" $n2 200e-9} {error|failed}
+set bp [modeldeck::breakpoints {50.1}]
+regexp {PWL\(([^)]*)\)} $bp -> pw
+set pw [regexp -all -inline {\S+} $pw]
+report [expr {[llength $pw] == 2 * 92 && [lindex $pw 2] eq "49.900n" && [lindex $pw end-1] eq "51.700n" && [lindex $pw 4] eq "49.920n"}] \
+    modeldeck_breakpoints "[expr {[llength $pw] / 2}] corners, [lindex $pw 2] to [lindex $pw end-1] (49.900n to 51.700n every 20 ps, after 0)"
+
+# ---- the sweep record's collector (tools/model_sweep.tcl) ----
+set sd [file join $work sweep]
+file delete -force $sd
+file mkdir $sd
+foreach c {tt ss ff sf fs} {
+    set t ""
+    foreach rg {normal verify} {
+        for {set k 0} {$k < 14} {incr k} {
+            append t "sweep $rg [expr {5e3 * pow(2, $k)}] 30.6 0.4\n"
+        }
+    }
+    writetext [file join $sd model_sweep_$c.txt] $t
+}
+set t ""
+for {set k 0} {$k < 7} {incr k} {
+    append t "point normal 5000 30.6 [expr {$k ? 0.3 : 0}]\n"
+}
+writetext [file join $sd points_tt.txt] $t
+set csv [file join $work sweep.csv]
+lassign [run_tool $work tools/model_sweep.tcl $sd $csv "run X"] status out err
+set lines [split [string trim [readtext $csv]] \n]
+report [expr {$status == 0 && [llength $lines] == 6 + 5 * 28 + 7 && [lindex $lines 4] eq "# run X"
+              && [lindex $lines 6] eq "model,tt,normal,5000.0,30.6,0.4" && [lindex $lines end] eq "transistors,tt,normal,5000,30.6,0.3"}] \
+    sweep_collect "exit $status, [llength $lines] lines (153), first row '[lindex $lines 6]', last '[lindex $lines end]'"
+file delete $csv
+file rename [file join $sd model_sweep_sf.txt] [file join $sd gone.txt]
+lassign [run_tool $work tools/model_sweep.tcl $sd $csv "run X"] status out err
+report [expr {$status == 1 && [regexp {model_sweep_sf.txt not found} $err] && ![file exists $csv]}] sweep_missing_corner "exit $status: $err"
+file rename [file join $sd gone.txt] [file join $sd model_sweep_sf.txt]
+writetext [file join $sd points_tt.txt] "point normal 5000 30.6\n"
+lassign [run_tool $work tools/model_sweep.tcl $sd $csv "run X"] status out err
+report [expr {$status == 1 && [regexp {line 1: not} $err] && ![file exists $csv]}] sweep_garbled "exit $status: $err"
+
 # ---- the model in Icarus ----
 set vvp_test [file join $work model_test.vvp]
 set vvp_tb [file join $work model_tb.vvp]

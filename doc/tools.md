@@ -372,3 +372,118 @@ Source and drain may be exchanged in an extraction. The kit's nfets (BSIM4) repo
 the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V read
 9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
 comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
+
+## model (benches/model.tcl)
+
+The command bench of the real-number model (rtl/otp_model.sv) against the transistors, one
+corner, nominal.
+
+```
+  tclsh benches/model.tcl          from the project's root, as signoff runs it
+```
+
+signoff runs it once a corner with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (otp_slice as
+extracted, otp_refgen, otp_btdiv, the kit's buf_8), SIGNOFF_CORNER, SIGNOFF_VDD and
+SIGNOFF_TEMP. The clamp and the SA's dummy clamp are found by their terminal nets, the latch
+nodes A, B, the bit line and the output latch's nodes by name (tools/devfind.tcl), in the
+schematic or in the extraction alike. One ngspice run at a time, one thread each.
+
+1. Block simulations, written as decks in SIGNOFF_DIR (model_*.cir, logs model_*.ngspice.log):
+   - model_dc: DC operating points of the column held in a read's integration state (WL0 up,
+     bleed off, SA precharged, cascodes on) at 20k, 50k, 100k, 200k, 1M, 2M, 5M and 10M: the
+     clamp's current and V_BL; the dummy clamp's current with RSEL 0 and 1 (k_n I_ref, k_v I_ref).
+   - model_fitn (20 MOhm then 300 kOhm, normal), model_fitv (50 kOhm then 1 MOhm, verify),
+     model_settle (5 MOhm then 5 kOhm, normal), model_sat (1 GOhm normal, then 5 kOhm verify),
+     each on the column fixture (benches/column.inc).
+   Each read gives its lines' 50 % edges (word line, PRE_N, SAE, LAT), the latch differential
+   B - A at SAE's 50 % point, and the decision: SAE at 50 % to |B - A| = vdd/2 on the read's
+   side. Time points are forced every 20 ps from 0.2 ns before to 1.6 ns after each SAE and LAT
+   edge (a PWL source on a node of its own); tmax is 0.5 ns elsewhere.
+   The fit (tools/modelfit.tcl) writes SIGNOFF_DIR/model.params: the V_BL law and R_on from the
+   DC points, R_ref and k_n from the reference currents (k_v = 1), the settling from the 5 MOhm
+   read's clamp current at the release and 0.1 ns before SAE against its DC value, c_n0 and c_n1
+   (c_v0, c_v1) from the "0" and "1" reads' differentials and the model's own charge over their
+   releases, the latch's law through the two reads of each range, dv_max from the 5 kOhm reads,
+   the output latch's delays (LAT 50 % to DOUT 90 % rising, 10 % falling), the drivers' delays
+   (source 50 % to the word line's and SAE's 50 %).
+2. Icarus compiles benches/model_tb.sv with rtl/otp_model.sv into SIGNOFF_DIR/model_tb.vvp and
+   runs it with +otp_params=SIGNOFF_DIR/model.params (log model_tb.log).
+3. The transistors: model_read (a 1 GOhm then a 500 kOhm normal read: t_decide_1g_ns of the
+   first, t_decide_500k_ns and t_access_ns of the second, word line 0 at 50 % to DOUT's last rise
+   through 90 %, DOUT checked low after the first and high at the end), and bench trip's search
+   (benches/trip.tcl) on benches/model_trip_normal.sp (after a 1 GOhm read, the lower of the
+   normal range's histories) and benches/model_trip_verify.sp (after a 5 kOhm read), each in a
+   folder of its own (trip_normal, trip_verify).
+
+Prints "name = number": the transistors' t_access_ns, t_decide_500k_ns, t_decide_1g_ns,
+r_trip_normal_kohm, r_trip_verify_kohm, the model's (..._model_...), the differential at SAE
+of the 500 kOhm read on both sides (dv_500k_v, dv_500k_model_v), and the errors
+|model - transistors| / transistors in %: access_error_pct, decide_500k_error_pct,
+decide_1g_error_pct, trip_normal_error_pct, trip_verify_error_pct. Lines starting with "# "
+name the view simulated, the probes, the parameters and the bench's wall time.
+
+Any doubt is an exit 1 with the reason on stderr and no figure: a missing variable, file or
+tool, a device or net not found, an ngspice error line or non-zero exit, a failed measure (each
+is preset to a sentinel and checked), a transient that stopped short, a figure missing, printed
+twice with two values or not finite, a fit that does not hold (see modelfit), an iverilog or vvp
+failure or a $fatal of the model, a trip search that fails, a read that reads the wrong way.
+
+MODEL_PARAMS_ONLY=1 stops after the parameter file (make model-params). MODEL_SWEEP_DIR=DIR
+also runs the model's sweep (model_tb +sweep) into DIR/model_sweep_CORNER.txt and copies the
+parameters to DIR/model_CORNER.params; MODEL_SWEEP_POINTS=1 adds the transistors' reads at 5k,
+50k, 500k, 1G (normal) and 5k, 50k, 200k (verify), each after a read of the other value, into
+DIR/points_CORNER.txt (make model-sweep). Neither is CI's.
+
+## modelfit (tools/modelfit.tcl)
+
+The measurements of bench model: the fits of the real-number model's parameters, the error
+figures, the parameter file's writer and reader, the reader of the figures in a log.
+
+```
+  package require modelfit       (or source this file)
+  modelfit::vbl_fit POINTS ?RONMAX?        {R I V} ... -> {v_bl0 s_bl i_bl r_on}
+  modelfit::ref_fit V0 S IS RON IRN IRV    -> {r_ref k_n k_v}
+  modelfit::settle_fit TA TB IA IB IDC RPATH -> {f_bl c_bl}
+  modelfit::qcell IDC F CBL RPATH A B      -> coulombs over [A, B] after the word line
+  modelfit::cap_fit Q DV                   -> farads
+  modelfit::latch_fit VS DV1 T1 DV2 T2     -> {t0 tau}    (|DV1| < |DV2|)
+  modelfit::error_pct MODEL TRANSISTOR     -> % of the transistors' figure
+  modelfit::worse low|high {TAG V ...}     -> {TAG V}
+  modelfit::write_params PATH DICT HEAD ; modelfit::read_params PATH -> dict
+  modelfit::figures LOG NAMES              -> dict
+```
+
+- vbl_fit: V_BL = v_bl0 - 2 s_bl ln(exp(sqrt(I / i_bl)) - 1) (the clamp's source follower from
+  weak to strong inversion): least squares in v_bl0 and s_bl on a geometric grid of i_bl (10 a
+  decade from 1 nA to 1 mA, refined to 100 a decade around the best); r_on the mean of V/I - R
+  over the points of RONMAX ohms or less (default 250 kOhm). At least 3 points, every number
+  positive; a law whose V_BL rises with the current is refused.
+- ref_fit: I_ref = IRV (k_v = 1), r_ref = V_BL(I_ref) / I_ref - r_on, k_n = IRN / IRV.
+- settle_fit: I(t) = IDC (1 - f exp(-t / (c_bl RPATH))) through the two points (TA < TB,
+  seconds after the word line); a current within 1 % of IDC at TA gives f = 0; one that does not
+  approach IDC is refused.
+- cap_fit: Q / DV, refused when they have opposite signs or DV is 0.
+- latch_fit: t = t0 + tau ln(VS / |DV|) through the two points; refused unless
+  0 < |DV1| < |DV2| and the larger differential decides sooner.
+- error_pct: |MODEL - TRANSISTOR| / |TRANSISTOR| * 100; a transistor figure of 0 is refused.
+- read_params: '#' comments, "name = number" lines, each of the model's names once and no
+  other; a missing file, a missing, unknown or repeated name, or a garbled line is refused (the
+  model refuses the same with $fatal).
+- figures: each name printed at least once, alike within 1e-5 when printed twice (ngspice prints
+  a measure itself and the deck echoes it), a finite number, not the failed-measure sentinel.
+
+Any doubt is a Tcl error whose message starts with "modelfit:". `make test-model` runs the tests
+(tests/model/run.tcl).
+
+## model_sweep (tools/model_sweep.tcl, tools/model_access.gp)
+
+`make model-sweep` (mk/model.mk) runs bench model at the five corners with MODEL_SWEEP_DIR set
+(the transistors' points at tt), then
+```
+  tclsh tools/model_sweep.tcl DIR records/model_sweep.csv RUN
+  gnuplot -e "csv='records/model_sweep.csv'; out='doc/model_access.png'; run='RUN'" tools/model_access.gp
+```
+RUN is the line that names the run (date, commit). The CSV has one row a read,
+"source,corner,range,r_ohm,t_access_ns,t_decide_ns" (source model or transistors; t_access_ns
+empty as "nan" where the model's DOUT is unknown), after comment lines. A missing corner's file,
+a garbled line or a wrong line count is an error, exit 1, no CSV.
