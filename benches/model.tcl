@@ -370,7 +370,7 @@ if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
             append m [modeldeck::meas t_dout "WHEN v(dout)=$lvl=LAST FROM=120n"]
             set pn {t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2 t_dout}
             set p [model::spice point_${range}_$r "$head[model::readdeck $prev $r $vrs $vrs][model::trancontrol $saves $m $pn 200e-9]" $pn 200e-9]
-            append out [format "point %s %s %.4f %.4f\n" $range [tripsearch::spicenum $r] \
+            append out [format "point %s %g %.4f %.4f\n" $range [tripsearch::spicenum $r] \
                 [expr {([dict get $p t_dout] - [dict get $p t_wl2]) * 1e9}] [expr {[dict get $p t_dec2] * 1e9}]]
         }
         model::writefile [file join $sd points_$corner.txt] $out

@@ -41,7 +41,9 @@
 // Output latch (DOUT): opens at lat rise, holds from lat fall. A decision reached while lat is
 // high reaches dout t_out after it (t_out1 rising, t_out0 falling); one reached before lat rises
 // reaches dout t_out after lat's rise. A latch that has not resolved when lat falls leaves dout
-// unknown (X). A read with wlen, csel or pre_n low changes nothing.
+// unknown (X). A read with wlen, csel or pre_n low changes nothing. park takes no part: the
+// bit line's parked level is in the settling law (f_bl, c_bl), measured on reads that start
+// from it.
 //
 // Parameter file (plusarg +otp_params=PATH): one "name = value" a line, '#' starts a comment,
 // SI units (volts, ohms, farads, seconds). Every name below must be there once; a missing file,

@@ -399,7 +399,8 @@ schematic or in the extraction alike. One ngspice run at a time, one thread each
    B - A at SAE's 50 % point, and the decision: SAE at 50 % to |B - A| = vdd/2 on the read's
    side. Time points are forced every 20 ps from 0.2 ns before to 1.6 ns after each SAE and LAT
    edge (a PWL source on a node of its own); tmax is 0.5 ns elsewhere.
-   The fit (tools/modelfit.tcl) writes SIGNOFF_DIR/model.params: the V_BL law and R_on from the
+   The measures are tools/modeldeck.tcl's. The fit (tools/modelfit.tcl) writes
+   SIGNOFF_DIR/model.params: the V_BL law and R_on from the
    DC points, R_ref and k_n from the reference currents (k_v = 1), the settling from the 5 MOhm
    read's clamp current at the release and 0.1 ns before SAE against its DC value, c_n0 and c_n1
    (c_v0, c_v1) from the "0" and "1" reads' differentials and the model's own charge over their
@@ -433,6 +434,32 @@ also runs the model's sweep (model_tb +sweep) into DIR/model_sweep_CORNER.txt an
 parameters to DIR/model_CORNER.params; MODEL_SWEEP_POINTS=1 adds the transistors' reads at 5k,
 50k, 500k, 1G (normal) and 5k, 50k, 200k (verify), each after a read of the other value, into
 DIR/points_CORNER.txt (make model-sweep). Neither is CI's.
+
+## modeldeck (tools/modeldeck.tcl)
+
+The transient measures of bench model and the run of one of its decks.
+
+```
+  package require modeldeck      (or source this file; it sources tripsearch and modelfit)
+  modeldeck::meas NAME SPEC                 a guarded "meas tran NAME SPEC"
+  modeldeck::readmeas K E WL SIGN           the measures of read K (E0 at E ns, word line WL)
+  modeldeck::breakpoints ?EDGES?            a PWL source forcing time points at the edges
+  modeldeck::trancontrol SAVES MEAS NAMES TSTOP A B   the .control block and .end
+  modeldeck::run WORK TAG TEXT NAMES ?TSTOP? ?NGSPICE?  -> dict of the figures
+```
+
+- meas presets NAME to a sentinel and prints "MODEL_MEAS_FAILED NAME" when it survives.
+- readmeas: t_wlK, t_preK, t_saeK, t_latK, the lines' first rising 50 % crossings after E0;
+  dvK = B - A at t_saeK; t_decK = the first crossing of B - A through +vdd/2 (SIGN 1, a "1") or
+  -vdd/2 (SIGN -1) after t_saeK, less t_saeK. SIGN 0: no decision; SIGN 2 or -2: the decision,
+  or 0 when |dvK| is vdd/2 or more at t_saeK.
+- breakpoints: PWL corners every 20 ps from 0.2 ns before to 1.6 ns after each edge (default
+  the SAE and LAT edges of the column fixture's two reads, 50.1, 60.1, 150.1, 160.1 ns).
+- trancontrol: save SAVES, tran 0.1n TSTOP 0 0.5n, the transient's end echoed, vdd from v(vddm)
+  at 10 ns, vhalf, mvhalf, v90, v10, dlat = v(B) - v(A), then MEAS and an echo of each name.
+- run writes WORK/TAG.cir, runs ngspice -b in WORK (log WORK/TAG.ngspice.log, .spiceinit of
+  tripsearch) and returns the figures NAMES; it raises an error on an ngspice error line, a
+  failed measure, a non-zero exit, a transient short of TSTOP, a missing or garbled figure.
 
 ## modelfit (tools/modelfit.tcl)
 
