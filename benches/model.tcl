@@ -9,7 +9,7 @@
 #      and R_on; 5M is also the settling's DC end), and the reference currents at the SA in
 #      both ranges;
 #    - reads of 20 MOhm, 300 kOhm, 5 MOhm and 5 kOhm (normal) and 50 kOhm, 1 MOhm and 5 kOhm
-#      (verify): the latch nodes' differential capacitances and largest differential, the
+#      (verify, the last one straight out of the idle state): the latch nodes' differential capacitances and largest differential, the
 #      latch's law, the settling of the cell current, the output latch's and the drivers'
 #      delays.
 # 2. The model runs in Icarus with that file (benches/model_tb.sv) and prints its figures.
@@ -163,8 +163,9 @@ ROX0 af0 0 $r0
 }
 
 # The transient's tail (tools/modeldeck.tcl): time points, transient, levels, measures, echoes.
-proc model::trancontrol {saves meas names tstop} {
-    return [modeldeck::trancontrol $saves $meas $names $tstop $::n(a) $::n(b)]
+# edges: the SAE and LAT edges (ns) whose measures need the forced time points.
+proc model::trancontrol {saves meas names tstop {edges {50.1 150.1 160.1}}} {
+    return [modeldeck::trancontrol $saves $meas $names $tstop $::n(a) $::n(b) $edges]
 }
 
 set saves "v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(dout) v(vddm) v($n(a)) v($n(b))"
@@ -192,15 +193,15 @@ append m [modeldeck::meas i_a "FIND $cl AT=\$&t_pre1"]
 append m "let t_b = t_sae1 - 0.1e-9\n"
 append m [modeldeck::meas i_b "FIND $cl AT=\$&t_b"]
 set setnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 i_a i_b}
-set settle [model::spice model_settle "$head[model::readdeck 5meg 5k 0 0][model::trancontrol "$saves $cl" $m $setnames 200e-9]" \
+set settle [model::spice model_settle "$head[model::readdeck 5meg 5k 0 0][model::trancontrol "$saves $cl" $m $setnames 200e-9 {50.1 150.1}]" \
     $setnames 200e-9]
 
-# 1e. A 5 kOhm verify read (read 2; read 1 a 1 GOhm normal read before it): the verify range's
-# largest differential.
-set m [modeldeck::readmeas 2 120 wl0 0]
-set satnames {t_wl2 t_pre2 t_sae2 t_lat2 dv2}
-set sat [model::spice model_sat "$head[model::readdeck 1G 5k 0 1][model::trancontrol $saves $m $satnames 200e-9]" \
-    $satnames 200e-9]
+# 1e. A 5 kOhm verify read straight out of the idle state (read 1; the run stops before
+# read 2): the verify range's largest differential.
+set m [modeldeck::readmeas 1 20 wl1 0]
+set satnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1}
+set sat [model::spice model_sat "$head[model::readdeck 5k 1G 1 1][model::trancontrol $saves $m $satnames 100e-9 {50.1}]" \
+    $satnames 100e-9]
 
 # The latch nodes' differential capacitance from read k of a deck's figures g at r ohms: the
 # charge difference that the model integrates over that read's release (its own currents, the
@@ -240,7 +241,7 @@ if {[catch {
     set tb [expr {[dict get $g t_sae1] - 0.1e-9 - [dict get $g t_wl1]}]
     lassign [modelfit::settle_fit $ta $tb [dict get $g i_a] [dict get $g i_b] [dict get $dcf dc_i_5meg] [expr {$ron + 5e6}]] fbl cbl
     set dvmaxn [expr {abs([dict get $settle dv2])}]
-    set dvmaxv [expr {abs([dict get $sat dv2])}]
+    set dvmaxv [expr {abs([dict get $sat dv1])}]
     # Normal range: 20 MOhm (read 1) and 300 kOhm (read 2).
     set cn0 [model::cread $fitn 1 20e6 $kn]
     set cn1 [model::cread $fitn 2 300e3 $kn]

@@ -75,10 +75,11 @@ proc modeldeck::breakpoints {{edges {50.1 60.1 150.1 160.1}}} {
     return "* Time points for the measures (a source on its own node).\nVBRK brk 0 PWL([join $pts { }])\nRBRK brk 0 1k\n"
 }
 
-# The deck's tail: the time points, the transient (tmax 0.5 ns), its end echoed, vdd from the
-# supply node vddm at 10 ns, the levels and dlat = v(b) - v(a), the measures, the echoes.
-proc modeldeck::trancontrol {saves meas names tstop a b} {
-    return "[breakpoints].control
+# The deck's tail: the time points at edges (breakpoints), the transient (tmax 0.5 ns), its
+# end echoed, vdd from the supply node vddm at 10 ns, the levels and dlat = v(b) - v(a), the
+# measures, the echoes.
+proc modeldeck::trancontrol {saves meas names tstop a b {edges {50.1 60.1 150.1 160.1}}} {
+    return "[breakpoints $edges].control
 save $saves
 tran 0.1n [expr {$tstop * 1e9}]n 0 0.5n
 let model_tend = time\[length(time)-1\]

@@ -393,12 +393,13 @@ schematic or in the extraction alike. One ngspice run at a time, one thread each
      bleed off, SA precharged, cascodes on) at 20k, 50k, 100k, 200k, 1M, 2M, 5M and 10M: the
      clamp's current and V_BL; the dummy clamp's current with RSEL 0 and 1 (k_n I_ref, k_v I_ref).
    - model_fitn (20 MOhm then 300 kOhm, normal), model_fitv (50 kOhm then 1 MOhm, verify),
-     model_settle (5 MOhm then 5 kOhm, normal), model_sat (1 GOhm normal, then 5 kOhm verify),
-     each on the column fixture (benches/column.inc).
+     model_settle (5 MOhm then 5 kOhm, normal), model_sat (5 kOhm verify, straight out of the
+     idle state, the run stopped at 100 ns), each on the column fixture (benches/column.inc).
    Each read gives its lines' 50 % edges (word line, PRE_N, SAE, LAT), the latch differential
    B - A at SAE's 50 % point, and the decision: SAE at 50 % to |B - A| = vdd/2 on the read's
-   side. Time points are forced every 20 ps from 0.2 ns before to 1.6 ns after each SAE and LAT
-   edge (a PWL source on a node of its own); tmax is 0.5 ns elsewhere.
+   side. Time points are forced every 20 ps from 0.2 ns before to 1.6 ns after the SAE edges and
+   the second read's LAT edge (the SAE edges alone in model_settle and model_sat), by a PWL
+   source on a node of its own; tmax is 0.5 ns elsewhere.
    The measures are tools/modeldeck.tcl's. The fit (tools/modelfit.tcl) writes
    SIGNOFF_DIR/model.params: the V_BL law and R_on from the
    DC points, R_ref and k_n from the reference currents (k_v = 1), the settling from the 5 MOhm
@@ -444,7 +445,7 @@ The transient measures of bench model and the run of one of its decks.
   modeldeck::meas NAME SPEC                 a guarded "meas tran NAME SPEC"
   modeldeck::readmeas K E WL SIGN           the measures of read K (E0 at E ns, word line WL)
   modeldeck::breakpoints ?EDGES?            a PWL source forcing time points at the edges
-  modeldeck::trancontrol SAVES MEAS NAMES TSTOP A B   the .control block and .end
+  modeldeck::trancontrol SAVES MEAS NAMES TSTOP A B ?EDGES?  the .control block and .end
   modeldeck::run WORK TAG TEXT NAMES ?TSTOP? ?NGSPICE?  -> dict of the figures
 ```
 
@@ -455,7 +456,7 @@ The transient measures of bench model and the run of one of its decks.
   or 0 when |dvK| is vdd/2 or more at t_saeK.
 - breakpoints: PWL corners every 20 ps from 0.2 ns before to 1.6 ns after each edge (default
   the SAE and LAT edges of the column fixture's two reads, 50.1, 60.1, 150.1, 160.1 ns).
-- trancontrol: save SAVES, tran 0.1n TSTOP 0 0.5n, the transient's end echoed, vdd from v(vddm)
+- trancontrol (optional last argument EDGES, passed to breakpoints): save SAVES, tran 0.1n TSTOP 0 0.5n, the transient's end echoed, vdd from v(vddm)
   at 10 ns, vhalf, mvhalf, v90, v10, dlat = v(B) - v(A), then MEAS and an echo of each name.
 - run writes WORK/TAG.cir, runs ngspice -b in WORK (log WORK/TAG.ngspice.log, .spiceinit of
   tripsearch) and returns the figures NAMES; it raises an error on an ngspice error line, a
