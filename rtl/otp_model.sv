@@ -14,9 +14,10 @@
 // Cell current, the clamp holding the bit line at V_BL (README, reading principle):
 //   I_cell = V_BL(I_cell) / (R_on + R_cell)
 // refined where the transistors show it (DC operating points of the column, bench model):
-// V_BL is the clamp's source follower, whose V_GS grows with the current it carries, by
-// s_bl per e-fold (weak to moderate inversion):
-//   V_BL(I) = v_bl0 - s_bl * ln(I / 1 uA)
+// V_BL is the clamp's source follower, whose V_GS grows with the current it carries: by s_bl
+// (n * kT/q) per e-fold in weak inversion, faster in moderate inversion (EKV interpolation,
+// specific current i_bl):
+//   V_BL(I) = v_bl0 - 2 * s_bl * ln(exp(sqrt(I / i_bl)) - 1)
 // and the cell current settles after the word line rises, as the bit line moves from its parked
 // level to V_BL through the cell (the clamp's current of a 5 MOhm read in bench model's
 // transient, 28 % under its DC value at the release):
@@ -24,18 +25,25 @@
 // Reference current at the sense amplifier (otp_refgen's replica of the same path):
 //   I_ref = V_BL(I_ref) / (R_on + R_ref);  k_n * I_ref (rsel 0), k_v * I_ref (rsel 1)
 // Latch nodes: over the release (pre_n rise to sae rise) the differential of the two nodes is
-//   dV = (Q_cell - k * I_ref * t_rel) / C,   Q_cell = integral of I(t) over the release
-// with C the nodes' differential capacitance in the range (c_n, c_v; the verify range adds
-// its capacitors), and at most dv_max (dv_max_n, dv_max_v: the cell's node runs down to the
-// clamp's drain level, bench model's 20 kOhm reads).
+//   dV = dQ / C,   dQ = Q_cell - k * I_ref * t_rel,   Q_cell = integral of I(t) over the release
+// with C the nodes' differential capacitance in the range (the verify range adds its
+// capacitors), and at most dv_max (dv_max_n, dv_max_v: the falling node runs down to the
+// clamp's drain level, bench model's 5 kOhm reads). C depends on which node falls: the
+// transistors' charge over dV at SAE, integrated from the clamps' currents, was 10.8-10.9 fF for
+// 300 kOhm and 500 kOhm "1" reads and 17.6-18.9 fF for 5 MOhm and 20 MOhm "0" reads (ff,
+// normal range), so the model takes c_n1, c_v1 for dQ > 0 (the cell's node falls) and c_n0,
+// c_v0 for dQ < 0 (the reference's); the trip, dQ = 0, does not depend on them.
 // The latch resolves (its nodes' differential reaches vdd/2) at
 //   t_dec = t_sae + t0 + tau * ln((vdd / 2) / |dV|)       (t0_n, tau_n; t0_v, tau_v)
 // a regenerative latch's exponential growth from dV, with a fixed part t0 for the SAE edge
-// and the tail's turn-on. A "1" (dV > 0) is the low-resistance read.
+// and the tail's turn-on; a differential past vdd/2 at SAE has decided at SAE (the
+// transistors' definition of the decision). A "1" (dV > 0) is the low-resistance read.
 // Output latch (DOUT): opens at lat rise, holds from lat fall. A decision reached while lat is
 // high reaches dout t_out after it (t_out1 rising, t_out0 falling); one reached before lat rises
 // reaches dout t_out after lat's rise. A latch that has not resolved when lat falls leaves dout
-// unknown (X). A read with wlen, csel or pre_n low changes nothing.
+// unknown (X). A read with wlen, csel or pre_n low changes nothing. park takes no part: the
+// bit line's parked level is in the settling law (f_bl, c_bl), measured on reads that start
+// from it.
 //
 // Parameter file (plusarg +otp_params=PATH): one "name = value" a line, '#' starts a comment,
 // SI units (volts, ohms, farads, seconds). Every name below must be there once; a missing file,
@@ -48,16 +56,17 @@ module otp_model (
     input  logic        wlen, park, csel, pre_n, sae, lat, rsel,
     output logic [15:0] dout
 );
-    localparam int NPAR = 22;
+    localparam int NPAR = 25;
     // The parameters' names, in the order of p[].
     function automatic string pname(input int i);
         case (i)
-            0: return "vdd";      1: return "v_bl0";    2: return "s_bl";     3: return "r_on";
-            4: return "r_ref";    5: return "k_n";      6: return "k_v";      7: return "f_bl";
-            8: return "c_bl";     9: return "c_n";     10: return "c_v";     11: return "dv_max_n";
-           12: return "dv_max_v"; 13: return "t0_n";   14: return "tau_n";   15: return "t0_v";
-           16: return "tau_v";   17: return "t_out1";  18: return "t_out0";  19: return "t_wl";
-           20: return "t_ctl";   21: return "r_unset";
+            0: return "vdd";      1: return "v_bl0";    2: return "s_bl";     3: return "i_bl";
+            4: return "r_on";     5: return "r_ref";    6: return "k_n";      7: return "k_v";
+            8: return "f_bl";     9: return "c_bl";    10: return "c_n1";    11: return "c_n0";
+           12: return "c_v1";    13: return "c_v0";    14: return "dv_max_n"; 15: return "dv_max_v";
+           16: return "t0_n";    17: return "tau_n";   18: return "t0_v";    19: return "tau_v";
+           20: return "t_out1";  21: return "t_out0";  22: return "t_wl";    23: return "t_ctl";
+           24: return "r_unset";
             default: return "";
         endcase
     endfunction
@@ -207,21 +216,32 @@ module otp_model (
     endtask
 
     // ---- equations ----
-    // V_BL at the clamp's current I.
+    // V_BL at the clamp's current I: the follower's V_GS in the EKV interpolation, weak to
+    // strong inversion, u = sqrt(I / i_bl):
+    //   V_BL(I) = v_bl0 - 2 s_bl ln(exp(u) - 1)     (-> v_bl0 - s_bl ln(I / i_bl) in weak inversion)
     function automatic real v_bl(input real i);
-        return par("v_bl0") - par("s_bl") * $ln(i / 1.0e-6);
+        real u;
+        u = $sqrt(i / par("i_bl"));
+        return par("v_bl0") - 2.0 * par("s_bl") * (u + $ln(1.0 - $exp(-u)));
+    endfunction
+
+    // dV_BL/dI, negative.
+    function automatic real dv_bl(input real i);
+        real u;
+        u = $sqrt(i / par("i_bl"));
+        return -2.0 * par("s_bl") / (1.0 - $exp(-u)) / (2.0 * $sqrt(i * par("i_bl")));
     endfunction
 
     // I = V_BL(I) / R: the current through R (ohms, the whole path) with the clamp holding V_BL;
-    // solved by Newton's method on g(I) = I * R - V_BL(I), monotonic in I.
+    // Newton's method on g(I) = I * R - V_BL(I), which rises with I.
     function automatic real i_path(input real r);
         real i, g, dg;
-        i = (par("v_bl0") > 0.0 ? par("v_bl0") : 0.3) / r;
-        for (int n = 0; n < 60; n++) begin
+        i = 0.3 / r;
+        for (int n = 0; n < 100; n++) begin
             g = i * r - v_bl(i);
-            dg = r + par("s_bl") / i;
-            i = i - g / dg;
-            if (i <= 0.0) i = 1.0e-15;
+            dg = r - dv_bl(i);
+            if (i - g / dg <= 0.0) i = i / 10.0;
+            else i = i - g / dg;
         end
         return i;
     endfunction
@@ -269,12 +289,13 @@ module otp_model (
 
     // SAE: the integration ends; every column's latch decides.
     always @(posedge sae) begin
-        real k, c, dvmax, t0, tau, rp, trel, ir;
+        real k, c1, c0, dq, dvmax, t0, tau, rp, trel, ir;
         if (armed && released && wlen && csel && pre_n) begin
             t_sae = $realtime + ns("t_ctl");
             range_v = rsel;
             k = rsel ? par("k_v") : par("k_n");
-            c = rsel ? par("c_v") : par("c_n");
+            c1 = rsel ? par("c_v1") : par("c_n1");
+            c0 = rsel ? par("c_v0") : par("c_n0");
             dvmax = rsel ? par("dv_max_v") : par("dv_max_n");
             t0 = rsel ? ns("t0_v") : ns("t0_n");
             tau = rsel ? ns("tau_v") : ns("tau_n");
@@ -284,13 +305,15 @@ module otp_model (
             for (int col = 0; col < 16; col++) begin
                 rp = par("r_on") + r_ox[16 * word + col];
                 i_cell[col] = i_path(rp);
-                // dV = (Q_cell - k I_ref t_rel) / C, at most dv_max either way (A*ns/F = V*1e-9)
-                dv[col] = (q_cell(i_cell[col], rp, t_pre - t_wlr, t_sae - t_wlr) - i_refk * trel)
-                          * 1.0e-9 / c;
+                // dV = dQ / C, at most dv_max either way (dQ in A*ns: A*ns/F = V*1e-9)
+                dq = q_cell(i_cell[col], rp, t_pre - t_wlr, t_sae - t_wlr) - i_refk * trel;
+                dv[col] = dq * 1.0e-9 / (dq > 0.0 ? c1 : c0);
                 if (dv[col] > dvmax) dv[col] = dvmax;
                 if (dv[col] < -dvmax) dv[col] = -dvmax;
                 if (dv[col] == 0.0)
                     t_dec[col] = 1.0e30;        // no differential: never resolves
+                else if ((dv[col] > 0.0 ? dv[col] : -dv[col]) >= par("vdd") / 2.0)
+                    t_dec[col] = t_sae;         // past vdd/2 already: decided at SAE
                 else
                     t_dec[col] = t_sae + t0 + tau * $ln((par("vdd") / 2.0) / (dv[col] > 0.0 ? dv[col] : -dv[col]));
                 if (t_dec[col] < t_sae) t_dec[col] = t_sae;
