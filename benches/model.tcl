@@ -9,7 +9,8 @@
 #      and R_on; 5M is also the settling's DC end), and the reference currents at the SA in
 #      both ranges;
 #    - reads of 20 MOhm, 300 kOhm, 5 MOhm and 5 kOhm (normal) and 50 kOhm, 1 MOhm and 5 kOhm
-#      (verify, the last one straight out of the idle state): the latch nodes' differential capacitances and largest differential, the
+#      (verify, the last one straight out of the idle state), the first two of each range at
+#      fixed ratios to the trips that the DC points give (the values named are tt's): the latch nodes' differential capacitances and largest differential, the
 #      latch's law, the settling of the cell current, the output latch's and the drivers'
 #      delays.
 # 2. The model runs in Icarus with that file (benches/model_tb.sv) and prints its figures.
@@ -147,6 +148,32 @@ append dcbody ".endc\n.end\n"
 lappend dcnames dc_irn dc_irv
 set dcf [model::spice model_dc "$head$dcbody" $dcnames]
 
+# ---- the DC law of the bit line and the reference, and where the fit reads go ----
+# V_BL's law and R_on from the DC points, the reference from its currents; the trips that the DC
+# currents alone give (no settling) place the fit reads of 1b and 1c at fixed ratios to them, so
+# that each read stays on its side of the trip, and its differential under vdd/2 at SAE, for a
+# reference that is off: at tt (DC trips 2.71 MOhm, 90.4 kOhm) the ratios give 20M and 300k
+# (normal), 50k and 1M (verify).
+if {[catch {
+    set pts {}
+    foreach {s r} $dcr {
+        lappend pts [list $r [dict get $dcf dc_i_$s] [dict get $dcf dc_v_$s]]
+    }
+    lassign [modelfit::vbl_fit $pts] v0 sbl ibl ron
+    lassign [modelfit::ref_fit $v0 $sbl $ibl $ron [dict get $dcf dc_irn] [dict get $dcf dc_irv]] rref kn kv
+    set iref [modelfit::ipath $v0 $sbl $ibl [expr {$ron + $rref}]]
+    set trip_n_dc [expr {[modelfit::vbl $v0 $sbl $ibl [expr {$kn * $iref}]] / ($kn * $iref) - $ron}]
+    set trip_v_dc [expr {[modelfit::vbl $v0 $sbl $ibl [expr {$kv * $iref}]] / ($kv * $iref) - $ron}]
+    foreach {name x} [list rn0 [expr {7.4 * $trip_n_dc}] rn1 [expr {$trip_n_dc / 9.0}] \
+                          rv1 [expr {$trip_v_dc / 1.8}] rv0 [expr {11.0 * $trip_v_dc}]] {
+        if {!($x > 0)} { error "the DC trips give no fit read ($name = $x)" }
+        set fr($name) [format %.2g $x]
+    }
+} msg]} {
+    model::fail "DC fit: $msg"
+}
+puts "# DC trips [format %.4g $trip_n_dc] and [format %.4g $trip_v_dc] ohms; fit reads normal $fr(rn0) and $fr(rn1), verify $fr(rv1) and $fr(rv0)"
+
 # ---- transient decks on the column fixture (benches/column.inc: read 1 on WL1 from 20 ns, read 2
 # on WL0 from 120 ns; E1 WL up, E2 release, E3 SAE, E4-E6 LAT, E7 release all). ----
 # Edge times at the sources' 50 % points: read 1 E1 30.1 ns, E2 40.1, E3 50.1, E4 60.1;
@@ -171,19 +198,21 @@ proc model::trancontrol {saves meas names tstop {edges {50.1 150.1 160.1}}} {
 set saves "v(wl0) v(wl1) v(pre_n) v(sae) v(lat) v(dout) v(vddm) v($n(a)) v($n(b))"
 set readnames {t_wl1 t_pre1 t_sae1 t_lat1 dv1 t_dec1 t_wl2 t_pre2 t_sae2 t_lat2 dv2 t_dec2}
 
-# 1b. Normal range: read 1 a 20 MOhm "0" (the reference's node falls: c_n0; the latch's law at
-# a small differential), read 2 a 300 kOhm "1" (the cell's node falls: c_n1; the latch's law at
-# a large differential, under vdd/2 at SAE; DOUT rises: the output latch's rising delay).
+# 1b. Normal range (resistances at tt: 7.4 times and a ninth of the DC trip): read 1 a 20 MOhm
+# "0" (the reference's node falls: c_n0; the latch's law at a small differential), read 2 a
+# 300 kOhm "1" (the cell's node falls: c_n1; the latch's law at a large differential, under
+# vdd/2 at SAE; DOUT rises: the output latch's rising delay).
 set m [modeldeck::readmeas 1 20 wl1 -1][modeldeck::readmeas 2 120 wl0 1]
 append m [modeldeck::meas t_do2 "WHEN v(dout)=\$&v90 RISE=1 FROM=120n"]
-set fitn [model::spice model_fitn "$head[model::readdeck 20meg 300k 0 0][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
+set fitn [model::spice model_fitn "$head[model::readdeck $fr(rn0) $fr(rn1) 0 0][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
     [concat $readnames t_do2] 200e-9]
 
-# 1c. Verify range: read 1 a 50 kOhm "1" (c_v1; DOUT rises), read 2 a 1 MOhm "0" (c_v0; DOUT
-# falls: the output latch's falling delay); the latch's law through both.
+# 1c. Verify range (at tt: the DC trip over 1.8 and 11 times it): read 1 a 50 kOhm "1" (c_v1;
+# DOUT rises), read 2 a 1 MOhm "0" (c_v0; DOUT falls: the output latch's falling delay); the
+# latch's law through both.
 set m [modeldeck::readmeas 1 20 wl1 1][modeldeck::readmeas 2 120 wl0 -1]
 append m [modeldeck::meas t_do2 "WHEN v(dout)=\$&v10 FALL=1 FROM=120n"]
-set fitv [model::spice model_fitv "$head[model::readdeck 50k 1meg 1 1][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
+set fitv [model::spice model_fitv "$head[model::readdeck $fr(rv1) $fr(rv0) 1 1][model::trancontrol $saves $m [concat $readnames t_do2] 200e-9]" \
     [concat $readnames t_do2] 200e-9]
 
 # 1d. Read 1 a 5 MOhm normal read: the settling cell current, the clamp's current at the release
@@ -228,13 +257,6 @@ proc model::latch {g vs} {
 
 # ---- 1f. the fit ----
 if {[catch {
-    set pts {}
-    foreach {s r} $dcr {
-        lappend pts [list $r [dict get $dcf dc_i_$s] [dict get $dcf dc_v_$s]]
-    }
-    lassign [modelfit::vbl_fit $pts] v0 sbl ibl ron
-    lassign [modelfit::ref_fit $v0 $sbl $ibl $ron [dict get $dcf dc_irn] [dict get $dcf dc_irv]] rref kn kv
-    set iref [modelfit::ipath $v0 $sbl $ibl [expr {$ron + $rref}]]
     # Settling: read 1 of deck settle (5 MOhm on WL1), against the DC operating point at 5 MOhm.
     set g $settle
     set ta [expr {[dict get $g t_pre1] - [dict get $g t_wl1]}]
@@ -243,15 +265,15 @@ if {[catch {
     set dvmaxn [expr {abs([dict get $settle dv2])}]
     set dvmaxv [expr {abs([dict get $sat dv1])}]
     # Normal range: 20 MOhm (read 1) and 300 kOhm (read 2).
-    set cn0 [model::cread $fitn 1 20e6 $kn]
-    set cn1 [model::cread $fitn 2 300e3 $kn]
+    set cn0 [model::cread $fitn 1 $fr(rn0) $kn]
+    set cn1 [model::cread $fitn 2 $fr(rn1) $kn]
     lassign [model::latch $fitn [expr {$vdd / 2.0}]] t0n taun
     set tout1 [expr {[dict get $fitn t_do2] - [dict get $fitn t_lat2]}]
     set twl [expr {[dict get $fitn t_wl1] - 30.1e-9}]
     set tctl [expr {[dict get $fitn t_sae1] - 50.1e-9}]
     # Verify range: 50 kOhm (read 1) and 1 MOhm (read 2).
-    set cv1 [model::cread $fitv 1 50e3 $kv]
-    set cv0 [model::cread $fitv 2 1e6 $kv]
+    set cv1 [model::cread $fitv 1 $fr(rv1) $kv]
+    set cv0 [model::cread $fitv 2 $fr(rv0) $kv]
     lassign [model::latch $fitv [expr {$vdd / 2.0}]] t0v tauv
     set tout0 [expr {[dict get $fitv t_do2] - [dict get $fitv t_lat2]}]
     set params [dict create vdd $vdd v_bl0 $v0 s_bl $sbl i_bl $ibl r_on $ron r_ref $rref k_n $kn k_v $kv \
@@ -262,8 +284,8 @@ if {[catch {
     modelfit::write_params $pfile $params [list \
         "Generated by bench model (benches/model.tcl) from its block simulations, corner $corner," \
         "vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, otp_slice [expr {$form eq "flat" ? "extracted" : "schematic"}]:" \
-        "DC operating points at 20k 50k 100k 200k 1M 2M 5M 10M; reads 20M/300k/5M/5k normal," \
-        "50k/1M/5k verify. SI units: volts, ohms, farads, seconds."]
+        "DC operating points at 20k 50k 100k 200k 1M 2M 5M 10M; reads $fr(rn0)/$fr(rn1)/5M/5k normal," \
+        "$fr(rv1)/$fr(rv0)/5k verify. SI units: volts, ohms, farads, seconds."]
 } msg]} {
     model::fail "fit: $msg"
 }

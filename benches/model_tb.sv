@@ -102,9 +102,11 @@ module model_tb;
         $display("t_decide_500k_model_ns = %.6g", dut.t_dec[0] - dut.t_sae);
         $display("t_access_model_ns = %.6g", t_dout_change - dut.t_wlr);
         $display("dv_500k_model_v = %.6g", dut.dv[0]);
-        trip(0, 300.0e3, 20.0e6, r);
+        // Brackets wide enough for a reference off by a factor of 3 either way (the planted
+        // fold fault moves the verify trip to about 30 kOhm).
+        trip(0, 50.0e3, 100.0e6, r);
         $display("r_trip_normal_model_kohm = %.6g", r / 1.0e3);
-        trip(1, 20.0e3, 1.0e6, r);
+        trip(1, 5.0e3, 2.0e6, r);
         $display("r_trip_verify_model_kohm = %.6g", r / 1.0e3);
         $finish;
     end
