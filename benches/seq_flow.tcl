@@ -1,0 +1,39 @@
+# seq_flow: the read sequencer through the stock ORFS flow on sky130hd at 100 MHz (mk/flow.mk,
+# target flow), in the run's own folder, and its figures (tools/flowreport.tcl):
+# setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns (the worst
+# slack of the routed design at each corner, timed with that corner's Liberty alone, derate on)
+# and route_violations (the detailed router's final count).
+# Runs from the project's root with SIGNOFF_DIR set (signoff's command bench, no_corners);
+# FLOW_CORES, if set, gives the flow's threads (default: every core). Exits 1 if the flow fails
+# or a figure can't be read; the flow's own output is in SIGNOFF_DIR/flow.log.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+proc fail {msg} {
+    puts stderr "seq_flow: $msg"
+    exit 1
+}
+
+if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+    fail "SIGNOFF_DIR is not set"
+}
+set dir [file normalize $::env(SIGNOFF_DIR)]
+set work [file join $dir flow]
+set make [list make -s --no-print-directory flow FLOW_WORK=$work]
+if {[info exists ::env(FLOW_CORES)] && $::env(FLOW_CORES) ne ""} {
+    lappend make FLOW_CORES=$::env(FLOW_CORES)
+}
+set start [clock seconds]
+if {[catch {exec {*}$make >& [file join $dir flow.log]}]} {
+    fail "the flow failed; see [file join $dir flow.log]"
+}
+puts "seq_flow: flow and timing took [expr {[clock seconds] - $start}] s"
+
+set results [file join $work results sky130hd otp_seq base]
+set logs [file join $work logs sky130hd otp_seq base]
+if {[catch {exec tclsh tools/flowreport.tcl -slow [file join $work timing slow.rpt] \
+                -fast [file join $work timing fast.rpt] -route [file join $logs 5_2_route.log]} out]} {
+    fail $out
+}
+puts $out
