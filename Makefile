@@ -2,10 +2,12 @@
 #   make             build everything, then read both patterns at 27 C (the main job): the words
 #                    read are printed against the expected ones
 #   make build       netlists from the schematics, the drawn slice (Magic), the sequencer for
-#                    d_cosim, the bench cases
+#                    d_cosim, the sequencer through the stock ORFS flow and its routed netlist
+#                    (mk/flow.mk), the bench cases
 #   make test        what CI runs: build, the project's own tests, then `signoff run` on each
 #                    configuration in signoff/, and the pending list
-#   make unit-test   the project's own tests only (measurements, sequencer, decoder)
+#   make unit-test   the project's own tests only (measurements, sequencer, decoder, flow
+#                    report reader)
 # Records, not part of CI (mk/*.mk): make crossings, trip-history, probe-compare, slice-pairs,
 # layout-png.
 SHELL := /bin/bash

@@ -1,11 +1,5 @@
-# seq_flow: the read sequencer through the stock ORFS flow on sky130hd at 100 MHz (mk/flow.mk,
-# target flow), in the run's own folder, and its figures (tools/flowreport.tcl):
-# setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns (the worst
-# slack of the routed design at each corner, timed with that corner's Liberty alone, derate on)
-# and route_violations (the detailed router's final count).
-# Runs from the project's root with SIGNOFF_DIR set (signoff's command bench, no_corners);
-# FLOW_CORES, if set, gives the flow's threads (default: every core). Exits 1 if the flow fails
-# or a figure can't be read; the flow's own output is in SIGNOFF_DIR/flow.log.
+# seq_flow: the read sequencer through the stock ORFS flow on sky130hd at 100 MHz, in the
+# run's own folder, and its figures. Usage and what it refuses: doc/tools.md, section "seq_flow".
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root

@@ -1,17 +1,5 @@
-# cdlspice: a routed netlist that OpenROAD's write_cdl made (one .SUBCKT of kit cells) as a
-# subcircuit for ngspice, for the macro's views (spice/otptrim_routed.spice).
-#
-#   tclsh tools/cdlspice.tcl IN.cdl OUT.spice -ports "P1 P2 ..." [-name NAME]
-#
-# - Bus bits and escaped names lose their brackets: a[0] and a\[0\] become a_0; in instance names
-#   "$" becomes "_" too (a clash of two nets or two instances on one new name fails).
-# - The supply nets VDD and VSS become VDDM and VSS: in a long subcircuit call ngspice takes a
-#   node named vdd for the .param vdd (design note N4).
-# - The ports are written in the order of -ports (names after the two rules above); the CDL's
-#   must be the same set, or it fails. -name renames the subcircuit (default: the CDL's).
-# - Every instance is kept (fill, tap and decap cells too), each line as it stands apart from
-#   the names; the kit cells' own subcircuits are not in it: the deck or signoff supplies them.
-# Exits 1 with a message on a file that is not one such .SUBCKT.
+# cdlspice: a routed netlist that OpenROAD's write_cdl made as a subcircuit for ngspice.
+# Usage, formats and what it refuses: doc/tools.md, section "cdlspice".
 
 namespace eval cdlspice {
     variable supplies {VDD VDDM VSS VSS}

@@ -1,16 +1,5 @@
 # flowreport: the figures of the sequencer's flow (bench seq_flow) out of its reports.
-#
-#   tclsh tools/flowreport.tcl -slow SLOW.rpt -fast FAST.rpt -route ROUTE.log
-#
-# SLOW.rpt and FAST.rpt: OpenSTA's report_checks of one corner each (flow/otp_seq/sta.tcl), setup
-# paths (Path Type: max) and hold paths (Path Type: min). The worst slack of each kind is the
-# least over every path in the file, recovery and removal checks included.
-# ROUTE.log: the detailed router's log (ORFS 5_2_route.log); the violation count is the last
-# "Number of violations = N" line, which must come before "Complete detail routing".
-# Prints, as name = number: setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns,
-# hold_slack_fast_ns, route_violations. Exits 1 with a message if a file is missing or a
-# report can't be read whole: a path with no path type or no slack, a slack whose MET or
-# VIOLATED disagrees with its sign, or no path of a kind.
+# Usage, formats and what it refuses: doc/tools.md, section "flowreport".
 
 namespace eval flowreport {
 

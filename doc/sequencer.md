@@ -51,3 +51,34 @@ most significant bit: [a3 a2 a1 a0 verify rd rst_n clk] and
 [valid busy rsel lat sae pre_n csel park wlen a_q3 a_q2 a_q1 a_q0].
 WARMUP and the step parameters pass through; the build uses the defaults unless told
 otherwise (iverilog -P otp_seq_cosim.WARMUP=N).
+
+## Flow and routed netlist (mk/flow.mk, flow/otp_seq)
+
+`make flow` takes rtl/otp_seq.sv through the stock ORFS flow on sky130hd (read_slang) at
+100 MHz to a routed, filled design in build/flow, and times it after routing at each corner
+alone (flow/otp_seq/sta.tcl): the kit's ss 100 C 1.60 V Liberty (slow) and ff -40 C 1.95 V
+(fast), the final design's extracted parasitics, a 5 % derate early and late, clocks
+propagated. Bench seq_flow runs the same in its own folder and prints the worst slacks and the
+detailed router's violations (doc/tools.md, section "seq_flow").
+
+Port budgets of flow/otp_seq/constraint.sdc, counted from the registers' mean clock arrival
+once the tree is built (from the clock pin before it):
+```
+  rd, verify, a[3:0]   input delay 0.2 ns (least) to 4.0 ns (most): launched by the chip's
+                       logic on the same clock, a flip-flop's least clock to Q the least
+  busy, valid          output delay 4.0 ns (setup), 0 (hold): sampled by the chip's logic
+  a_q, wlen, park, csel, pre_n, sae, lat, rsel
+                       output delay 4.0 ns, 0: into the kit buffers that drive the core
+  rst_n                asynchronous: to every reset pin within 5 ns (set_max_delay), no hold
+  clock                0.2 ns setup and 0.05 ns hold uncertainty; inputs driven by a buf_2
+  loads                buf_8 input + wire 12 fF on the array lines, buf_2 input + wire 7 fF on
+                       the others
+```
+
+`make build` writes the routed design as build/netlist/otp_seq_routed.spice (OpenROAD's
+write_cdl with every instance, tap and fill cells included, pins in the kit's cell SPICE order;
+tools/cdlspice.tcl), ports in otp_seq_cosim's order with lower-case names (a_0 for a[0]) and
+supplies VDDM, VSS. spice/otptrim_routed.spice is the macro with it in place of the d_cosim
+sequencer: the routed design's own port buffers drive the same kit buffers (buf_8, buf_2) as
+otptrim's wrapper, which drive the core. The flow adds no decap cells (the stock sky130hd fill
+is fill_1..fill_8, which hold no devices); its wires' capacitance is not in the netlist.

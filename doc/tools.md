@@ -372,3 +372,75 @@ Source and drain may be exchanged in an extraction. The kit's nfets (BSIM4) repo
 the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V read
 9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
 comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
+
+## flowreport (tools/flowreport.tcl)
+
+The figures of bench seq_flow out of the sequencer flow's reports.
+
+```
+  tclsh tools/flowreport.tcl -slow SLOW.rpt -fast FAST.rpt -route ROUTE.log
+```
+
+SLOW.rpt and FAST.rpt are OpenSTA's report_checks of one corner each (flow/otp_seq/sta.tcl):
+setup paths (Path Type: max) and hold paths (Path Type: min), recovery and removal checks
+among them. The worst slack of each kind is the least over every path in the file. ROUTE.log
+is the detailed router's log (ORFS 5_2_route.log); the violation count is the last
+"[INFO DRT-0199] Number of violations = N" line, which must come before "[INFO DRT-0198]
+Complete detail routing".
+
+Prints, as name = number: setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns,
+hold_slack_fast_ns, route_violations. Exits 1 with a message, and prints no figure, if a file
+is missing or a report can't be read whole: no path at all, no path of one kind, a path with no
+single path type or slack line (a report cut short), a slack that is no number, or a slack
+whose MET or VIOLATED disagrees with its sign; a route log with no count, a count that is no
+number, or no end of detail routing after the last count.
+
+Tests: tests/flow/run.tcl (`make test-flow`) on tests/cases/flow_timing.rpt (two setup and two
+hold paths: a recovery check at 7.871 ns and an output at 3.423 ns; a violated removal check
+at -0.052 ns and a hold check at 0.252 ns) and tests/cases/flow_route.txt (the count falls 13,
+5, 2): known answers, the worst of unequal slacks in both orders, the kinds kept apart, and the
+failures above.
+
+## cdlspice (tools/cdlspice.tcl)
+
+A routed netlist that OpenROAD's write_cdl made (one .SUBCKT of kit-cell instances) as a
+subcircuit for ngspice (`make flow-netlist`: build/netlist/otp_seq_routed.spice).
+
+```
+  tclsh tools/cdlspice.tcl IN.cdl OUT.spice -ports "P1 P2 ..." [-name NAME]
+```
+
+- Bus bits and escaped names lose their brackets: a[0] and a\[0\] become a_0; in instance
+  names "$" (Yosys' register names) becomes "_" too. Two nets or two instances that would take
+  one new name fail.
+- The supply nets VDD and VSS become VDDM and VSS: in a long subcircuit call ngspice takes a
+  node named vdd for the .param vdd (design note N4).
+- The ports are written in the order of -ports (names after the rules above); the CDL's must be
+  the same set. -name renames the subcircuit (default: the CDL's).
+- Every instance is kept (fill and tap cells too), with its nets in the order that write_cdl
+  took from its -masters file (the kit's cell SPICE); the kit cells' own subcircuits are not
+  written: signoff supplies them from the kit, or a plain deck includes the kit's file.
+- Fails on anything else: a line that is no instance or dot card, an instance outside the
+  .SUBCKT, a second .SUBCKT, no .ENDS, no instance.
+
+Tests: tests/flow/run.tcl on tests/cases/flow_seq.cdl.
+
+## seq_flow (benches/seq_flow.tcl)
+
+The read sequencer through the stock ORFS flow (mk/flow.mk, target flow) in the run's own
+folder, and its figures by flowreport.
+
+```
+  tclsh benches/seq_flow.tcl        from the project's root, as signoff runs it (no_corners)
+```
+
+Needs SIGNOFF_DIR; the flow works in SIGNOFF_DIR/flow and logs to SIGNOFF_DIR/flow.log.
+FLOW_CORES, if set, gives the flow's threads (NUM_CORES; default every core, `nproc`). Exits 1
+if the flow or the timing fails, or if flowreport can't read a figure.
+
+The flow (flow/otp_seq): config.mk (sky130hd, read_slang, CORNERS = slow fast with the kit's
+ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN
+0.2 ns, timing repaired after the clock tree by post_cts.tcl once the SDC is read again),
+constraint.sdc (100 MHz, 5 % derate early and late, the port budgets), sta.tcl (one corner:
+its Liberty alone, the final design and its extracted parasitics, the SDC read afresh),
+netlist.tcl (write_cdl with every instance).
