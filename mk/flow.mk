@@ -92,3 +92,23 @@ flow-cells-listed: $(ROUTED_NETLIST)
 	@missing=$$(grep -oE 'sky130_fd_sc_hd__\w+' $< | sort -u | while read c; do \
 	  grep -q "\"$$c\"" signoff/otptrim.toml || echo $$c; done); \
 	[ -z "$$missing" ] || { echo "signoff/otptrim.toml does not list the routed netlist's cells: $$missing"; exit 1; }
+
+# The routed netlist against the sequencer's schedule: the co-simulation smoke test's deck
+# (tests/sim/seq_cosim.sp: every output edge within the cycle of the clock edge that causes it,
+# every level in reset and at the end) with otp_seq_routed in place of otp_seq_cosim, the kit
+# cells as transistors (tt, 1.8 V, 27 C). Not part of unit-test: it simulates some 1,500
+# transistors for 1.7 us (minutes).
+SEQ_ROUTED_SIM := $(BUILD)/sim/seq_routed
+.PHONY: test-seq-routed
+test-seq-routed: $(ROUTED_NETLIST) tests/sim/seq_cosim.sp
+	@rm -rf $(SEQ_ROUTED_SIM) && mkdir -p $(SEQ_ROUTED_SIM)
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' >$(SEQ_ROUTED_SIM)/.spiceinit
+	@test $$(grep -c '^\.include \$$ROOT/spice/otp_seq_cosim\.spice$$' tests/sim/seq_cosim.sp) -eq 1 \
+	  && test $$(grep -cE '^\+ valid vdd vss otp_seq_cosim$$' tests/sim/seq_cosim.sp) -eq 1 \
+	  || { echo "tests/sim/seq_cosim.sp: no single include and instance of otp_seq_cosim"; exit 1; }
+	sed -e 's|^\.include \$$ROOT/spice/otp_seq_cosim\.spice$$|.include $(abspath $(ROUTED_NETLIST))|' \
+	    -e 's|^+ valid vdd vss otp_seq_cosim$$|+ valid vdd vss otp_seq_routed|' \
+	    -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' tests/sim/seq_cosim.sp >$(SEQ_ROUTED_SIM)/seq_routed.sp
+	cd $(SEQ_ROUTED_SIM) && timeout 1800 $(NGSPICE) -b seq_routed.sp >seq_routed.log 2>&1; \
+	  status=$$?; grep -E '^(FAIL|seq_cosim:)' seq_routed.log; \
+	  grep -qE '^seq_cosim: [1-9][0-9]* passed, 0 failed$$' seq_routed.log && [ $$status -eq 0 ]
