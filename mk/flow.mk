@@ -4,7 +4,9 @@
 #   make flow             ORFS in FLOW_WORK (default build/flow), then the timing of the routed
 #                         design at each corner alone (FLOW_WORK/timing/{slow,fast}.rpt)
 #   make flow-netlist     build/netlist/otp_seq_routed.spice (also part of make build)
-#   make test-flow        tests/flow/run.tcl: the report reader on hand-written reports
+#   make test-flow        tests/flow/run.tcl: the report reader and cdlspice on hand-written files
+#   make test-seq-routed  the routed netlist against the sequencer's schedule (ngspice, minutes)
+#   make flow-png         doc/otp_seq_layout.png from the routed GDS
 # The command bench seq_flow (benches/seq_flow.tcl) runs the same targets with FLOW_WORK in its
 # own folder. ORFS writes only under FLOW_WORK; nothing of it is copied into the repository.
 # FLOW_CORES: the flow's threads (NUM_CORES), by default every core (`nproc`).
@@ -112,3 +114,10 @@ test-seq-routed: $(ROUTED_NETLIST) tests/sim/seq_cosim.sp
 	cd $(SEQ_ROUTED_SIM) && timeout 1800 $(NGSPICE) -b seq_routed.sp >seq_routed.log 2>&1; \
 	  status=$$?; grep -E '^(FAIL|seq_cosim:)' seq_routed.log; \
 	  grep -qE '^seq_cosim: [1-9][0-9]* passed, 0 failed$$' seq_routed.log && [ $$status -eq 0 ]
+
+# doc/otp_seq_layout.png: the routed sequencer's final GDS (tools/layout_png.py, klayout module).
+PYTHON_EXE ?= python3
+.PHONY: flow-png
+flow-png: $(FLOW_RESULTS)/6_final.odb tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $(FLOW_RESULTS)/6_final.gds doc/otp_seq_layout.png --width 500 \
+	  --source "the stock ORFS flow on sky130hd (make flow) of commit $$(git log -1 --format=%h -- rtl/otp_seq.sv flow/otp_seq 2>/dev/null || echo unknown)"

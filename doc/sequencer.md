@@ -82,3 +82,11 @@ supplies VDDM, VSS. spice/otptrim_routed.spice is the macro with it in place of 
 sequencer: the routed design's own port buffers drive the same kit buffers (buf_8, buf_2) as
 otptrim's wrapper, which drive the core. The flow adds no decap cells (the stock sky130hd fill
 is fill_1..fill_8, which hold no devices); its wires' capacitance is not in the netlist.
+
+The routed design (`make flow`, NUM_CORES=2): a 59.25 x 59.25 um die, 128 cells of logic (25
+flip-flops, 64 combinational cells, 11 inverters, 4 clock buffers, 24 port and hold buffers;
+1445 um2, 47 % of the core), 44 tap and 292 fill cells; 0 detailed-route violations.
+
+![otp_seq routed](otp_seq_layout.png)
+
+doc/otp_seq_layout.png is made by tools/layout_png.py from the flow's final GDS (`make flow-png`).
