@@ -30,6 +30,8 @@ tran 1n 2.3u 0 5n
 rusage time tranpoints accept rejected traniter
 wrdata supply.txt v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+* The VDD current for the datasheet's plot of the current a cycle (make datasheet).
+wrdata supply_ivdd.txt i(VDD)
 meas tran ivdd AVG i(VDD) FROM=1490n TO=2290n
 meas tran ivdd_idle AVG i(VDD) FROM=1400n TO=1480n
 meas tran ivpp AVG i(VPP) FROM=1490n TO=2290n

@@ -287,3 +287,59 @@ WARMUP - 2, WARMUP >= 3 checked at elaboration), so BUSY falls and the first rea
 the same edges as before. read_checker at tt after the change (`signoff sim` at tt, extracted
 slice): 0 bits wrong, warm-up slack of VREFN 347 ns; seq_bench checks that the first read after
 each reset is taken at edge WARMUP + 1 after RST_N rises (28 such reads in its run).
+
+**N42. The model's decision time moved with the transient's step.** A 0.05 ns step ceiling put
+the decision 1 % off, 0.2 ns 7 %: the latch regenerates in about 0.4 ns, too few points to place
+the crossing. Fix: a PWL source on a node of its own forces a time point every 20 ps around SAE
+and LAT (tools/modeldeck.tcl): within 0.3 % of a 20 ps ceiling throughout, at a fifth of its
+cost.
+
+**N43. The model's normal trip was 24 % off with DC cell currents.** At 5 MOhm the clamp's
+current at the release is 28 % under its DC value: the bit line has not settled since the word
+line rose. Fix: the model's cell current settles, I(t) = I_dc (1 - f exp(-t / tau)),
+tau = c_bl (R_on + R), fitted on a 5 MOhm read.
+
+**N44. V_BL is not a straight line in ln(I), and R_on came out at 2 kOhm at sf.** The clamp's
+V_GS runs from weak to moderate inversion over the cell range (0.036-0.056 V a decade), and at
+high resistance V/I - R is a small difference that the column's leakage moves. Fix: V_BL by the
+EKV interpolation (three parameters), R_on only from points of 250 kOhm or less; the verify
+trip's error fell from 14 % to 5 %.
+
+**N45. One node capacitance did not serve both decisions.** Charge over differential gives about
+10.9 fF for "1" reads and 17.6-18.9 fF for "0" reads (the side that falls differs, and so does
+its load); with one value decide_500k was 17.7 % off at ff. Fix: the model takes c_n1/c_n0
+(c_v1/c_v0 in verify) by the sign of the charge; the trip does not depend on them.
+
+**N46. A fit read that has decided by SAE gave the latch's law a decision 40 ns late.** A
+20 kOhm read's differential was already past vdd/2 at SAE, so the crossing that the measure found
+was the one at the read's end. Fix: the fit reads stay under vdd/2 at SAE, and a differential
+past vdd/2 at SAE counts as decided at SAE, in the model and in the bench alike.
+
+**N47. The model bench stopped on a circuit whose reference was wrong.** Its fit reads were at
+fixed resistances (20 MOhm and 300 kOhm normal, 50 kOhm and 1 MOhm verify); with the reference
+current changed by a slip, a "1" fit read read 0 and its measure failed, so the bench crashed
+instead of measuring (no catch). Fix: the DC points and the reference currents are fitted first,
+and the fit reads sit at fixed ratios to the trips that the DC currents give (7.4 times and a
+ninth of the normal one, 1.8 times under and 11 times the verify one; at tt the same 20M, 300k,
+50k and 1M); the model's own trip brackets are 50 kOhm-100 MOhm and 5 kOhm-2 MOhm. A slip that
+moved the reference a hundredfold (a fold unit 0.4 um long instead of 4 um: DC verify trip
+695 Ohm) still drove every fit read past vdd/2; the planted fault is the fold's input unit
+doubled (mult=2), which halves k * I_ref.
+
+**N48. The routed sequencer quadrupled the supply bench's cost.** With the 1514 transistors of
+the routed logic switching at every clock edge in place of the d_cosim model, bench supply at tt
+took 1606 s of analysis against 414 s (9881 time points against 7037, 56,399 iterations against
+21,608), and ran past its 20-minute limit. The limit is now 60 minutes and the cost is in the CI
+table; i_read_ua rose from 93.6 uA to 153.2 uA, of which the logic draws about 52 uA idle with
+the clock running and about 60 uA in reads (`signoff sim ... supply --corner tt`, the flow's
+branch before merging).
+
+**N49. The synchronised reset missed its removal check at ff.** The flow found 7 endpoints
+0.043 ns short on removal at the fast corner before repair; its hold repair added two
+dlygate4sd3 delay cells, and the fast corner's hold slack after routing is 0.142 ns.
+
+**N50. Icarus 13 gaps met by the sequencer's benches.** `$isunknown` of a concatenation of
+one-bit variables read 1 with both known (it works on a vector variable); string.getc does not
+exist; a conditional mixing a string literal and $sformatf does not compile; a package variable
+cannot be assigned by its scoped name. Fixes: XOR reduction against x, substr, if/else, package
+functions that return values.
