@@ -17,8 +17,8 @@ the bench named was built to show.
      - status
    * - R1
      - output latch closed on the precharge edge; bridges drove 32 gates with no driver
-     - read_checker, read_mixed (rows checker, mixed): the sequencer (rtl/otp_seq.sv) drops LAT at E6, one cycle before WLEN, SAE and PRE_N at E7; every control line leaves the sequencer through a kit buffer (spice/otp_seq_cosim.spice); reset drops VALID. The directed sequencer test (tests/rtl/otp_seq_tb.sv) and the co-simulation smoke test (tests/sim/seq_cosim.sp) check the edge order and fail a sequencer whose latch closes a cycle early (make seq-fault-check).
-     - built; the self-checking bench against the model (seq_bench) not yet: it comes with the real-number model
+     - read_checker, read_mixed (rows checker, mixed): the sequencer (rtl/otp_seq.sv) drops LAT at E6, one cycle before WLEN, SAE and PRE_N at E7; every control line leaves the sequencer through a kit buffer (spice/otp_seq_cosim.spice); reset drops VALID. The directed sequencer test (tests/rtl/otp_seq_tb.sv) and the co-simulation smoke test (tests/sim/seq_cosim.sp) check the edge order and fail a sequencer whose latch closes a cycle early (make seq-fault-check). seq_bench (benches/seq_bench.sv, against the real-number model) checks at every cycle that WLEN, SAE and PRE_N fall only after LAT has been low a cycle and that LAT rises only with them up, and that reset drops VALID at once.
+     - built
    * - R2
      - reference not settled at the first read after reset and after a range change
      - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold each settling time under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26).
@@ -45,8 +45,8 @@ the bench named was built to show.
      - built
    * - R8
      - read current lacked terms; gates idling at mid-rail
-     - supply (i_read_ua) covers both ranges; only LAT-gated input pairs read the SA's nodes; the figure states that the sequencer's logic is left out while it runs by d_cosim.
-     - built; the routed sequencer netlist in the supply bench not yet: it comes with the real-number model
+     - supply (i_read_ua) covers both ranges; only LAT-gated input pairs read the SA's nodes; the sequencer in bench supply is the stock flow's routed netlist of kit cells as transistors (spice/otptrim_routed.spice, make flow), so i_read_ua holds the logic (N48); its wires' capacitance is not in the netlist.
+     - built
    * - R9
      - CI time
      - The README's CI table (each bench's core-minutes on this machine, the whole .ci/run on 8 cores and under taskset -c 0,1); whole-macro decks use KLU and a 5 ns step ceiling (N9, N27); the cost cuts of R14 and R18.
@@ -73,7 +73,7 @@ the bench named was built to show.
      - cuts built; the two-core target (90 minutes) is not met: signoff/pending row ci_two_cores
    * - R15
      - a schematic-only fault patch on a drawn block leaves the extraction unchanged or breaks LVS
-     - The planted circuit fault patches the layout script and the schematic together (tests/faults), so that LVS passes and the extraction carries the slip; the layout fault (tests/faults/layout_tail_via.patch) is caught by lvs in signoff/otp_slice.toml.
+     - Both planted circuit faults sit in otp_refgen, which stays a schematic, so each patches the schematic alone and the netlists carry it: the reference resistor's slipped length (tests/faults/refgen_rref_length.patch, caught by verify_reads_60k) and the fold's input unit doubled (tests/faults/refgen_fold_mult.patch, caught by model_verify_trip). A fault inside the drawn slice would patch layout/otp_slice.tcl and the schematic together; the layout fault (tests/faults/layout_tail_via.patch) is caught by lvs in signoff/otp_slice.toml.
      - built
    * - R16
      - @m probes name no device once the slice is extracted; a deck that includes the slice's schematic would keep it
@@ -81,16 +81,16 @@ the bench named was built to show.
      - built
    * - R17
      - access is set by the clock, so a model with currents wrong by 2x still matches
-     - Rows on figures that depend on the currents: comes with the model.
-     - not yet: the model step
+     - The model's DOUT follows the output latch (rtl/otp_model.sv); bench model (benches/model.tcl) compares, at every corner, besides access (model_access): the decision time from SAE at 500 kOhm and 1 GOhm (model_decide_500k, model_decide_1g) and the normal and verify trips in the worse history (model_trip_normal, model_trip_verify), each within 15 %. The parameters come from DC points and reads at other resistances than those compared (N43-N47). The fold fault (I_ref halved) moves the model's verify trip from 90 to 234 kOhm (transistors 94 to 247 kOhm) and fails model_verify_trip, and the model's normal trip there is 36 % off the transistors' (model_trip_normal fails too).
+     - built
    * - R18
      - the two-core budget does not close with the cuts named
-     - The README's budget table, bench by bench, in two-core minutes, with the cut that pays for each and the next step's additions.
+     - The README's budget table, bench by bench, in two-core minutes, with the cut that pays for each and this step's additions (bench model, the two model-moving and logic faults, the flow twice, the routed logic in supply). Lumping the extraction's coupling capacitors to ground was tried on bench access and saved nothing (20.0 against 21.6 ms an iteration).
      - the table is in the README; the budget does not close on two cores (signoff/pending row ci_two_cores)
    * - R19
      - a reset synchroniser moves the end of the warm-up by two edges
-     - Comes with the synchroniser.
-     - not yet: the sequencer step
+     - The reset is released through a two-flop synchroniser and WARMUP counts its two edges, so BUSY falls and the first read is taken at the same edges as before (N41): read_checker at tt read every word. seq_bench checks that the first read after each reset, RD held high, is taken at edge WARMUP + 1 (129) after RST_N rises (28 such reads in its run); the directed test and the co-simulation smoke test check the reset levels through the synchroniser's two edges.
+     - built
    * - C1
      - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
      - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.
