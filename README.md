@@ -9,10 +9,12 @@ access transistor); the sense path is ratiometric, so that the trip resistance t
 line's clamp voltage and, in the verify range, neither the supply nor the cell's on-resistance
 moves it.
 
-Built: every analog block as transistors, the read sequencer that runs them, and the column
-slice drawn in Magic, which every bench simulates as extracted from its layout. The real-number
-model, the sequencer's flow and its self-checking bench are not built yet; what is not built or
-not met is listed in `signoff/pending`.
+Built: every analog block as transistors; the read sequencer that runs them, taken through the
+kit's stock OpenROAD flow (sky130hd, 100 MHz) and simulated as its routed netlist of kit cells in
+the supply bench; the column slice drawn in Magic, which every bench simulates as extracted from
+its layout; a real-number SystemVerilog model of the read path whose parameters come from block
+simulations at each corner; the sequencer's self-checking bench against that model and its reset
+test; and a datasheet (doc/datasheet.md). What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -44,7 +46,7 @@ through cascodes that hold the clamps in saturation, then a latch resolves the d
 | pin | dir | meaning |
 |---|---|---|
 | CLK | in | 100 MHz clock |
-| RST_N | in | asynchronous reset, active low; keep low until VDD and VPP are both in range |
+| RST_N | in | reset, active low: asserted asynchronously, released through a two-flop synchroniser; keep low until VDD and VPP are both in range |
 | RD | in | read request, sampled on a rising edge while BUSY is low |
 | VERIFY | in | 0: normal range, 1: program-verify range (sampled with RD) |
 | A[3:0] | in | word address (sampled with RD) |
@@ -84,6 +86,17 @@ Each has its cause in doc/design-notes.md.
   (spice/otp_seq_cosim.spice), at the boundary between the logic and the core.
 - The hand-written levels name their supply ports VDDM and VPPM, and the benches' supply nodes are
   vddm and vppm (N4).
+- The sequencer's reset is released through a two-flop synchroniser; WARMUP counts its two edges,
+  so the first read after reset is taken at the same edge as before (N41, review R19).
+- The real-number model (rtl/otp_model.sv) reads like its equations: the cell current from V_BL's
+  law, R_on and the cell, settling after the word line; k * I_ref from the replica; the latch
+  nodes' differential over the release; the latch's exponential resolve; DOUT through the output
+  latch, X where the latch has not resolved when LAT falls. Bench model fits its parameters at
+  each corner from DC points and reads at other resistances than those it is compared on, and
+  places its fit reads at ratios to the DC trips, so that a wrong reference is measured, not a
+  crash (N42-N47).
+- The whole-macro pattern benches keep the d_cosim sequencer; the supply bench runs the routed
+  netlist, which quadruples its cost (N48).
 
 ## The drawn slice
 
@@ -182,24 +195,36 @@ The project needs:
   slice (`signoff/otp_slice.toml`) it also runs DRC, LVS and the extraction that the benches
   simulate. Its last line is its verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
   means that everything that failed stands in `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim (Icarus route), Icarus Verilog 13, xschem, Magic, Tcl 8.6,
-  GNU make, and the sky130A kit under `$PDK_ROOT`; KLayout's Python module for the layout's PNG.
+- ngspice 45 with XSPICE and d_cosim (Icarus route), Icarus Verilog 13, xschem, Magic, Yosys
+  (read_slang built in), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd),
+  KLayout, Tcl 8.6, GNU make, and the sky130A kit under `$PDK_ROOT`; KLayout's Python module for
+  the layout PNGs and gnuplot for the records' plots (neither in CI).
 
 ## Building and testing
 
 - `make build`: netlists from the xschem schematics (build/netlist), the drawn slice
-  (build/gds/otp_slice.gds), the sequencer for d_cosim (build/rtl), the bench cases (build/cases).
+  (build/gds/otp_slice.gds), the sequencer for d_cosim (build/rtl), the sequencer through the
+  stock flow and its routed netlist (build/flow, build/netlist/otp_seq_routed.spice), the bench
+  cases (build/cases).
 - `make`: build, then the main job: both patterns read by the whole macro at 27 C, each word
   printed against the expected one.
 - `make test`: what CI runs (`.ci/run` calls it): build, the project's own tests, `signoff run`
   on every configuration in `signoff/`, then `signoff/pending`.
 - `make unit-test`: the project's own tests only (trip search, pattern and read checker, access
-  extraction, device finder, net capacitance, crossings reader, sequencer, decoder).
+  extraction, device finder, net capacitance, crossings reader, the model's fit and measures and
+  the model itself, the flow's report reader and netlist converter, the sequencer's directed test,
+  co-simulation and bench tests, the datasheet generator, decoder).
 - Records, not part of CI, each writing its table to doc/: `make crossings` (doc/crossings.md,
   the column's and the decoder's shortest benches at the crossings of the ranges),
   `make trip-history` (doc/trip-history.md, the trip after each history and range),
   `make probe-compare` (the margin and leak figures against the former @m probes, schematic),
-  `make slice-pairs` (the drawn slice's matched nets' wire capacitance), `make layout-png`.
+  `make slice-pairs` (the drawn slice's matched nets' wire capacitance), `make layout-png`,
+  `make model-params` (tests/cases/model_tt.params, the model's typical parameters that seq_bench
+  uses), `make model-sweep` (records/model_sweep.csv, doc/model_access.png: the model's access and
+  decision time against cell resistance at the five corners, with the transistors' reads at tt),
+  `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
+  netlist), `make datasheet DS_RUN=...` (doc/datasheet.md's table and its plots from a signoff
+  run).
 
 Usage and formats of the project's measurements are in doc/tools.md; the sequencer's timing in
 doc/sequencer.md.
@@ -211,13 +236,14 @@ doc/sequencer.md.
 | xschem/ | the six leaf cells, drawn in xschem, with the reason for each size beside the device |
 | spice/ | the levels above, hand-written: otp_slice (a column, the drawn block's schematic), otp_core, otptrim; the sequencer's d_cosim wrapper |
 | layout/ | the Magic script that draws otp_slice |
-| rtl/ | the read sequencer (SystemVerilog) and its d_cosim wrapper |
-| benches/ | the ngspice decks and the command benches (trip, probed) |
+| rtl/ | the read sequencer (SystemVerilog), its d_cosim wrapper, the real-number model of the core |
+| flow/ | the sequencer's stock-flow configuration (ORFS config, SDC, timing and netlist scripts) |
+| benches/ | the ngspice decks and the command benches (trip, probed, model, seq_flow; the sequencer's Icarus benches) |
 | records/ | the corners and bench bodies of the records (crossings, trip history) |
-| tools/ | the project's measurements: trip search, pattern and read checker, access extraction, device finder, net capacitance, crossings, layout PNG |
+| tools/ | the project's measurements: trip search, pattern and read checker, access extraction, device finder, net capacitance, crossings, the model's fit and measures, the flow's report reader and netlist converter, datasheet generator, layout PNG, plot scripts |
 | tests/ | their tests, the patterns and read schedules (tests/cases), the planted faults (tests/faults) |
 | signoff/ | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
-| doc/ | design notes (each failure met, its cause and fix), the review table, tools and sequencer notes, the records, the layout PNG |
+| doc/ | the datasheet, design notes (each failure met, its cause and fix), the review table, tools and sequencer notes, the records, the PNG plots |
 
 ## CI cost
 
