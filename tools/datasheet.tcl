@@ -8,7 +8,10 @@
 #   tclsh tools/datasheet.tcl fill DOC SPECDIR ROWS RUN   the table into DOC, between its lines
 #       "<!-- BEGIN table" and "<!-- END table -->", with a line naming RUN
 #
-# table: ROWS is a file of lines "ROW | label | source" ('#' comments). For each ROW, values.csv
+# table: ROWS is a file of lines "ROW | label | source" ('#' comments), or "BENCH.FIGURE | label |
+# source | unit" for a figure that a bench prints but no row judges: its values are the last
+# "FIGURE = number" line in the logs of each run folder SPECDIR/BENCH/* (one a corner, or one a
+# sample), and a folder without one fails. For each ROW, values.csv
 # gives one value a corner (nominal rows) or two (mismatch rows: mean - 3 sigma and mean + 3 sigma,
 # "CORNER, 3sigma of N samples"), or one a sample ("CORNER sample K"). min is the least value,
 # max the greatest, typ the value at tt (nominal), the mean of the two tt 3-sigma bounds, or the
@@ -88,6 +91,28 @@ proc datasheet::mintypmax {row entries} {
                 [tcl::mathfunc::max {*}$all] [lindex $units 0] [llength $entries]]
 }
 
+# A printed figure's values: {where value unit} for each run folder of the bench.
+proc datasheet::printed {specdir bench figure unit} {
+    set dirs [lsort -dictionary [glob -nocomplain -type d [file join $specdir $bench *]]]
+    if {[llength $dirs] == 0} { fail "no run folders under [file join $specdir $bench]" }
+    set out {}
+    foreach d $dirs {
+        set value ""
+        foreach log [lsort [glob -nocomplain -type f [file join $d *.log]]] {
+            foreach line [split [readfile $log] \n] {
+                if {[regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name v]
+                    && $name eq $figure && [string is double -strict $v]} {
+                    set value $v
+                }
+            }
+        }
+        if {$value eq ""} { fail "$d: no '$figure = number' in its logs" }
+        set where [string map {_sample_ " sample "} [file tail $d]]
+        lappend out [list $where $value $unit]
+    }
+    return $out
+}
+
 proc datasheet::table {specdir rowsfile} {
     set vals [values $specdir]
     set out {}
@@ -98,11 +123,20 @@ proc datasheet::table {specdir rowsfile} {
         incr n
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
-        set parts [split $line |]
-        if {[llength $parts] != 3} { fail "$rowsfile line $n: not 'ROW | label | source'" }
-        lassign [lmap p $parts {string trim $p}] row label source
-        if {![dict exists $vals $row]} { fail "row $row is not in $specdir/values.csv" }
-        lassign [mintypmax $row [dict get $vals $row]] lo typ hi unit
+        set parts [lmap p [split $line |] {string trim $p}]
+        if {[regexp {^([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)$} [lindex $parts 0] -> bench figure]} {
+            if {[llength $parts] != 4 || [lindex $parts 3] eq ""} {
+                fail "$rowsfile line $n: not 'BENCH.FIGURE | label | source | unit'"
+            }
+            lassign $parts row label source unit
+            set entries [printed $specdir $bench $figure $unit]
+        } else {
+            if {[llength $parts] != 3} { fail "$rowsfile line $n: not 'ROW | label | source'" }
+            lassign $parts row label source
+            if {![dict exists $vals $row]} { fail "row $row is not in $specdir/values.csv" }
+            set entries [dict get $vals $row]
+        }
+        lassign [mintypmax $row $entries] lo typ hi unit
         lappend out "| $label | [fmt $lo] | [fmt $typ] | [fmt $hi] | $unit | $source |"
     }
     return [join $out \n]

@@ -50,6 +50,16 @@ must_fail table_two_units {units} table $cases/datasheet_units $cases/datasheet_
 must_fail table_no_csv {cannot read} table $work/nothing $cases/datasheet_rows.txt
 must_fail table_no_tt {no value at tt} table $cases/datasheet_nott $cases/datasheet_rows_access.txt
 
+# --- a printed figure: the last value in each corner folder's logs (tt 31.25 after 30.0, ss 32.5,
+# ff 30.75 in run.log), its unit from the rows file.
+lassign [ok_run table_printed table $cases/datasheet_spec $cases/datasheet_rows_printed.txt] status out
+if {$status == 0} {
+    report [expr {[string first "| Access of a 0 | 30.75 | 31.25 | 32.50 | ns | schematic |" $out] >= 0}] \
+        table_printed $out
+}
+must_fail table_printed_nounit {BENCH.FIGURE} table $cases/datasheet_spec $cases/datasheet_rows_nounit.txt
+must_fail table_printed_missing {no 't_access_x} table $cases/datasheet_spec $cases/datasheet_rows_nofigure.txt
+
 # --- samples: three sample folders, figures from trip.log or command.log, sorted by corner
 lassign [ok_run samples_known samples $cases/datasheet_spec trip r_trip_kohm r_trip_after0_kohm] status out
 if {$status == 0} {

@@ -95,8 +95,84 @@ signoff tables of the run named below the table (spec/values.csv).
 
 ## 6. Curves
 
+Each plot is made by a committed generator from a named run; the run is printed on the plot.
+
+**Access and decision time against cell resistance** (doc/model_access.png, `make model-sweep`,
+tools/model_sweep.tcl and tools/model_access.gp; record records/model_sweep.csv). Lines: the
+real-number model at the five corners, with its parameters from bench model's block simulations
+at each corner (extracted slice). Points: the transistors (extracted slice, column fixture) at
+tt. Access (word line at 50 % to DOUT settled) is set by the clock: the output latch opens at E4,
+so a "1" reads about 30.5 ns after the word line at every resistance, a "0" about 1 ns later
+(DOUT's falling edge through the output latch is the slower). The decision time from SAE peaks
+near each trip (2 MOhm normal, 90 kOhm verify) and stays under 1.2 ns at the sweep's points,
+more than 8 ns before the output latch opens; only a cell within a few per cent of a trip, as no
+specified cell value is, decides later.
+
+![access and decision time against cell resistance](model_access.png)
+
+**Verify trip over corners and mismatch** (doc/verify_trip.png, `make datasheet`,
+tools/plots/verify_trip.gp; record records/datasheet/verify_trip_samples.csv). The trip
+resistance of each of the 30 mismatch samples at each corner, after a "1" read and after a "0"
+read (bench trip, extracted slice), against the limits 60 and 160 kOhm and the stretch window
+80-125 kOhm.
+
+![verify trip](verify_trip.png)
+
+**Read current** (doc/read_current.png, `make datasheet`, tools/plots/read_current.gp; record
+records/datasheet/read_current.csv). VDD current of bench supply at tt, averaged over each 10 ns
+clock cycle, through its 8 reads at 10 MHz (word 15, all 5 kOhm, and word 0, all 1 GOhm, each in
+both ranges, twice): the whole macro as transistors, the sequencer as its routed netlist of kit
+cells (no wire capacitance).
+
+![read current](read_current.png)
+
 ## 7. The real-number model
+
+rtl/otp_model.sv models the core's read path for system simulation (Icarus, `iverilog -g2012`;
+not for synthesis). Its ports are the core's: a_q[3:0], wlen, park, csel, pre_n, sae, lat, rsel
+in, dout[15:0] out; rtl/otp_seq.sv drives it as it drives the core (benches/seq_bench.sv).
+
+- Parameters: a file named by the plusarg `+otp_params=PATH`, one `name = value` a line, SI
+  units. tests/cases/model_tt.params holds the typical corner's (`make model-params`); bench model
+  writes one for each corner into its run folder. A missing file, or a missing, unknown, repeated
+  or garbled parameter, stops the simulation with $fatal.
+- Cells: `load_cells(path)` (256 resistances in ohms, one a line, word-major: word r, column c
+  on line 16 r + c) or `set_cell(word, column, ohms)`; unset cells are 1 GOhm.
+- Behaviour: each read integrates the cell current against k * I_ref over the release, the latch
+  resolves with its time constant from that differential, and dout follows the output latch (open
+  at LAT's rise, held from its fall); dout is X where the latch would not resolve before LAT
+  falls, and X until the first read.
+- Accuracy against the transistors at each corner (bench model, nominal): the rows model_access,
+  model_decide_500k, model_decide_1g, model_trip_normal and model_trip_verify in section 5, each
+  held within 15 %. The model's parameters come from DC points and reads at other resistances
+  than the reads it is compared on.
+- Not modelled: the column's leakage as a term of its own (up to about 3 % of the 1 GOhm
+  decision), the bias nodes' warm-up (the sequencer's BUSY covers it), mismatch.
 
 ## 8. Layout
 
+The column slice otp_slice (16 cells on one bit line, clamp, column select, bit-line bleed,
+sense amplifier with its dummy clamp and the column's mirror units) is drawn in Magic by
+layout/otp_slice.tcl: 20.00 x 71.41 um, slices abutting at a 20 um pitch, mirror-symmetric about
+its centre line so that the two latch nodes carry equal wire capacitance. It passes DRC (KLayout
+and Magic) and LVS, and every transistor figure above simulates it as extracted (capacitance
+only) in all 16 columns. The word-line decoder, the reference, the divider and the array's
+periphery are not drawn. The sequencer is placed and routed by the stock flow on sky130hd
+(59.25 x 59.25 um, 128 logic cells, 0 route violations).
+
+![otp_slice](otp_slice_layout.png)
+
+![otp_seq routed](otp_seq_layout.png)
+
 ## 9. Limits of what was shown
+
+- Reading only: programming (the oxide's breakdown) is not part of this macro; the benches
+  write the pattern as oxide resistors.
+- The verify trip holds 60-160 kOhm at 3 sigma; the stretch window 80-125 kOhm is missed, out of
+  reach for an untrimmed poly reference (design review R10).
+- The normal trip moves up to 8 % with the column's previous read (1.9-2.7 MOhm nominal, design
+  note N40); every 500 kOhm cell reads 1 and every 1 GOhm cell reads 0 in both histories.
+- The routed sequencer's netlist carries no wire capacitance, so the read current's logic share
+  is a little low. The decoder, reference and divider are schematics with estimated wire loads.
+- Noise is not analysed: ngspice's devices are silent in transient.
+- The model is nominal: it carries no mismatch.
