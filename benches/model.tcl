@@ -344,6 +344,14 @@ proc model::trip {tag body} {
     set ::env(SIGNOFF_DIR) $dir
     set failed [catch {exec tclsh [file join $root benches trip.tcl] [file join $root benches $body] 2>@1} out]
     set ::env(SIGNOFF_DIR) $saved
+    # A trip outside the search's bracket is a finding about the circuit, not a failed
+    # simulation: its figure and its error are left out (their rows then have no value at this
+    # corner, which signoff counts against them), the rest is printed. Any other failure ends
+    # the bench.
+    if {$failed && [regexp {bracket does not hold[^\n]*} $out what]} {
+        puts "# trip $tag: no figure: $what"
+        return ""
+    }
     if {$failed} {
         fail "trip $tag: $out"
     }
@@ -366,8 +374,13 @@ if {[catch {
         access_error_pct [modelfit::error_pct [dict get $mf t_access_model_ns] [dict get $tr t_access_ns]] \
         decide_500k_error_pct [modelfit::error_pct [dict get $mf t_decide_500k_model_ns] [dict get $tr t_decide_500k_ns]] \
         decide_1g_error_pct [modelfit::error_pct [dict get $mf t_decide_1g_model_ns] [dict get $tr t_decide_1g_ns]] \
-        trip_normal_error_pct [modelfit::error_pct [dict get $mf r_trip_normal_model_kohm] $trn] \
-        trip_verify_error_pct [modelfit::error_pct [dict get $mf r_trip_verify_model_kohm] $trv]]
+    ]
+    foreach {name t m} [list trip_normal_error_pct $trn r_trip_normal_model_kohm \
+                            trip_verify_error_pct $trv r_trip_verify_model_kohm] {
+        if {$t ne ""} {
+            dict set errs $name [modelfit::error_pct [dict get $mf $m] $t]
+        }
+    }
 } msg]} {
     model::fail $msg
 }
@@ -402,7 +415,9 @@ if {[info exists ::env(MODEL_SWEEP_DIR)] && $::env(MODEL_SWEEP_DIR) ne ""} {
 
 puts "# cost: [expr {([clock milliseconds] - $t_start) / 1000.0}] s wall, one ngspice at a time"
 foreach k {t_access_ns t_decide_500k_ns t_decide_1g_ns r_trip_normal_kohm r_trip_verify_kohm} {
-    puts [format "%s = %.6g" $k [dict get $tr $k]]
+    if {[dict get $tr $k] ne ""} {
+        puts [format "%s = %.6g" $k [dict get $tr $k]]
+    }
 }
 foreach k {t_access_model_ns t_decide_500k_model_ns t_decide_1g_model_ns r_trip_normal_model_kohm r_trip_verify_model_kohm} {
     puts [format "%s = %.6g" $k [dict get $mf $k]]

@@ -4,7 +4,7 @@
 set terminal pngcairo size 640,400 font ",9"
 set output out
 set datafile separator ","
-set title sprintf("Verify trip, 5 corners x 30 mismatch samples (%s)", run)
+set title sprintf("Verify trip, 5 corners x 30 mismatch samples, extracted slice\n%s", run)
 set ylabel "trip resistance (kOhm)"
 set xrange [0.5:5.5]
 set yrange [40:180]

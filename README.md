@@ -118,20 +118,20 @@ doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`mak
 ## Results
 
 The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied unchanged)
-from `.ci/run` in a clean clone of commit 83556cd on this machine, under `taskset -c 2-7`, on
-2026-12-21 (the run of the CI table below). Every transistor figure there is from the drawn
-slice as extracted (capacitance only) in every column, with the decoder, the reference, the
-divider and the kit buffers as schematics: signoff prints "met on the schematic" because those
-blocks have no layout. "Worst" is the worst over the five corners and, where a row has samples,
-the 3-sigma bound of 30 fixed-seed mismatch samples. The rows "not measured" are the parts not
-built yet, each listed in `signoff/pending`; verify_trip_stretch is a stretch row and gates
-nothing (out of reach by the analysis of review finding R10). After the locked rows come the
-project's own. The same run gave `SIGNOFF PASS` for the drawn slice (signoff/otp_slice.toml:
-DRC, LVS, extraction, slice_access 30.46-30.96 ns on the extracted slice alone, the layout
-fault caught by lvs) and `SIGNOFF OPEN` for otptrim, with only the model's and the sequencer's
-items open. Later commits change documents, the test harness and two internal helpers of the
-trip search and the net-capacitance reader (refactors; their tests pass); no circuit, bench or
-configuration.
+from `.ci/run` in a clean clone of commit cc3f873 on this machine, with an empty HOME, under
+`taskset -c 2-7`, on 2026-12-21 (the run of the CI table below); doc/datasheet.md's table is
+generated from the same run (`make datasheet`). Every transistor figure is from the drawn slice
+as extracted (capacitance only) in every column, with the decoder, the reference, the divider and
+the kit buffers as schematics: signoff prints "met on the schematic" because those blocks have no
+layout. "Worst" is the worst over the five corners and, where a row has samples, the 3-sigma
+bound of 30 fixed-seed mismatch samples. The sequencer's rows sit at one corner (no_corners):
+seq_bench and seq_reset are logic simulations, and seq_flow times its own slow and fast library
+corners. verify_trip_stretch is a stretch row and gates nothing (out of reach by the analysis of
+review finding R10). After the locked rows come the project's own. The same run gave
+`SIGNOFF PASS` for the drawn slice (signoff/otp_slice.toml: DRC, LVS, extraction, slice_access,
+the layout fault caught by lvs) and, for otptrim, all 31 rows met; of otptrim's three faults
+the reference-length and the logic faults were caught, and the fold fault was not, because its
+model bench stopped at ss instead of measuring (CI cost below; fixed since, design note N47).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -145,46 +145,57 @@ configuration.
 | normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.25881 | x | ss temp=125, 3sigma of 30 samples | 0.12897 | 0.25881 | met on the schematic |
 | verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 62.497 | kOhm | ss, 3sigma of 30 samples | 62.497 | 146.56 | met on the schematic |
 | stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 146.56 | kOhm | sf, 3sigma of 30 samples | 62.497 | 146.56 | missed on the schematic (stretch) |
-| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 93.62 | uA | tt | 93.62 | 93.62 | met on the schematic |
-| real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 |  | % |  |  |  | not measured |
-| self-checking sequencer bench against the model, ranges mixed with reset | at most 0 |  | checks |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| routed sequencer, 100 MHz, setup slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| routed sequencer, hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| routed sequencer, setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| routed sequencer, hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| routed sequencer: detailed-route DRC violations | at most 0 |  | violations |  |  |  | not measured |
+| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 153.2 | uA | tt | 153.2 | 153.2 | met on the schematic |
+| real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 | 0.003284 | % | ff | 0.001311 | 0.003284 | met on the schematic |
+| self-checking sequencer bench against the model, ranges mixed with reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| routed sequencer, 100 MHz, setup slack at the slow corner | at least 0 | 3.623 | ns | tt | 3.623 | 3.623 | met |
+| routed sequencer, hold slack at the slow corner | at least 0 | 0.36 | ns | tt | 0.36 | 0.36 | met |
+| routed sequencer, setup slack at the fast corner | at least 0 | 4.761 | ns | tt | 4.761 | 4.761 | met |
+| routed sequencer, hold slack at the fast corner | at least 0 | 0.142 | ns | tt | 0.142 | 0.142 | met |
+| routed sequencer: detailed-route DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.0914 | x | ss, 3sigma of 30 samples | 3.0914 | 5.4461 | met on the schematic |
 | verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 62.435 | kOhm | ss, 3sigma of 30 samples | 62.435 | 146.38 | met on the schematic |
 | normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 16 | 1.6198 | 1.98 | met on the schematic |
 | normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00043648 | V | ff temp=125 sample 18 | -6.6105e-05 | 0.00043648 | met on the schematic |
 | verify range, nominal: a 60 kOhm cell (the lowest verify trip allowed) reads 1 (DOUT) | at least 1 | 1.6201 | V | ss | 1.6201 | 1.9801 | met on the schematic |
 | verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1617e-05 | 0.00028565 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 135.91 | ns | sf | 135.91 | 533.36 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 443.97 | ns | sf | 443.97 | 703.76 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 545.76 | ns | ff | 545.76 | 836.11 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 136.31 | ns | sf | 136.31 | 534.62 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 444.69 | ns | sf | 444.69 | 705.09 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 545.79 | ns | ff | 545.79 | 836.12 | met on the schematic |
+| real-number model's decision time (SAE at 50 % to the latch nodes' differential at half VDD) against the transistors', 500 kOhm normal read, nominal | at most 15 | 6.017 | % | fs | 0.01061 | 6.017 | met on the schematic |
+| real-number model's decision time against the transistors', 1 GOhm normal read, nominal | at most 15 | 0.4249 | % | ss | 0.01249 | 0.4249 | met on the schematic |
+| real-number model's normal-range trip resistance against the transistors' (after a 1 GOhm read), nominal | at most 15 | 7.689 | % | sf | 3.316 | 7.689 | met on the schematic |
+| real-number model's verify-range trip resistance against the transistors' (after a 5 kOhm read), nominal | at most 15 | 5.203 | % | ss | 3.544 | 5.203 | met on the schematic |
+| real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 74.078 | kOhm | fs | 74.078 | 111.13 | met on the schematic |
 
-Other figures (extracted slice unless said):
+Beyond the rows, from the same run and the records named:
+- Access of a 1 GOhm "0" read 31.1-32.5 ns (t_access0_ns); decision from SAE 0.25-0.56 ns at
+  500 kOhm and 0.37-0.77 ns at 1 GOhm (bench model, transistors, column).
+- The normal trip, nominal, after a 1 GOhm read: 1.90-2.63 MOhm (bench model, transistors).
+- The real-number model against the transistors at every corner: access within 0.004 %, decision
+  within 6.1 %, trips within 7.7 % (the model's normal trip reads 3-8 % high: the bit line's
+  settling is modelled by one time constant). Its access and decision time against cell
+  resistance at the five corners: records/model_sweep.csv, doc/model_access.png (`make
+  model-sweep`, commit 2209a74, before the fit reads were tied to the DC trips: at tt they are
+  the same reads).
 - The verify trip's 3-sigma spread, 62.5 kOhm (ss) to 146.6 kOhm (sf), both histories alike
-  within 0.2 kOhm; ss is now the low end, with 4 % of room to 60 kOhm (R_ref 84 um, N30).
+  within 0.2 kOhm; ss is the low end, with 4 % of room to 60 kOhm (R_ref 84 um, N30).
+- The read current 153.2 uA at tt with the routed sequencer (idle, clock running: 94.6 uA;
+  I(VPP) in read 7.0 uA); the d_cosim view, whose logic drew nothing, gave 93.6 uA (N48).
+- The sequencer after routing: setup slack 3.62 ns (slow) and 4.76 ns (fast), hold slack 0.36 ns
+  and 0.14 ns, 0 route violations; 128 logic cells on a 59.25 x 59.25 um die.
 - The trip after each history and range, nominal: doc/trip-history.md (`make trip-history`):
   the verify trip within 1 % after a "1" and after a "0", with and without a range change; the
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
 - The crossings of the ranges that the five corners do not take, nominal: doc/crossings.md
-  (`make crossings`), every judged figure met (trip 80.6-115.4 kOhm, margin ratio 3.81-4.83,
-  ratio_leak 0.076-0.265, slice access 30.46-30.97 ns).
+  (`make crossings`), every judged figure met.
 - The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
-  1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`). The latch nodes'
-  capacitance estimate in the margin bench (its current times 9 ns over its fall, the current
-  taken as constant) is 8.3-8.9 fF on A and 4.3-5.6 fF on B over the corners and samples of the
-  run, against the architecture's budget of 8 fF: not a specification row; the wires on A and B
-  are equal, and the estimate's constant current is rough on A, whose cell current settles with
-  the bit line during the 9 ns.
-- The margin and leak figures taken by finding the devices in the netlist equal the former @m
-  probes' within 0.0 % on the schematic at the five corners (`make probe-compare`, N36).
-
-The read current leaves out the sequencer's own logic, which runs by d_cosim and draws nothing in
-this view; its drivers (kit buffers) are in the figure.
+  1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`).
+- The latch nodes' capacitance, as the model's fit takes it (charge over the release against the
+  differential at SAE, tests/cases/model_tt.params at tt): 11.1 fF for a "1" and 13.3 fF for a
+  "0", over the architecture's budget of 8 fF (not a specification row). The decision still
+  comes 0.25-0.77 ns after SAE at every corner, well before LAT opens 10 ns later.
 
 ## Tools
 
@@ -247,48 +258,50 @@ doc/sequencer.md.
 
 ## CI cost
 
-`.ci/run` was measured in two clean clones of commit 83556cd, each with an empty HOME and a
-copy of shared/ beside it, started together on this machine (8 cores): one under
-`taskset -c 2-7` (six cores; a bound for eight), one under `taskset -c 0,1` (two cores).
+`.ci/run` was measured in two clean clones of commit cc3f873, each with an empty HOME and a copy
+of shared/ beside it, started together on this machine (8 cores) on 2026-12-21: one under
+`taskset -c 2-7` (six cores), one under `taskset -c 0,1` (two cores).
 
 | run | wall time | verdict |
 |---|---|---|
-| six cores (`taskset -c 2-7`) | 4509 s (75 minutes): the project's tests and build about 4 minutes, signoff/otp_slice.toml under 1, signoff/otptrim.toml the rest | exit 0; otp_slice SIGNOFF PASS, otptrim SIGNOFF OPEN (only the pending items open) |
-| two cores (`taskset -c 0,1`) | over 90 minutes: at 78 minutes it had finished the tests, the slice's configuration and 7 of the 10 whole-macro read runs (read_checker at five corners, read_mixed at tt and two more under way); by the six-core run's bench costs the whole run needs about 215 minutes | not finished within 90 minutes; listed in signoff/pending (ci_two_cores) |
+| six cores (`taskset -c 2-7`) | 6152 s (103 minutes): the project's tests, the build (the flow included) and signoff/otp_slice.toml about 5 minutes, otptrim's rows 5457 s, its faults 420 s | exit 2: otp_slice SIGNOFF PASS; otptrim all 31 rows met, faults 2 of 3: the fold fault's model bench stopped at ss (its transistor normal-trip search found the faulty circuit's trip past its 20 MOhm bracket and the bench stopped), so the row gave no value there and signoff counted no catch; since, a trip outside the bracket leaves out only that trip and its error (design note N47) |
+| two cores (`taskset -c 0,1`) | over 100 minutes: at 104 minutes it had finished the tests, the slice's configuration, the five read_checker runs and three of read_mixed's; by the six-core run's bench costs the whole run needs about 229 minutes | stopped unfinished; listed in signoff/pending (ci_two_cores) |
 
-Each bench's cost in that six-core run: the sum of its runs' wall times (one ngspice run a
-core, so about its CPU time), from the run folders' file times; two-core minutes are half of
-it (signoff runs one ngspice a core).
+Each bench's cost in the six-core run: the sum of its runs' wall times (one ngspice run a core,
+so about its CPU time), from the run folders' file times (their own, not a link's target); two-
+core minutes are half of it.
 
 | bench | runs | core-minutes | two-core minutes |
 |---|---|---|---|
-| read_checker | 5 | 125.4 | 62.7 |
-| read_mixed | 5 | 109.8 | 54.9 |
-| supply | 1 | 6.1 | 3.0 |
-| trip | 150 | 123.0 | 61.5 |
-| margin | 150 | 17.8 | 8.9 |
-| leak | 150 | 17.2 | 8.6 |
-| access | 5 | 5.6 | 2.8 |
+| read_checker | 5 | 110.6 | 55.3 |
+| read_mixed | 5 | 109.2 | 54.6 |
+| supply (routed sequencer) | 1 | 27.4 | 13.7 |
+| trip | 150 | 121.7 | 60.8 |
+| margin | 150 | 18.4 | 9.2 |
+| leak | 150 | 17.7 | 8.8 |
+| model | 5 | 17.5 | 8.8 |
+| access | 5 | 5.7 | 2.8 |
+| seq_flow | 1 | 3.3 | 1.7 |
+| seq_bench, seq_reset | 2 | 1.8 | 0.9 |
 | verify_reads | 5 | 0.5 | 0.2 |
-| all benches of signoff/otptrim.toml | 471 | 405.4 | 202.7 |
+| all benches of signoff/otptrim.toml | 479 | 433.8 | 216.9 |
+| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | 15.1 | 7.5 |
 
-The whole-macro benches dominate: one read of 4.7 us from power-up costs 22-25 core-minutes
-on the extracted slices (16,300 time points at tt, 1,470 s of analysis), twice the schematic's
-(17,000 points, 764 s, design note N38): the extraction adds about 540 capacitors a slice,
-many of them couplings, and doubles each time point's cost.
+The whole-macro benches dominate: one read of 4.7 us from power-up costs 22 core-minutes on the
+extracted slices (about 16,500 time points, 1,220-1,350 s of analysis), against 764 s on the
+schematic (N38). Lumping the extraction's coupling capacitors to ground does not pay: on bench
+access at tt, 20.0 ms an iteration as extracted, 21.6 ms lumped, 13.4 ms on the schematic (N51).
+The routed sequencer costs bench supply four times its d_cosim run (N48). On six cores bench
+supply, 27 minutes in one run, started about 64 minutes into otptrim's rows and ended last.
 
-Budget on two cores (minutes), with the cut that pays for each addition. Measured figures are
-the six-core run's halved; the next step's are estimates, marked so.
+Budget on two cores (minutes) against 90, with the cut made or named for each:
 
 | item | now | cut made or named |
 |---|---|---|
-| read_checker, read_mixed (10 runs) | 117.6 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38, a third of the time points). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up (a quarter of the points) can shrink; coupling capacitances below a threshold lumped to ground in a project extraction (extracted = path) |
-| supply (1 run) | 3.1 | as above |
-| trip (150 samples, two histories each) | 61.5 | made: alter instead of re-expansion, a 2 ns step ceiling, false position and a later history started from the one before (N32, N33): both histories in about 9 transients a sample, where one took 12; each transient costs more on the extracted slice |
-| margin, leak (300 runs) | 17.5 | made: signoff's .spiceinit in the command benches (N39), a 1 ns step ceiling |
-| access, verify_reads, slice_access, DRC, LVS, extraction, faults, tests | about 7 (access 2.8, verify_reads 0.3; the tests, build, DRC, LVS, extraction and the two faults about 4) | - |
-| next step, estimate: the model bench (block simulations and a 500 kOhm transistor read at 5 corners) | about 5 | its transistor read as short as bench access's |
-| next step, estimate: the flow (sky130hd, a sequencer of some 100 cells) | about 5 | - |
-| next step, estimate: the routed logic in the supply bench | about 5 | - |
-| next step, estimate: three faults (one on a model row, one on seq_bench, one circuit) | about 5 | each aimed at a short bench |
-| total | about 227 (207 measured, 20 estimated) | against 90 |
+| read_checker, read_mixed (10 runs) | 109.9 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up can shrink (its slack is 136 ns at sf, so no more than 13 cycles go without one) |
+| supply (1 run) | 13.7 | named: the routed logic alone under the same stimulus, its current added to the d_cosim macro's, in one command bench (two ngspice runs, the small one cheap) |
+| trip (150 samples, two histories each) | 60.8 | made: alter, false position, histories warm-started (N32, N33) |
+| margin, leak (300 runs) | 18.0 | made: .spiceinit, a 1 ns step ceiling (N39) |
+| model (5 runs) | 8.8 | made: forced time points instead of a fine step ceiling (N42) |
+| access, verify_reads, sequencer benches, flow, tests, build, DRC, LVS, extraction, faults | about 18 | the flow runs twice (build and seq_flow), about 2.5 minutes each |
+| total | about 229 | against 90: not met (signoff/pending, ci_two_cores) |

@@ -324,7 +324,16 @@ ninth of the normal one, 1.8 times under and 11 times the verify one; at tt the 
 50k and 1M); the model's own trip brackets are 50 kOhm-100 MOhm and 5 kOhm-2 MOhm. A slip that
 moved the reference a hundredfold (a fold unit 0.4 um long instead of 4 um: DC verify trip
 695 Ohm) still drove every fit read past vdd/2; the planted fault is the fold's input unit
-doubled (mult=2), which halves k * I_ref.
+doubled (mult=2), which halves k * I_ref. In CI's run of commit cc3f873 that fault still stopped
+the bench at ss: the transistors' normal trip under it lay past 20 MOhm, the end of the trip
+search's bracket (the faulty column read 1 even at 200 MOhm there), so every row of the bench
+gave no value at ss and signoff counted no catch. A bracket of 200 kOhm to 200 MOhm did not
+serve: the search then found no bracket within its resolution in 16 steps at tt. Fix: a trip
+outside the bracket is a finding, not a failed simulation: the bench prints why, leaves out that
+trip and its error (their rows have no value at that corner, which fails them) and prints the
+rest; any other failure still ends it. With the fault at ss the bench then printed the model's
+verify trip 201.6 kOhm against the transistors' 213.9 kOhm, and no normal trip (`signoff sim ...
+model --corner ss` on a copy with the patch applied).
 
 **N48. The routed sequencer quadrupled the supply bench's cost.** With the 1514 transistors of
 the routed logic switching at every clock edge in place of the d_cosim model, bench supply at tt
@@ -343,3 +352,18 @@ one-bit variables read 1 with both known (it works on a vector variable); string
 exist; a conditional mixing a string literal and $sformatf does not compile; a package variable
 cannot be assigned by its scoped name. Fixes: XOR reduction against x, substr, if/else, package
 functions that return values.
+
+**N51. CI on two cores: the budget is missed, with five cuts made.** The two-core target is 90
+minutes; `.ci/run` of commit cc3f873 needs about 229 minutes there by the bench costs of its
+six-core run (434 core-minutes of benches, 15 of faults, about 8 of tests and build). Attempts,
+each measured: (1) the whole-macro decks' truncation tolerance, centred edges and no bypass
+(N38: a third of the time points); (2) the trip search's alter, false position and warm-started
+histories (N32, N33); (3) signoff's .spiceinit in the command benches (N39); (4) forced time
+points in bench model instead of a fine step ceiling (N42); (5) the extraction's coupling
+capacitors lumped to ground, each into two grounded ones, tried on bench access at tt with the
+extracted netlist of the run of 83556cd: 21.6 ms an iteration against 20.0 ms as extracted
+(13.4 ms on the schematic), so the extracted slice's cost is not in its couplings and that cut
+is dropped. Best figure: about 229 two-core minutes, 110 of them the ten whole-macro reads.
+What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-up slack at sf is
+136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
+apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).

@@ -454,7 +454,10 @@ Any doubt is an exit 1 with the reason on stderr and no figure: a missing variab
 tool, a device or net not found, an ngspice error line or non-zero exit, a failed measure (each
 is preset to a sentinel and checked), a transient that stopped short, a figure missing, printed
 twice with two values or not finite, a fit that does not hold (see modelfit), an iverilog or vvp
-failure or a $fatal of the model, a trip search that fails, a read that reads the wrong way.
+failure or a $fatal of the model, a trip search that fails, a read that reads the wrong way. A
+trip that lies outside its search's bracket is not a failure: the bench prints "# trip TAG: no
+figure: ..." and leaves out that trip's figure and its error, so that their rows have no value at
+that corner, and prints the rest (design note N47).
 
 MODEL_PARAMS_ONLY=1 stops after the parameter file (make model-params). MODEL_SWEEP_DIR=DIR
 also runs the model's sweep (model_tb +sweep) into DIR/model_sweep_CORNER.txt and copies the
