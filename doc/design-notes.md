@@ -331,9 +331,11 @@ gave no value at ss and signoff counted no catch. A bracket of 200 kOhm to 200 M
 serve: the search then found no bracket within its resolution in 16 steps at tt. Fix: a trip
 outside the bracket is a finding, not a failed simulation: the bench prints why, leaves out that
 trip and its error (their rows have no value at that corner, which fails them) and prints the
-rest; any other failure still ends it. With the fault at ss the bench then printed the model's
-verify trip 201.6 kOhm against the transistors' 213.9 kOhm, and no normal trip (`signoff sim ...
-model --corner ss` on a copy with the patch applied).
+rest; any other failure still ends it. With the fault (`signoff sim ... model` at each corner on a
+copy with the patch applied) the bench printed at ss the model's verify trip 201.6 kOhm against
+the transistors' 213.9 kOhm and no normal trip, and at tt, ff, sf and fs 234.4, 282.2, 292.8 and
+193.4 kOhm against 247.1, 298.8, 312.5 and 200.7 kOhm: above the 160 kOhm of model_verify_trip
+at every corner.
 
 **N48. The routed sequencer quadrupled the supply bench's cost.** With the 1514 transistors of
 the routed logic switching at every clock edge in place of the d_cosim model, bench supply at tt
