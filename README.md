@@ -177,8 +177,7 @@ Beyond the rows, from the same run and the records named:
   within 6.1 %, trips within 7.7 % (the model's normal trip reads 3-8 % high: the bit line's
   settling is modelled by one time constant). Its access and decision time against cell
   resistance at the five corners: records/model_sweep.csv, doc/model_access.png (`make
-  model-sweep`, commit 2209a74, before the fit reads were tied to the DC trips: at tt they are
-  the same reads).
+  model-sweep`, commit 4ecaca1, 2026-12-21).
 - The verify trip's 3-sigma spread, 62.5 kOhm (ss) to 146.6 kOhm (sf), both histories alike
   within 0.2 kOhm; ss is the low end, with 4 % of room to 60 kOhm (R_ref 84 um, N30).
 - The read current 153.2 uA at tt with the routed sequencer (idle, clock running: 94.6 uA;
