@@ -264,7 +264,7 @@ of shared/ beside it, started together on this machine (8 cores) on 2026-12-21: 
 | run | wall time | verdict |
 |---|---|---|
 | six cores (`taskset -c 2-7`) | 6152 s (103 minutes): the project's tests, the build (the flow included) and signoff/otp_slice.toml about 5 minutes, otptrim's rows 5457 s, its faults 420 s | exit 2: otp_slice SIGNOFF PASS; otptrim all 31 rows met, faults 2 of 3: the fold fault's model bench stopped at ss (its transistor normal-trip search found the faulty circuit's trip past its 20 MOhm bracket and the bench stopped), so the row gave no value there and signoff counted no catch; since, a trip outside the bracket leaves out only that trip and its error (design note N47) |
-| two cores (`taskset -c 0,1`) | over 100 minutes: stopped at 110 minutes, when it had finished the tests, the slice's configuration, the five read_checker runs and four of read_mixed's; by the six-core run's bench costs the whole run needs about 229 minutes | stopped unfinished; listed in signoff/pending (ci_two_cores) |
+| two cores (`taskset -c 0,1`) | over 130 minutes: stopped at 134 minutes, when it had finished the tests, the slice's configuration, 9 of the 10 whole-macro reads (the tenth under way), access, margin and leak, and 20 of the 150 trip samples; by the six-core run's bench costs the whole run needs about 229 minutes | stopped unfinished; listed in signoff/pending (ci_two_cores) |
 
 Each bench's cost in the six-core run: the sum of its runs' wall times (one ngspice run a core,
 so about its CPU time), from the run folders' file times (their own, not a link's target); two-
