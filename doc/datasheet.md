@@ -180,7 +180,7 @@ in, dout[15:0] out; rtl/otp_seq.sv drives it as it drives the core (benches/seq_
   held within 15 %. The model's parameters come from DC points and reads at other resistances
   than the reads it is compared on.
 - Not modelled: the column's leakage as a term of its own (up to about 3 % of the 1 GOhm
-  decision), the bias nodes' warm-up (the sequencer's BUSY covers it), mismatch.
+  decision, an estimate made while fitting the model at tt, not a row), the bias nodes' warm-up (the sequencer's BUSY covers it), mismatch.
 
 ## 8. Layout
 
@@ -191,7 +191,8 @@ its centre line so that the two latch nodes carry equal wire capacitance. It pas
 and Magic) and LVS, and every transistor figure above simulates it as extracted (capacitance
 only) in all 16 columns. The word-line decoder, the reference, the divider and the array's
 periphery are not drawn. The sequencer is placed and routed by the stock flow on sky130hd
-(59.25 x 59.25 um, 128 logic cells, 0 route violations).
+(59.25 x 59.25 um and 128 logic cells by `make flow` at NUM_CORES=2; 0 route violations in
+bench seq_flow of the run of commit cc3f873).
 
 ![otp_slice](otp_slice_layout.png)
 
