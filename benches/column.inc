@@ -18,7 +18,7 @@ RVDD vddm_s vddm 1
 VPP vppm_s 0 {vpp}
 RVPP vppm_s vppm 100
 XBT vppm vbt 0 otp_btdiv
-XRG vddm 0 vbt vclamp vrefn otp_refgen
+XRG vddm 0 vbt vclamp vrefn vbld otp_refgen
 * Controls: PWL sources through 100 Ohm into kit buffers, which stand for the sequencer's output
 * drivers (and, on the word lines, for the decoder's driver).
 VWL1 wl1_s 0 PWL(0 0 {e0+tck} 0 {e0+tck+tr} {vdd} {e0+7*tck} {vdd} {e0+7*tck+tr} 0)
@@ -54,7 +54,7 @@ CWWL0 wl0 0 40f
 CWWL1 wl1 0 40f
 XS wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + af0 af1 af2 af3 af4 af5 af6 af7 af8 af9 af10 af11 af12 af13 af14 af15
-+ 0 vbt csel park vclamp vrefn rsel pre_n sae lat dout vddm 0 otp_slice
++ 0 vbt csel park vclamp vrefn vbld rsel pre_n sae lat dout vddm 0 otp_slice
 * DOUT's load: its wire and the sequencer's input (estimate).
 CDOUT dout 0 20f
 * The bench's oxide resistors (WP is VSS); the including deck writes ROX0, the cell under test.

@@ -117,7 +117,7 @@ set dcbody {* The column held in a read's integration state, DC; the other 15 ce
 VDD vddm 0 {vdd}
 VPP vppm 0 {vpp}
 XBT vppm vbt 0 otp_btdiv
-XRG vddm 0 vbt vclamp vrefn otp_refgen
+XRG vddm 0 vbt vclamp vrefn vbld otp_refgen
 VWL0 wl0 0 {vdd}
 VPK park 0 0
 VPR pre_n 0 0
@@ -127,7 +127,7 @@ VRS rsel 0 0
 VCS csel 0 {vdd}
 XS wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + af0 af1 af2 af3 af4 af5 af6 af7 af8 af9 af10 af11 af12 af13 af14 af15
-+ 0 vbt csel park vclamp vrefn rsel pre_n sae lat dout vddm 0 otp_slice
++ 0 vbt csel park vclamp vrefn vbld rsel pre_n sae lat dout vddm 0 otp_slice
 ROX0 af0 0 1meg
 }
 for {set i 1} {$i < 16} {incr i} {

@@ -1,8 +1,9 @@
 * Circuit body of bench trip: the verify-range read of one column, for tools/tripsearch.tcl.
 * Column fixture (column.inc): read 1 reads row 1 in the normal range, read 2 the cell under
-* test (row 0, oxide {rcell}) in verify, right after the range change; the other 14 cells are
-* unprogrammed. Row 1 is the history: a 5 kOhm "1" (first, figure r_trip_kohm) or a 1 GOhm "0"
-* (r_trip_after0_kohm), both searched in the one run of each sample.
+* test (row 0, oxide {rcell}) in verify, right after the range change. Row 1 is the history: a
+* 5 kOhm "1" with the other 14 cells at 5 kOhm too (first, figure r_trip_kohm: the window's high
+* end, where the column's leakage adds to the cell's current), or a 1 GOhm "0" with the other 14
+* unprogrammed (r_trip_after0_kohm: its low end), both searched in the one run of each sample.
 * The decision is DOUT 5 ns after read 2's output latch opens (E4 = 160 ns): high for a
 * low-resistance cell. The interpolant is the latch's differential B - A 0.4 ns after SAE
 * (E3 = 150 ns), once the latch has begun to amplify it with its own offset: near the trip it is
@@ -21,8 +22,8 @@
 *@ net b XSA/B
 *@ net y1 XSA/Y1
 *@ net y2 XSA/Y2
-*@ history after1 r1=5k
-*@ history after0 r1=1G
+*@ history after1 r1=5k runs=5k
+*@ history after0 r1=1G runs=1G
 .param r1=1G runs=1G vrs1=0 vrs=1
 .include $ROOT/benches/column.inc
 ROX0 af0 0 {rcell}

@@ -19,7 +19,7 @@
 #       dummies DN2/DN3 inside, dump path MDD, MRD (left) and MRS (right) (gates up)
 #   C3: metal1 tracks RSN, M, VDDM; metal3 buses VCLAMP and CSEL | VSS rail
 #   mirror: 16 units MU0..MU15 (0.5/8, turned so that L runs along y) in one row, a dummy unit
-#           at each end; bus VREFN over it | VSS rail
+#           at each end; buses VREFN and VBLD over it | VSS rail
 #   bleed MB1..MB3 and park switch MPK; buses PARK, WP, VBT
 #   the 16 cells, cell 15 at the bottom, one word line WLr on metal1 over each
 # Matching: the sense amplifier and the clamp pair are drawn mirror-symmetric about the axis
@@ -170,6 +170,7 @@ set yN2 [expr {$Y0+13.7}];   set yVSS1 [expr {$Y0+14.9}]; set yN3 [expr {$Y0+16.
 set yRSN3 [expr {$Y0+17.4}]; set yVCL [expr {$Y0+17.7}];  set yVDD3 [expr {$Y0+17.9}]
 set yCSEL [expr {$Y0+18.4}]
 set yVSS2 [expr {$Y0+20.1}]; set yMU [expr {$Y0+25.0}];  set yVSS3 [expr {$Y0+30.0}]
+set yBLD [expr {$Y0+27.5}]
 set yMB3 [expr {$Y0+31.4}]
 set yBL [expr {$Y0+35.0}]
 set yPARK [expr {$Y0+36.4}]
@@ -451,9 +452,11 @@ stub MB3 d $yVSS3
 v1 [px MB3 s] [py MB3 s]; v1 [px MB2 s] [py MB2 s]; lane [px MB3 s] [py MB3 s] [py MB2 s]  ;# B3
 v1 [px MB2 d] [py MB2 d]; v1 [px MB1 d] [py MB1 d]; lane [px MB2 d] [py MB2 d] [py MB1 d]  ;# B2
 foreach n {MB3 MB2 MB1} { v1 13.0 [py $n gv] }
-lane 13.0 $yMU [py MB1 gv]
-lappend vrx 13.0
+lane 13.0 $yBLD [py MB1 gv]
 bus VREFN $yMU $vrx
+# VBLD: the bleeds' own bias line (VREFN through the refgen's RB), so that their gate charge at
+# PARK's edges stays off VREFN
+bus VBLD $yBLD {13.0}
 dev MPK nfet_01v8 0.42 0.15 7.8 [py MB1 s] t
 gv MPK
 hw m1 [py MPK d] [px MPK d] [px MB1 s] 0.23                                        ;# B1

@@ -33,55 +33,55 @@
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDDM VSS otp_wldec
 XBT VPPM VBT VSS otp_btdiv
-XRG VDDM VSS VBT VCLAMP VREFN otp_refgen
+XRG VDDM VSS VBT VCLAMP VREFN VBLD otp_refgen
 XS0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF0 AF16 AF32 AF48 AF64 AF80 AF96 AF112 AF128 AF144 AF160 AF176 AF192 AF208 AF224 AF240
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT0 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT0 VDDM VSS otp_slice
 XS1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF1 AF17 AF33 AF49 AF65 AF81 AF97 AF113 AF129 AF145 AF161 AF177 AF193 AF209 AF225 AF241
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT1 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT1 VDDM VSS otp_slice
 XS2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF2 AF18 AF34 AF50 AF66 AF82 AF98 AF114 AF130 AF146 AF162 AF178 AF194 AF210 AF226 AF242
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT2 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT2 VDDM VSS otp_slice
 XS3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF3 AF19 AF35 AF51 AF67 AF83 AF99 AF115 AF131 AF147 AF163 AF179 AF195 AF211 AF227 AF243
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT3 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT3 VDDM VSS otp_slice
 XS4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF4 AF20 AF36 AF52 AF68 AF84 AF100 AF116 AF132 AF148 AF164 AF180 AF196 AF212 AF228 AF244
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT4 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT4 VDDM VSS otp_slice
 XS5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF5 AF21 AF37 AF53 AF69 AF85 AF101 AF117 AF133 AF149 AF165 AF181 AF197 AF213 AF229 AF245
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT5 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT5 VDDM VSS otp_slice
 XS6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF6 AF22 AF38 AF54 AF70 AF86 AF102 AF118 AF134 AF150 AF166 AF182 AF198 AF214 AF230 AF246
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT6 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT6 VDDM VSS otp_slice
 XS7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF7 AF23 AF39 AF55 AF71 AF87 AF103 AF119 AF135 AF151 AF167 AF183 AF199 AF215 AF231 AF247
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT7 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT7 VDDM VSS otp_slice
 XS8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF8 AF24 AF40 AF56 AF72 AF88 AF104 AF120 AF136 AF152 AF168 AF184 AF200 AF216 AF232 AF248
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT8 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT8 VDDM VSS otp_slice
 XS9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF9 AF25 AF41 AF57 AF73 AF89 AF105 AF121 AF137 AF153 AF169 AF185 AF201 AF217 AF233 AF249
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT9 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT9 VDDM VSS otp_slice
 XS10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF10 AF26 AF42 AF58 AF74 AF90 AF106 AF122 AF138 AF154 AF170 AF186 AF202 AF218 AF234 AF250
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT10 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT10 VDDM VSS otp_slice
 XS11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF11 AF27 AF43 AF59 AF75 AF91 AF107 AF123 AF139 AF155 AF171 AF187 AF203 AF219 AF235 AF251
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT11 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT11 VDDM VSS otp_slice
 XS12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF12 AF28 AF44 AF60 AF76 AF92 AF108 AF124 AF140 AF156 AF172 AF188 AF204 AF220 AF236 AF252
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT12 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT12 VDDM VSS otp_slice
 XS13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF13 AF29 AF45 AF61 AF77 AF93 AF109 AF125 AF141 AF157 AF173 AF189 AF205 AF221 AF237 AF253
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT13 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT13 VDDM VSS otp_slice
 XS14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF14 AF30 AF46 AF62 AF78 AF94 AF110 AF126 AF142 AF158 AF174 AF190 AF206 AF222 AF238 AF254
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT14 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT14 VDDM VSS otp_slice
 XS15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + AF15 AF31 AF47 AF63 AF79 AF95 AF111 AF127 AF143 AF159 AF175 AF191 AF207 AF223 AF239 AF255
-+ VSS VBT CSEL PARK VCLAMP VREFN RSEL PRE_N SAE LAT DOUT15 VDDM VSS otp_slice
++ VSS VBT CSEL PARK VCLAMP VREFN VBLD RSEL PRE_N SAE LAT DOUT15 VDDM VSS otp_slice
 * estimated wire: each word line from its driver to the array (about 20 um)
 CWWL0 WL0 VSS 3f
 CWWL1 WL1 VSS 3f

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -40 -230 0 0 {name=p2 lab=CSEL}
 C {devices/iopin.sym} -40 -200 0 0 {name=p3 lab=VCLAMP}
 C {devices/iopin.sym} -40 -170 0 0 {name=p4 lab=SN}
 C {devices/iopin.sym} -40 -140 0 0 {name=p5 lab=PARK}
-C {devices/iopin.sym} -40 -110 0 0 {name=p6 lab=VREFN}
+C {devices/iopin.sym} -40 -110 0 0 {name=p6 lab=VBLD}
 C {devices/iopin.sym} -40 -80 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MCL L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l13 lab=B1}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l14 lab=VREFN}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l14 lab=VBLD}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l15 lab=B2}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=MB2 L=8 W=0.42 nf=1 mult=1
@@ -60,7 +60,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 390 0 1 {name=l17 lab=B2}
-C {devices/lab_pin.sym} 180 420 0 0 {name=l18 lab=VREFN}
+C {devices/lab_pin.sym} 180 420 0 0 {name=l18 lab=VBLD}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l19 lab=B3}
 C {devices/lab_pin.sym} 220 420 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 540 0 0 {name=MB3 L=8 W=0.42 nf=1 mult=1
@@ -68,10 +68,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l21 lab=B3}
-C {devices/lab_pin.sym} 180 540 0 0 {name=l22 lab=VREFN}
+C {devices/lab_pin.sym} 180 540 0 0 {name=l22 lab=VBLD}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 220 540 0 1 {name=l24 lab=VSS}
-T {MB1-MB3 bleed: three 0.42 / 8 in series off VREFN, about
+T {MB1-MB3 bleed: three 0.42 / 8 in series off VBLD (VREFN through the
+refgen's RB, so that their gate charge at PARK's edges stays off VREFN), about
 1/4 of a mirror unit (25-30 nA at tt). BL then parks near the
 level of a 1 GOhm read instead of creeping up to VCLAMP - V_T
 in a long idle, and the tail current that a parked BL hands a

@@ -1,0 +1,6 @@
+# Bench core_verify's measurement (tools/coreshift.tcl): `make test-coreverify` runs its tests.
+.PHONY: test-coreverify
+test-coreverify:
+	tclsh tests/coreverify/run.tcl
+
+unit-test: test-coreverify
