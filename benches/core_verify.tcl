@@ -10,8 +10,9 @@
 #      aggr     the same after 1 us of idle, the other 15 cells at 5 kOhm;
 #      after5k  right after a read of a word of 16 cells at 5 kOhm, the others at 1 GOhm.
 # Printed: r_trip_column_kohm, wrong_reads (of the six), and for each history the shift of the
-# core's trip from T, where the latch differential 0.3 ns after SAE (at half vdd) crosses zero between the two
-# reads (tools/coreshift.tcl), with the dips of VREFN and VCLAMP from E0 to SAE.
+# core's trip from T, where the latch differential 0.5 ns after SAE (at half vdd) crosses zero
+# between the two reads (tools/coreshift.tcl, an estimate: the reads are the verdict), with the
+# dips of VREFN and VCLAMP from E0 to SAE.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set ::env(ROOT) $root
@@ -187,21 +188,24 @@ lappend d "save [join $sv { }]"
 lappend d "tran 0.5n [t $tstop] 0 2n"
 lappend d "let cv_tend = time\[length(time)-1\]" "echo CV_TEND = \$&cv_tend"
 lappend d "wrdata core_verify_waves.txt [join $sv { }]"
+# preset into each measure's vector: ngspice keeps it when the measure fails
+set sentinel -1.5e30
 set names {}
 set e0 [dict create]
 foreach {tag w e} $reads { dict set e0 $tag $e }
 foreach {tag c exp hist} $victims {
     set e [dict get $e0 $tag]
+    foreach m {tsae diff dout vr0 vr3 vc0 vcmin} { lappend d "let cv_${m}_$tag = $sentinel" }
     lappend d "let cv_d_$tag = v(xcore.xs$c.$nb) - v(xcore.xs$c.$na)"
     lappend d "meas tran cv_tsae_$tag WHEN v(sae)=[expr {$vdd / 2.0}] RISE=1 FROM=[t [expr {$e + 2.5 * $tck}]] TO=[t [expr {$e + 3.5 * $tck}]]"
-    lappend d "let cv_ta_$tag = cv_tsae_$tag + 0.3e-9"
+    lappend d "let cv_ta_$tag = cv_tsae_$tag + 0.5e-9"
     lappend d "meas tran cv_diff_$tag FIND cv_d_$tag AT=\$&cv_ta_$tag"
     lappend d "meas tran cv_dout_$tag FIND v(dout$c) AT=[t [expr {$e + 6 * $tck + 5e-9}]]"
     lappend d "meas tran cv_vr0_$tag FIND v(xcore.vrefn) AT=[t $e]"
     lappend d "meas tran cv_vr3_$tag FIND v(xcore.vrefn) AT=[t [expr {$e + 3 * $tck}]]"
     lappend d "meas tran cv_vc0_$tag FIND v(xcore.vclamp) AT=[t $e]"
     lappend d "meas tran cv_vcmin_$tag MIN v(xcore.vclamp) FROM=[t $e] TO=[t [expr {$e + 3 * $tck}]]"
-    foreach m {diff dout vr0 vr3 vc0 vcmin} {
+    foreach m {tsae diff dout vr0 vr3 vc0 vcmin} {
         lappend d "echo CV_${m}_$tag = \$&cv_${m}_$tag"
         lappend names CV_${m}_$tag
     }
@@ -244,6 +248,9 @@ if {![dict exists $got CV_TEND] || ![tripsearch::finite [dict get $got CV_TEND]]
 foreach k $names {
     if {![dict exists $got $k] || ![tripsearch::finite [dict get $got $k]]} {
         fail "no figure $k; log $ngslog"
+    }
+    if {[dict get $got $k] == $sentinel} {
+        fail "measure [string tolower $k] failed; log $ngslog"
     }
 }
 

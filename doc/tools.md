@@ -386,6 +386,49 @@ the same sign either way: an nfet_01v8 (W 1, L 0.5) at V_GS 0.9 V, V_DS 0.3 V re
 9.646683e-06 A in both orientations (ngspice 45, fs corner), so the bench takes [id] as it
 comes. A level-1 MOSFET gives the other sign; the device lines say which way each was found.
 
+## core_verify (benches/core_verify.tcl)
+
+The command bench of the verify trip held in the core (row core_verify_trip, nominal, every
+corner).
+
+```
+  tclsh benches/core_verify.tcl              from the project's root, as signoff runs it
+```
+
+1. The column's verify trip T: `tclsh benches/trip.tcl benches/core_verify_column.sp` in
+   SIGNOFF_DIR/column, the column fixture with the cells of the core's victim columns (the
+   selected cell, a 5 kOhm "1" read before it, and two more programmed unselected cells).
+2. The core (spice/otp_core.spice: 16 slices, decoder, reference, divider) with its control lines
+   through the kit buffers as in bench access, all reads in the verify range: a read of an
+   unprogrammed word (every output latch written), then victims of 0.98 T in column 7 (must read
+   1) and 1.02 T in column 8 (must read 0): after 1 us of idle with the other 15 cells of the word
+   at 1 GOhm (idle), after 1 us of idle with them at 5 kOhm (aggr), and right after a read of a
+   word of 16 cells at 5 kOhm (after5k). Deck SIGNOFF_DIR/core_verify.cir, log
+   core_verify.ngspice.log, waves core_verify_waves.txt.
+
+Printed: r_trip_column_kohm; wrong_reads, the victims whose DOUT (E6 + 5 ns, against half of
+vdd) is not what they must read, of six; shift_idle_pct, shift_aggr_pct, shift_after5k_pct and
+shift_worst_pct, where the latch differential B - A 0.5 ns after SAE's rise at half vdd crosses
+zero on a straight line in ln(R) through the history's two reads (tools/coreshift.tcl), against
+T: an estimate, the reads are the verdict; vrefn_dip_*_mv (VREFN at E0 less VREFN at E3) and
+vclamp_dip_*_mv (VCLAMP at E0 less its lowest value up to E3) of the history's "1" read.
+A line a victim, "# v1: ...", gives its figures.
+
+It exits 1, with the reason on stderr, on: a missing variable, a mismatch sample (the bench is
+nominal), the column's search failing or printing no trip, a slice net not found
+(tools/devfind.tcl), an ngspice error line (tripsearch's patterns), non-zero exit or a transient
+short of its end, and a measure that failed (its vector keeps the preset sentinel) or printed
+no finite number.
+
+## coreshift (tools/coreshift.tcl)
+
+`coreshift::crossing R1 D1 R2 D2`: the resistance where a differential D, positive towards a
+"1", crosses zero on a straight line in ln(R) through the two points, in either order, extended
+beyond them where both lie on one side. `coreshift::shift RCORE RCOL`: 100 (RCORE / RCOL - 1).
+`coreshift::reads V VDD`: 1 above half of VDD, else 0. Each refuses a value that is not a finite
+number, a resistance or VDD not above zero, two points at one resistance and two equal
+differentials. Tests: tests/coreverify/run.tcl (`make test-coreverify`).
+
 ## seq_run (benches/seq_run.tcl)
 
 The sequencer's Icarus benches as signoff command benches (no_corners): `tclsh
