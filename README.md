@@ -27,8 +27,8 @@ test; and a datasheet (doc/datasheet.md). What is not met is listed in `signoff/
    │ PRE_N SAE LAT CSEL PARK RSEL           └────────────── BL[15:0] ─────────────┘
    │ (each through a kit buffer)                              │ x16
    └──────────────► [otp_clamp: CSEL pass, source-follower clamp, PARK bleed] ── SN
-                                   ▲ VCLAMP                                      │
- [otp_refgen]: VCLAMP = V_R + V_GS(clamp twin);                                   ▼
+                                   ▲ VCLAMP   ▲ VBLD (bleed gates)               │
+ [otp_refgen]: VCLAMP = V_R + V_GS(4 clamp twins); VBLD = VREFN via 186 kOhm     ▼
    replica clamp + CSEL + AT + BT ─► R_ref;           [otp_sa: cascodes, integrate one cycle,
    pfet fold 1:4 ─► 64-unit nfet diode ─► VREFN ──────►  latch at SAE, dummy clamp + k*I_ref
                                                          mirror (RSEL), LAT output latch] ─► DOUT[c]
@@ -74,14 +74,21 @@ Each has its cause in doc/design-notes.md.
 - Read sequence: PRE_N rises at E2, SAE at E3 and LAT at E4: the output latch opens once the
   latch has resolved (N2). LAT falls at E6, one cycle before WLEN, SAE and PRE_N are released at
   E7 (R1).
-- otp_clamp has two more ports, PARK and VREFN, for the bit-line bleed that parks BL between reads
+- otp_clamp has two more ports, PARK and VBLD, for the bit-line bleed that parks BL between reads
   (the second review's case 2); the sequencer has a PARK output that falls with the word line.
+  The bleeds' gates sit on VBLD, a line of their own fed from VREFN through 186 kOhm in the
+  reference, so that the charge their channels take as PARK falls stays off VREFN (N61).
+- VCLAMP is driven from about 21 kOhm (a quarter-length resistor string, four diode twins of the
+  clamp, 3.2 pF): at 84 kOhm a word's strong cells pulled it down 9 mV through their clamps and
+  moved a victim's verify trip in the core by more than 2 % (N62). Bench core_verify reads victims
+  at 0.98 and 1.02 times the column bench's trip in the whole core, in three histories (R20, R21).
 - The verify mirror units are steered to a dump clamp in the normal range instead of being cut
   (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
   warm-up from power-up (N26).
 - The drawn slice is mirror-symmetric about its centre line, so that the two sides of the sense
-  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref is centred for the
-  extracted slice (N30).
+  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref (84.5 um) is centred for the
+  extracted slice between the verify window's two ends, the high end taken beside 15 cells of
+  5 kOhm and the low end beside unprogrammed ones (N30, N64).
 - The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
   (spice/otp_seq_cosim.spice), at the boundary between the logic and the core.
 - The hand-written levels name their supply ports VDDM and VPPM, and the benches' supply nodes are

@@ -401,3 +401,16 @@ amplify, and the differential (-6 mV, the integrated one) disagreed with the rea
 the latch was still integrating its own offset there: every read right, yet an estimated shift
 of -2.3 to -2.8 %. At 0.5 ns the ss waves give 0.0 to +1.3 % (read off the waves by hand), with the reads. It is taken at
 0.5 ns; the shift is an estimate, the reads are the row's verdict.
+
+**N64. Centring R_ref on the samples of the circuit as it stands.** The verify window's high end
+is now taken beside 15 cells of 5 kOhm (after a "1") and its low end beside unprogrammed cells
+(after a "0"), R23. At sf, 125 C, the 15 cells' leakage moved no trip by more than 0.4 % (30
+samples; the unselected access transistors leak about 0.1 nA each against a verify reference of
+about 2.5 uA). R_ref at 86 um (from 84, by the last landing's samples) gave, with 30 samples,
+62.55 kOhm at ss (mean 84.3, sigma 7.2 kOhm) and 158.54 kOhm at sf (mean 122.3, sigma 12.1 kOhm,
+two samples near 151 kOhm) at 3 sigma: 4.3 % and 0.9 % of room. The samples are not those of the
+last landing: the new devices of the reference (MD2-MD4, RB1-RB2) shift which mismatch draw
+falls on which device, so the same seeds give another set of 30, and the 3-sigma ends of 30
+samples move by several per cent between sets. R_ref is 84.5 um, which puts about 2.5 % of room
+on each end of that set (`signoff sim signoff/otptrim.toml trip --corner ss --samples 30`, and
+sf).
