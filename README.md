@@ -181,7 +181,10 @@ Beyond the rows, from the same run and the records named:
   500 kOhm and 0.37-0.77 ns at 1 GOhm (bench model, transistors, column).
 - The normal trip, nominal, after a 1 GOhm read: 1.90-2.63 MOhm (bench model, transistors).
 - The real-number model against the transistors at every corner: access within 0.004 %, decision
-  within 6.1 %, trips within 7.7 % (the model's normal trip reads 3-8 % high: the bit line's
+  within 6.1 %, trips within 7.7 %. model_access compares the access that the clock sets (DOUT
+  follows the output latch, which opens at E4 for every cell: the model's access is 30.6 ns for
+  every cell from 5 kOhm to 2 MOhm), so it shows the timing, not the currents; the model's
+  accuracy on the currents is carried by the decision times and the trips (the model's normal trip reads 3-8 % high: the bit line's
   settling is modelled by one time constant). Its access and decision time against cell
   resistance at the five corners: records/model_sweep.csv, doc/model_access.png (`make
   model-sweep`, commit 4ecaca1, 2026-12-21).

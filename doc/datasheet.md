@@ -178,7 +178,10 @@ in, dout[15:0] out; rtl/otp_seq.sv drives it as it drives the core (benches/seq_
 - Accuracy against the transistors at each corner (bench model, nominal): the rows model_access,
   model_decide_500k, model_decide_1g, model_trip_normal and model_trip_verify in section 5, each
   held within 15 %. The model's parameters come from DC points and reads at other resistances
-  than the reads it is compared on.
+  than the reads it is compared on. model_access compares the access that the clock sets (the
+  output latch opens at E4 whatever the cell, so the model's access is 30.6 ns for every cell
+  from 5 kOhm to 2 MOhm): it shows the read timing, not the currents. The model's accuracy on
+  the currents is that of the decision times and the trips.
 - Not modelled: the column's leakage as a term of its own (up to about 3 % of the 1 GOhm
   decision, an estimate made while fitting the model at tt, not a row), the bias nodes' warm-up (the sequencer's BUSY covers it), mismatch.
 
