@@ -1,9 +1,9 @@
 Otptrim: the design review table
 ================================
 
-One row for each finding of the reviews (../shared/design-review.md: R1-R12 on the plan, R13-R14
-on the first circuit, R15-R19 on the plan for the later steps) and for the three cases of the
-plan's second review, each with the run, row or test that shows it. Which runs passed, at which
+One row for each finding of the design reviews (R1-R12 on the architecture, R13-R14 on the first
+circuit, R15-R19 on the architecture of the later steps) and for the three cases of the
+architecture's second review, each with the run, row or test that shows it. Which runs passed, at which
 corners, is in the README's results, with the run that made them; nothing here claims more than
 the bench named was built to show.
 
@@ -104,5 +104,5 @@ the bench named was built to show.
      - The read benches start from 0 V supplies and take their first read right after the warm-up; the 1:4 fold into a 64-unit diode (N26). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner.
      - built
 
-Cases C1-C3 were found by reading the plan and the specification after its first review,
+Cases C1-C3 were found by reading the architecture and the specification after its first review,
 and each was checked against the circuit with the shortest simulation that shows it.

@@ -9,7 +9,7 @@ column, refgen, btdiv, ideal PWL controls) before the schematics existed.
 ## Circuit
 
 **N1. Verify reads came out inverted (80 kOhm read 0, 120 kOhm read 1).** Cause: the first sense
-amplifier was the plan's cross-coupled current latch, whose nfet sources are the current inputs.
+amplifier was the first architecture's cross-coupled current latch, whose nfet sources are the current inputs.
 Verify currents are 16 times the normal ones (about 2 uA), so both latch nodes fell 0.6 V in
 2-3 ns; the source node of the side that fell faster (SN follows the other node through its
 cross-coupled gate) reached BL, the clamp left saturation, that side's current collapsed and it
@@ -20,7 +20,7 @@ MNA/MNB and a tail). Verify capacitors (N3) keep the verify swing in one cycle s
 normal one.
 
 **N2. A 1 GOhm read started with the differential the wrong way round.** Cause: the output
-latch was transparent from release (the plan's cycle 2); opening it kicked A and B through the
+latch was transparent from release (the first architecture's cycle 2); opening it kicked A and B through the
 input gates' overlap capacitance by 40-120 mV, in a direction set by the previous word. Fix: LAT
 rises one cycle after SAE (sequencer parameter T_LATON = 4), when the latch has resolved.
 Access is then about 31 ns at tt, inside the 35 ns stretch.
@@ -68,8 +68,8 @@ read, and the reference current after a range change differs from the one withou
 **N26. From power-up, the first reads came out wrong (a word of 1 GOhm cells read 0xFFFF) and
 the idle current was 7 uA instead of 40.** Cause: VREFN holds about 270 unit gates (6-7 pF);
 from 0 V it rises at I / C, and at the 1:1 fold the diode's 1.7 uA gave 0.24 V/us: VREFN reached
-its level 2.7 us after power-up, later than reset plus the warm-up count (the plan had taken its
-small-signal time constant, 170 ns). Fix: a 1:4 fold (MP2A-MP2D) into a 64-unit diode, so that a
+its level 2.7 us after power-up, later than reset plus the warm-up count (the architecture had
+taken its small-signal time constant, 170 ns). Fix: a 1:4 fold (MP2A-MP2D) into a 64-unit diode, so that a
 unit still carries I_ref / 16 and VREFN charges at four times the current; the 0.8 pF MIM on
 VREFN went (320 unit gates decouple it). VREFN is now within 1 % 1.17 us after the start of the
 supply ramp (read_checker, tt). Cost: 5 uA.
