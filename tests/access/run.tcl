@@ -1,7 +1,8 @@
 # Tests of tools/access.tcl (and of tools/wrdata.tcl under it): known answers on hand-made wave
-# files (tests/access/cases/, rows in its README.md), what must fail, and one short real ngspice
-# run of PWL sources (no kit models) whose wrdata output the tool must read. Expected answers
-# are worked by hand here, not taken from the tool.
+# files (tests/access/cases/, rows in its README.md), what must fail, one short real ngspice
+# run of PWL sources (no kit models) whose wrdata output the tool must read, and a step through
+# RC sections in ngspice (tests/access/rc_ladder.sp) whose delays are worked by hand. Expected
+# answers are worked by hand here, not taken from the tool.
 #
 #   tclsh tests/access/run.tcl [WORKDIR]      (default build/tests/access)
 #
@@ -277,6 +278,68 @@ if {[catch {ngspice $ndir access_test.sp} log]} {
     }
     expect_figures ngspice_after_20n [list [file join $ndir waves.txt] -vdd 1.8 -after 20n -ones $evens -zeros $odds] \
         30 0.9 [colsof $kx 100 100] 133.25 132.85
+}
+
+# --- a step through RC sections in ngspice (tests/access/rc_ladder.sp), delays worked by hand.
+# Word line: tau 1 ns, 50 % at 100n + ln 2 = 100.693147 ns. A single RC of tau enters its band
+# (90 % rising, 10 % falling) at tau ln 10 after the step. A two-section ladder (R, C, R, C,
+# tau = RC): H(s) = 1 / (1 + 3 s tau + s^2 tau^2), poles p1,2 = (-3 +- sqrt 5) / (2 tau), step
+# response 1 + (p2 exp(p1 t) - p1 exp(p2 t)) / (p1 - p2), which reaches 0.9 at the root found
+# below by bisection (6.4411 tau). Within 5 ps: a factor of 2, the word line taken at 90 % (1.6 ns
+# later) or a column at the wrong band (tau ln 10/9) are each ns away.
+proc ladder_unit {} {
+    set p1 [expr {(-3.0 + sqrt(5.0)) / 2.0}]
+    set p2 [expr {(-3.0 - sqrt(5.0)) / 2.0}]
+    set lo 0.0
+    set hi 50.0
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($lo + $hi) / 2.0}]
+        set v [expr {1 + ($p2 * exp($p1 * $m) - $p1 * exp($p2 * $m)) / ($p1 - $p2)}]
+        if {$v < 0.9} {
+            set lo $m
+        } else {
+            set hi $m
+        }
+    }
+    return $lo
+}
+set lu [ladder_unit]
+report [expr {abs($lu - 6.4411) < 1e-4}] ladder_unit_root "two-section ladder at 90 % after $lu tau (6.4411 by hand)"
+set twl [expr {log(2.0)}]
+set rcols [dict create]
+set worst [dict create 1 0 0 0]
+foreach {c tau sections} {0 10 1 1 4 1 2 20 1 3 3 2 4 5 2 5 12 1 6 2 1 7 1 1
+                          8 8 1 9 6 2 10 3 1 11 2 1 12 6 1 13 5 1 14 4 2 15 3 1} {
+    set bit [expr {$c % 2 ? 0 : 1}]
+    set x [expr {($sections == 1 ? $tau * log(10.0) : $tau * $lu) - $twl}]
+    dict set rcols $c [list $bit $x]
+    if {$x > [dict get $worst $bit]} {
+        dict set worst $bit $x
+    }
+}
+# Worst 1: column 2 (tau 20 ns, 45.3586 ns); worst 0: column 9 (ladder, tau 6 ns, 37.9536 ns).
+report [expr {abs([dict get $worst 1] - 45.3586) < 1e-4 && abs([dict get $worst 0] - 37.9536) < 1e-4}] \
+    ladder_hand_worst "worst 1 [dict get $worst 1] ns (45.3586), worst 0 [dict get $worst 0] ns (37.9536)"
+set rdir [file join $work rc_ladder]
+file delete -force $rdir
+file mkdir $rdir
+if {[catch {ngspice $rdir [file join $root tests access rc_ladder.sp]} log]} {
+    report 0 ngspice_rc_ladder $log
+} else {
+    set rw [file join $rdir rc_waves.txt]
+    set saved $tol
+    set tol 5e-3
+    # Every column, then two ladders and two single RCs alone.
+    expect_figures rc_ladder [list $rw -vdd 1.8 -after 50n -ones $evens -zeros $odds] \
+        [expr {100 + $twl}] 0.9 $rcols [dict get $worst 1] [dict get $worst 0]
+    expect_figures rc_ladder_subset [list $rw -vdd 1.8 -after 50n -ones {4 14} -zeros {3 1}] \
+        [expr {100 + $twl}] 0.9 [only $rcols {1 3 4 14}] [lindex [dict get $rcols 4] 1] [lindex [dict get $rcols 3] 1]
+    set tol $saved
+    # The lists swapped; -after past the word line's edge.
+    expect_fail rc_ladder_swapped {rc_waves\.txt: column 0 \(reads 0\) ends at 1\.8 V} \
+        [list $rw -vdd 1.8 -after 50n -ones $odds -zeros $evens]
+    expect_fail rc_ladder_after_step {rc_waves\.txt: the word line v\(xcore\.wl5\) never rises through vdd/2 = 0\.9 V after 101 ns} \
+        [list $rw -vdd 1.8 -after 101n -ones $evens -zeros $odds]
 }
 
 summary

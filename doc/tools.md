@@ -75,6 +75,14 @@ Prints, in nanoseconds:
 Any doubt is an error: a message naming the file and the reason on stderr, exit status 1 (2
 for a wrong command line), and no figure.
 
+Tests: tests/access/run.tcl (`make test-access`, in unit-test): hand-made wave files with
+hand-worked answers (tests/access/cases/), refusals of garbled or missing files and command
+lines, ngspice's own wrdata layouts, and a step through RC sections simulated in ngspice
+(tests/access/rc_ladder.sp: the word line a single RC of 1 ns, its 50 % point at ln 2 ns;
+single RCs and two-section ladders on DOUT, whose band entries are tau ln 10 and 6.4411 tau),
+each column within 5 ps of the hand answer, so that a factor of 2, the word line taken at
+another level or a column at another band fails.
+
 ## pattern (tools/pattern.tcl)
 
 The read benches' test patterns (read_checker, read_mixed), turned into the bench's oxide
