@@ -6,8 +6,8 @@
 #                    (mk/flow.mk), the bench cases
 #   make test        what CI runs: build, the project's own tests, then `signoff run` on each
 #                    configuration in signoff/, and the pending list
-#   make unit-test   the project's own tests only (measurements, sequencer, decoder, flow
-#                    report reader)
+#   make unit-test   the project's own tests only (measurements, sequencer, flow report
+#                    reader); the decoder's bench is a bench of signoff/otptrim.toml
 # Records, not part of CI (mk/*.mk): make crossings, trip-history, probe-compare, slice-pairs,
 # layout-png, model-sweep; make model-params rewrites tests/cases/model_tt.params.
 SHELL := /bin/bash
@@ -37,8 +37,6 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@! grep -nwE 'net[0-9]+' $@ || { echo "$<: a device pin has no label (xschem named it netN)"; rm -f $@; exit 1; }
 
 -include mk/*.mk
-
-unit-test: test-wldec
 
 # CI: the project's tests, then every configuration in signoff/ (not the limits files), then
 # the pending list. signoff's last line is its verdict; only SIGNOFF PASS is signed off, and

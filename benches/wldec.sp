@@ -1,28 +1,4 @@
 * otp_wldec: word-line rise, fall and delay, unselected rows, idle current
-*
-* ---- header: supply, temperature, models and cells at the typical corner -----------------
-* The sign-off tool supplies its own (vdd, .temp, the corner's models, otp_wldec and the
-* kit cells) and takes build/wldec/wldec.sp, this deck with the block dropped; mk/wldec.mk
-* swaps the block for each corner's. Standalone: ngspice -b benches/wldec.sp from the
-* project's root, after make build/netlist/otp_wldec.spice.
-* >>> header
-.param vdd=1.8
-.temp 27
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.include build/netlist/otp_wldec.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-* <<< header
 
 * ---- stimulus: 10 ns states, as in the read sequence (A settles a state before WLEN) -----
 * Read k = 0..3 selects row 0, 5, 10, 15: A changes at tk = 5 + 40k ns with WLEN low, and
@@ -57,27 +33,13 @@ XDUT a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 + vddd 0 otp_wldec
 
 * ---- each word line's load: the gates of its 16 access transistors (nfet_01v8 W=0.42
-* ---- L=0.5, drain at 0.3 V, source at 0 V) and an estimated wire of 20 fF to ground.
+* ---- L=0.5, drain at 0.3 V, source at 0 V; one device of m=16, the same gates at a sixteenth
+* ---- of the cost) and an estimated wire of 20 fF to ground.
 * Junction areas as the kit's xschem symbol computes them for nf=1: ad = as = W*0.29,
 * pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W.
 VBL bl 0 0.3
 .subckt wldec_load WL BL VSS
-XA0  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA1  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA2  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA3  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA4  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA5  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA6  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA7  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA8  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA9  BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA10 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA11 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA12 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA13 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA14 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-XA15 BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XA BL WL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=16 m=16
 CW WL VSS 20f
 .ends
 XL0  wl0  bl 0 wldec_load
@@ -108,11 +70,15 @@ XL15 wl15 bl 0 wldec_load
 *                          their own read (A changes with WLEN low in between)
 * i_idle_na                decoder supply current, WLEN low, A static
 * A measure that fails leaves its -1 in place; then no figure is printed and ngspice exits 1.
+* Time steps: a 0.2 ns ceiling, the edges held by truncation error (trtol 0.5, reltol 1e-4):
+* at tt within 0.3 % of a 20 ps ceiling on rise, fall and delay, 1.3 % on the unselected peak,
+* at a fifth of its cost.
+.option trtol=0.5 reltol=1e-4
 .control
 set num_threads=1
 save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10)
 + v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) i(vddd)
-tran 10p 205n 0 20p
+tran 10p 205n 0 0.2n
 let v10 = 0.1*vdd_run
 let v50 = 0.5*vdd_run
 let v90 = 0.9*vdd_run

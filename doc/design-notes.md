@@ -369,3 +369,13 @@ is dropped. Best figure: about 229 two-core minutes, 110 of them the ten whole-m
 What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-up slack at sf is
 136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
 apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).
+
+**N52. The decoder bench cost 110 s at tt, judged outside signoff.** It ran through a make
+target with its own corner table and budgets (N20), and as a signoff deck it took 110 s of one
+core: 256 separate access-gate loads (61 of its 80 s of transient in device loads) and a 20 ps
+step ceiling over 205 ns (10,331 time points). Fix: the deck is a bench of
+signoff/otptrim.toml with six rows; each word line's 16 gates are one device of m=16 (the same
+figures to the last digit, 31 s), and a 0.2 ns ceiling with trtol 0.5 and reltol 1e-4 holds the
+edges (2,016 time points; rise, fall and delay within 0.3 % of the 20 ps run, the unselected
+peak within 1.3 %): 9 s of wall time for `signoff sim signoff/otptrim.toml wldec --corner tt
+--samples 0`.
