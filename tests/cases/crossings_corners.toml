@@ -1,4 +1,6 @@
 # Test input of tools/crossings.tcl: two corners, the second with no res corner (typical).
+include = ["signoff/otptrim.limits.toml", "signoff/otptrim.toml"]
+
 [[corner]]
 name = "a_cold"
 process = "ss"
