@@ -299,12 +299,60 @@ figures; exits 1 on a difference over 1 %, a figure that one side lacks, or a ru
 
 ## crossings (tools/crossings.tcl)
 
-The column's and the decoder's shortest benches at the crossings of the ranges.
+signoff's own verdicts at the crossings of the ranges that the five locked corners do not take.
+It keeps no limit and judges nothing: it runs `signoff sim` and reads signoff's table.
 
-`make crossings` builds a
-configuration from records/crossings.toml (the corners) and signoff/otptrim.toml (cells and
-benches), runs each bench once a corner, nominal, through `signoff sim`, runs the decoder's
-bench (make) at the same corners, and writes the table to doc/crossings.md.
+```
+  tclsh tools/crossings.tcl run CONFIG WORKDIR DOC [-benches "B ..."] [-corners "C ..."] [-jobs N]
+  tclsh tools/crossings.tcl report CONFIG SPECDIR DOC [-corners "C ..."]
+```
+
+CONFIG is records/crossings.toml: it includes signoff/otptrim.limits.toml and
+signoff/otptrim.toml and adds nine [[corner]] entries; it lies outside signoff/, so CI does not
+run it (`signoff validate records/crossings.toml` reads it). The tool reads the corners' names
+from it (before the first corner only include lines; in a corner name, process, vdd, temp, res,
+cap, params; a corner with no res is typical).
+
+run: `signoff sim CONFIG BENCHES --corner C1,C2,... -j N --out WORKDIR/sim` (log
+WORKDIR/sim.log), with every corner of CONFIG or those of -corners, the benches margin, leak,
+trip, access, verify_reads and wldec or those of -benches, N 2 by default. `--corner` takes the
+place of each row's corners, so every row of those benches is judged at each crossing corner,
+with its own samples (3 sigma of 30 where the row says so); the decoder's idle current is a
+bench of its own (wldec_idle, typical) and is not run. Then as report, on WORKDIR/sim/spec.
+report: reads a finished run's SPECDIR/table.md and SPECDIR/values.csv.
+
+table.md must open with signoff's header "| Row | Limit | Worst | Unit | Where | Least |
+Greatest | Status |" and its separator, then hold at least one row of 8 cells with a name and a
+status. values.csv must open with "row,where,value,unit,netlist" (fields may be quoted), every
+value a plain number; a value's corner is the first word of its where. Every row of values.csv
+must have a value at every corner expected and at no other, and the table must have as many
+rows as values.csv. A row is met when signoff's status starts with "met"; a row whose status
+ends in "(stretch)" gates nothing, as in signoff.
+
+DOC (doc/crossings.md): the command run and the commit, the benches of the whole record not run,
+the corners, signoff's table copied unchanged, and each row's values at each corner (one value,
+the 3-sigma bounds, or the least and greatest of the samples). Prints one line a row not met and
+a summary; exits 0 when every row is met, 1 when a row is not met or signoff sim exited non-zero,
+2 on a wrong command line or a table or values file missing or garbled (then no DOC is written).
+
+`make crossings` runs the whole record (about 300 core-minutes by the benches' costs in the
+README, CROSSINGS_JOBS=2 ngspice runs at once). Tests: tests/crossings/run.tcl (`make
+test-crossings`, in unit-test) on tests/cases/crossings_*: the corner table, signoff's table and
+values read as known answers, a missed row first and last, a stretch row, and the refusals of
+garbled, missing or incomplete inputs.
+
+## wldec (benches/wldec.sp)
+
+The word-line decoder's deck, a bench of signoff/otptrim.toml (bench wldec, every corner; bench
+wldec_idle, the same deck at tt for the idle row). Four reads of rows 0, 5, 10 and 15 through
+the kit buffers that stand for the sequencer's drivers, each word line loaded by 16 access gates
+(one nfet_01v8 of m=16) and 20 fF. Prints wl_rise_ns and wl_fall_ns (slowest 10-90 % edge),
+wl_delay_ns (WLEN 50 % to WL 50 %, both edges), wl_sel_high_pct (lowest peak of a selected
+row), wl_unsel_peak_v and wl_unsel_peak_pct (highest level of a row while not selected),
+i_idle_na (decoder supply, WLEN low, A static); a failed measure prints no figure and ngspice
+exits 1. Rows: wldec_rise, wldec_fall (at most 1 ns), wldec_delay (at most 10 ns),
+wldec_selected (at least 90 %), wldec_unselected (at most 10 %), wldec_idle (at most 100 nA, tt).
+`make test-wldec` runs it at tt (about 9 s); it is not part of unit-test.
 
 ## trip (benches/trip.tcl)
 
