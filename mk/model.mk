@@ -1,8 +1,9 @@
 # The real-number model (rtl/otp_model.sv), its bench (benches/model.tcl) and measurements
 # (tools/modelfit.tcl).
-#   make test-model     the tests of the fit, the error figures, the parameter-file reader and
-#                       the model's equations (tests/model/run.tcl): tclsh and Icarus, no kit
-#                       models, no signoff. MODEL_TEST_DIR holds their files.
+#   make test-model     the tests of the fit, the error figures, the parameter-file reader,
+#                       the model's equations and bench model's fallback (tests/model/run.tcl):
+#                       tclsh, Icarus and a stand-in for ngspice, no kit models, no signoff.
+#                       MODEL_TEST_DIR holds their files.
 #   make model-params   bench model's block simulations at tt (signoff sim, the extracted
 #                       slice), written to tests/cases/model_tt.params with a header naming the
 #                       run; about 1 core-minute. With MODEL_PARAMS_ONLY=1 the bench prints no

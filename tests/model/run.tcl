@@ -2,8 +2,10 @@
 # figures, the worse of two, the parameter-file reader and writer, the log reader) and of the
 # model itself in Icarus (rtl/otp_model.sv on the hand-worked tests/cases/model_hand.params:
 # decisions, DOUT's timing, the reads that do nothing, unknown outputs; bench model's driver
-# benches/model_tb.sv: its trips and times; the parameter files that must stop it). Expected
-# answers are worked by hand here or in the parameter file's header, not taken from the code.
+# benches/model_tb.sv: its trips and times; the parameter files that must stop it), and bench
+# model's fallback for a trip outside its search's bracket (benches/model.tcl run whole with a
+# stand-in for ngspice, tests/model/fake_ngspice.tcl). Expected answers are worked by hand here
+# or in the parameter file's header, not taken from the code.
 #
 #   tclsh tests/model/run.tcl [WORKDIR]      (default build/tests/model)
 #
@@ -342,5 +344,97 @@ report [expr {$status != 0 && [regexp {'five' is not a resistance} $out]}] model
 writetext $badcells "5e3\n1e9\n"
 lassign [vvp $vvp_test +otp_params=$hand +cells=$badcells] status out
 report [expr {$status != 0 && [regexp {holds 2 cells, not 256} $out]}] model_fatal_short_cells "exit $status: [string range $out 0 200]"
+
+# ---- bench model's fallback (benches/model.tcl, design note N47) ----
+# The bench run whole with a stand-in for ngspice on PATH (tests/model/fake_ngspice.tcl): the
+# block simulations' figures of a run at tt (tests/cases/model_fake_tt.txt) and the two trip
+# searches on known trips, inside or outside their brackets (normal 300k to 20 MOhm, verify 20k
+# to 1 MOhm, from the bodies). Icarus runs the real model on the parameters fitted from them.
+set fakebin [file join $work fakebin]
+file mkdir $fakebin
+writetext [file join $fakebin ngspice] "#!/bin/sh\nexec tclsh [file join $root tests model fake_ngspice.tcl] \"\$@\"\n"
+file attributes [file join $fakebin ngspice] -permissions 0755
+set figlines {t_access_ns t_decide_500k_ns t_decide_1g_ns r_trip_normal_kohm r_trip_verify_kohm
+    t_access_model_ns t_decide_500k_model_ns t_decide_1g_model_ns r_trip_normal_model_kohm
+    r_trip_verify_model_kohm dv_500k_v dv_500k_model_v access_error_pct decide_500k_error_pct
+    decide_1g_error_pct trip_normal_error_pct trip_verify_error_pct}
+# Runs the bench with the trips given (ohms); returns {status figures stdout stderr}, figures a
+# dict of the "name = number" lines, each name once (a name printed twice is an entry "twice").
+proc fallback {name rn rv {noconv ""}} {
+    global work fakebin root
+    set dir [file join $work fallback_$name]
+    file delete -force $dir
+    set vars [dict create PATH "$fakebin:$::env(PATH)" SIGNOFF_DIR $dir \
+        SIGNOFF_HEADER [file join $root tests cases model_fake_header.spice] \
+        SIGNOFF_NETLIST [file join $root tests cases model_fake_slice.spice] \
+        SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 \
+        FAKE_FIGURES [file join $root tests cases model_fake_tt.txt] \
+        FAKE_TRIP_NORMAL $rn FAKE_TRIP_VERIFY $rv FAKE_TRIP_NOCONV $noconv \
+        MODEL_PARAMS_ONLY "" MODEL_SWEEP_DIR "" SIGNOFF_SEED ""]
+    with_env $vars {
+        lassign [run_tool $work benches/model.tcl] status out err
+    }
+    set figs [dict create]
+    foreach l [split $out \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $l -> k v]} {
+            if {[dict exists $figs $k]} {
+                dict set figs twice $k
+            }
+            dict set figs $k $v
+        }
+    }
+    return [list $status $figs $out $err]
+}
+# The figures printed are those expected, each once; the trips within the search's resolution
+# (0.5 %) of the stand-in's, and each trip's error taken against it.
+proc expect_bench {name rn rv left} {
+    global figlines
+    lassign [fallback $name $rn $rv] status figs out err
+    set want {}
+    foreach k $figlines {
+        if {$k ni $left} {
+            lappend want $k
+        }
+    }
+    set bad {}
+    if {$status != 0} {
+        lappend bad "exit $status: [string range $err 0 300]"
+    }
+    if {[lsort [dict keys $figs]] ne [lsort $want]} {
+        lappend bad "figures [lsort [dict keys $figs]], expected [lsort $want]"
+    }
+    foreach {tag k r m e} [list normal r_trip_normal_kohm $rn r_trip_normal_model_kohm trip_normal_error_pct \
+                              verify r_trip_verify_kohm $rv r_trip_verify_model_kohm trip_verify_error_pct] {
+        if {$k in $left} {
+            if {![regexp "# trip $tag: no figure: bracket does not hold" $out]} {
+                lappend bad "no line '# trip $tag: no figure: bracket does not hold'"
+            }
+            continue
+        }
+        if {![dict exists $figs $k] || ![dict exists $figs $e]} {
+            continue
+        }
+        set got [dict get $figs $k]
+        if {abs($got / ($r / 1e3) - 1) > 0.005} {
+            lappend bad "$k $got, the stand-in's trip [expr {$r / 1e3}] kOhm"
+        }
+        set pct [expr {abs([dict get $figs $m] - $got) / $got * 100}]
+        if {abs([dict get $figs $e] - $pct) > 1e-3 * $pct + 1e-3} {
+            lappend bad "$e [dict get $figs $e], [format %.4g $pct] from the trips printed"
+        }
+    }
+    report [expr {![llength $bad]}] fallback_$name [expr {[llength $bad] ? [join $bad {; }] : "exit 0, [dict size $figs] figures; [regexp -all -inline -line {^# trip .*$} $out]"}]
+}
+# Both trips inside their brackets: every figure.
+expect_bench both_inside 2.5e6 90e3 {}
+# The verify trip above its bracket (hi reads 1), the normal one below its bracket (lo reads 0),
+# both: only those trips and their errors are left out.
+expect_bench verify_outside 2.5e6 3e6 {r_trip_verify_kohm trip_verify_error_pct}
+expect_bench normal_outside 100e3 90e3 {r_trip_normal_kohm trip_normal_error_pct}
+expect_bench both_outside 25e6 10e3 {r_trip_normal_kohm trip_normal_error_pct r_trip_verify_kohm trip_verify_error_pct}
+# Any other failure of a search ends the bench: exit 1, no figure.
+lassign [fallback noconv 2.5e6 90e3 verify] status figs out err
+report [expr {$status == 1 && ![dict size $figs] && [regexp {trip verify: .*no bracket within the resolution} $err]}] \
+    fallback_other_failure "exit $status, [dict size $figs] figures, stderr '[string range $err 0 200]'"
 
 summary

@@ -515,6 +515,17 @@ trip that lies outside its search's bracket is not a failure: the bench prints "
 figure: ..." and leaves out that trip's figure and its error, so that their rows have no value at
 that corner, and prints the rest (design note N47).
 
+Tests of the fallback: tests/model/run.tcl (`make test-model`, in unit-test) runs the bench whole
+with a stand-in for ngspice on PATH (tests/model/fake_ngspice.tcl): the block simulations echo
+the figures of a run at tt (tests/cases/model_fake_tt.txt), the netlist is a stand-in slice
+holding the devices and nets that the bench finds (tests/cases/model_fake_slice.spice), Icarus
+runs the real model, and each trip search answers as its deck does for a known trip. Both trips
+inside their brackets: all 17 figures, each trip within 0.5 % of the stand-in's and its error
+taken against it; the verify trip above its bracket, the normal trip below its bracket, or both:
+exit 0, those trips and their errors left out, every other figure printed once, and the line
+"# trip TAG: no figure: bracket does not hold ..."; a search that fails otherwise (no bracket
+within its resolution): exit 1 and no figure.
+
 MODEL_PARAMS_ONLY=1 stops after the parameter file (make model-params). MODEL_SWEEP_DIR=DIR
 also runs the model's sweep (model_tb +sweep) into DIR/model_sweep_CORNER.txt and copies the
 parameters to DIR/model_CORNER.params; MODEL_SWEEP_POINTS=1 adds the transistors' reads at 5k,
