@@ -3,9 +3,9 @@ Otptrim: the design review table
 
 One row for each finding of the design reviews (R1-R12 on the architecture, R13-R14 on the first
 circuit, R15-R19 on the architecture of the later steps) and for the three cases of the
-architecture's second review, each with the run, row or test that shows it. Which runs passed, at which
-corners, is in the README's results, with the run that made them; nothing here claims more than
-the bench named was built to show.
+architecture's second review, each with the run, row or test that shows it. Which runs passed,
+at which corners, is in the README's results, with the run that made them; nothing here claims
+more than the bench named was built to show.
 
 .. list-table::
    :header-rows: 1
