@@ -379,3 +379,18 @@ figures to the last digit, 31 s), and a 0.2 ns ceiling with trtol 0.5 and reltol
 edges (2,016 time points; rise, fall and delay within 0.3 % of the 20 ps run, the unselected
 peak within 1.3 %): 9 s of wall time for `signoff sim signoff/otptrim.toml wldec --corner tt
 --samples 0`.
+
+**N53. At a crossing corner, one mismatch sample reads a 1 GOhm cell as 1.** The crossing
+record (doc/crossings.md: `make crossings` without bench trip, commit c311c6e) found row
+read_1g_after1 missed at fs_rhi (fs, 1.98 V, 125 C, res and cap high), sample 22 of 30: DOUT
+1.98 V after a 1 GOhm read that follows a 5 kOhm read. The currents are not the cause: the
+column carries 0.20 of k_n I_ref at the decision (margin_leak's 3-sigma high end there is 0.22).
+Rerun with the latch nodes saved (the same deck and seed): B - A is -28 mV at SAE, the side of
+a "0", and the latch resolves to a 1; a 20 ps step ceiling gives the same, so it is the circuit,
+not the step. Another draw at the same corner resolves a -32 mV differential to 0. Cause: the
+normal range's "0" differential at SAE is only about 30 mV (k_n I_ref over one cycle on the latch
+node), and the latch's mismatch offset at fs, 125 C reaches it. The locked fs (res and cap low)
+passed its 30 samples. Fix, not made in this change (the circuit's sources are another's): a
+larger "0" differential (a larger k_n I_ref, within the 500 kOhm margin's room of 3.3 x against
+2 x, or less integration capacitance in the normal range) or a smaller latch offset (larger
+MNA/MNB and MP1/MP2), and a row on the latch's offset against the "0" differential with mismatch.
