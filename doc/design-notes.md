@@ -390,7 +390,7 @@ a "0", and the latch resolves to a 1; a 20 ps step ceiling gives the same, so it
 not the step. Another draw at the same corner resolves a -32 mV differential to 0. Cause: the
 normal range's "0" differential at SAE is only about 30 mV (k_n I_ref over one cycle on the latch
 node), and the latch's mismatch offset at fs, 125 C reaches it. The locked fs (res and cap low)
-passed its 30 samples. Fix, not yet made: a
-larger "0" differential (a larger k_n I_ref, within the 500 kOhm margin's room of 3.3 x against
-2 x, or less integration capacitance in the normal range) or a smaller latch offset (larger
-MNA/MNB and MP1/MP2), and a row on the latch's offset against the "0" differential with mismatch.
+passed its 30 samples. Fix, not yet made: a larger "0" differential (a larger k_n I_ref, within
+the 500 kOhm margin's room of 3.3 x against 2 x, or less integration capacitance in the normal
+range) or a smaller latch offset (larger MNA/MNB and MP1/MP2), and a row on the latch's offset
+against the "0" differential with mismatch.
