@@ -9,7 +9,7 @@ column, refgen, btdiv, ideal PWL controls) before the schematics existed.
 ## Circuit
 
 **N1. Verify reads came out inverted (80 kOhm read 0, 120 kOhm read 1).** Cause: the first sense
-amplifier was the plan's cross-coupled current latch, whose nfet sources are the current inputs.
+amplifier was the first architecture's cross-coupled current latch, whose nfet sources are the current inputs.
 Verify currents are 16 times the normal ones (about 2 uA), so both latch nodes fell 0.6 V in
 2-3 ns; the source node of the side that fell faster (SN follows the other node through its
 cross-coupled gate) reached BL, the clamp left saturation, that side's current collapsed and it
@@ -20,7 +20,7 @@ MNA/MNB and a tail). Verify capacitors (N3) keep the verify swing in one cycle s
 normal one.
 
 **N2. A 1 GOhm read started with the differential the wrong way round.** Cause: the output
-latch was transparent from release (the plan's cycle 2); opening it kicked A and B through the
+latch was transparent from release (the first architecture's cycle 2); opening it kicked A and B through the
 input gates' overlap capacitance by 40-120 mV, in a direction set by the previous word. Fix: LAT
 rises one cycle after SAE (sequencer parameter T_LATON = 4), when the latch has resolved.
 Access is then about 31 ns at tt, inside the 35 ns stretch.
@@ -68,8 +68,8 @@ read, and the reference current after a range change differs from the one withou
 **N26. From power-up, the first reads came out wrong (a word of 1 GOhm cells read 0xFFFF) and
 the idle current was 7 uA instead of 40.** Cause: VREFN holds about 270 unit gates (6-7 pF);
 from 0 V it rises at I / C, and at the 1:1 fold the diode's 1.7 uA gave 0.24 V/us: VREFN reached
-its level 2.7 us after power-up, later than reset plus the warm-up count (the plan had taken its
-small-signal time constant, 170 ns). Fix: a 1:4 fold (MP2A-MP2D) into a 64-unit diode, so that a
+its level 2.7 us after power-up, later than reset plus the warm-up count (the architecture had
+taken its small-signal time constant, 170 ns). Fix: a 1:4 fold (MP2A-MP2D) into a 64-unit diode, so that a
 unit still carries I_ref / 16 and VREFN charges at four times the current; the 0.8 pF MIM on
 VREFN went (320 unit gates decouple it). VREFN is now within 1 % 1.17 us after the start of the
 supply ramp (read_checker, tt). Cost: 5 uA.
@@ -370,6 +370,30 @@ What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-u
 136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
 apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).
 
+**N52. The decoder bench cost 110 s at tt, judged outside signoff.** It ran through a make
+target with its own corner table and budgets (N20), and as a signoff deck it took 110 s of one
+core: 256 separate access-gate loads (61 of its 80 s of transient in device loads) and a 20 ps
+step ceiling over 205 ns (10,331 time points). Fix: the deck is a bench of
+signoff/otptrim.toml with six rows; each word line's 16 gates are one device of m=16 (the same
+figures to the last digit, 31 s), and a 0.2 ns ceiling with trtol 0.5 and reltol 1e-4 holds the
+edges (2,016 time points; rise, fall and delay within 0.3 % of the 20 ps run, the unselected
+peak within 1.3 %): 9 s of wall time for `signoff sim signoff/otptrim.toml wldec --corner tt
+--samples 0`.
+
+**N53. At a crossing corner, one mismatch sample reads a 1 GOhm cell as 1.** The crossing
+record (doc/crossings.md: `make crossings` without bench trip, commit c311c6e) found row
+read_1g_after1 missed at fs_rhi (fs, 1.98 V, 125 C, res and cap high), sample 22 of 30: DOUT
+1.98 V after a 1 GOhm read that follows a 5 kOhm read. The currents are not the cause: the
+column carries 0.20 of k_n I_ref at the decision (margin_leak's 3-sigma high end there is 0.22).
+Rerun with the latch nodes saved (the same deck and seed): B - A is -28 mV at SAE, the side of
+a "0", and the latch resolves to a 1; a 20 ps step ceiling gives the same, so it is the circuit,
+not the step. Another draw at the same corner resolves a -32 mV differential to 0. Cause: the
+normal range's "0" differential at SAE is only about 30 mV (k_n I_ref over one cycle on the latch
+node), and the latch's mismatch offset at fs, 125 C reaches it. The locked fs (res and cap low)
+passed its 30 samples. Fix, not yet made: a larger "0" differential (a larger k_n I_ref, within
+the 500 kOhm margin's room of 3.3 x against 2 x, or less integration capacitance in the normal
+range) or a smaller latch offset (larger MNA/MNB and MP1/MP2), and a row on the latch's offset
+against the "0" differential with mismatch.
 **N61. The column bench did not hold the verify trip for the core (R20, R21).** Bench core_verify
 (victims at 0.98 and 1.02 times the column's trip, read in the whole core with its 16 extracted
 slices) at tt, on the circuit of 70c1f32: 3 of its 6 reads were wrong. The first read after an
