@@ -197,8 +197,11 @@ Beyond the rows, from the same run and the records named:
 - The trip after each history and range, nominal: doc/trip-history.md (`make trip-history`):
   the verify trip within 1 % after a "1" and after a "0", with and without a range change; the
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
-- The crossings of the ranges that the five corners do not take, nominal: doc/crossings.md
-  (`make crossings`), every judged figure met.
+- The crossings of the ranges that the five corners do not take: doc/crossings.md (`make
+  crossings`, signoff's own verdicts from records/crossings.toml, which adds nine corners to the
+  project's configuration; run without bench trip on commit c311c6e, before the reference's
+  changes of N61-N64): 13 of 14 rows met; read_1g_after1 missed at fs_rhi, one sample of 30
+  (N53, signoff/pending).
 - The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
   1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`).
 - The latch nodes' capacitance, as the model's fit takes it (charge over the release against the
@@ -233,9 +236,10 @@ The project needs:
 - `make unit-test`: the project's own tests only (trip search, pattern and read checker, access
   extraction, device finder, net capacitance, crossings reader, the model's fit and measures and
   the model itself, the flow's report reader and netlist converter, the sequencer's directed test,
-  co-simulation and bench tests, the datasheet generator, decoder).
+  co-simulation and bench tests, the datasheet generator, the core bench's measurement).
 - Records, not part of CI, each writing its table to doc/: `make crossings` (doc/crossings.md,
-  the column's and the decoder's shortest benches at the crossings of the ranges),
+  signoff's verdicts on the column's, the core's and the decoder's benches at the crossings of the
+  ranges, records/crossings.toml),
   `make trip-history` (doc/trip-history.md, the trip after each history and range),
   `make probe-compare` (the margin and leak figures against the former @m probes, schematic),
   `make slice-pairs` (the drawn slice's matched nets' wire capacitance), `make layout-png`,
