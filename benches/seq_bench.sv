@@ -3,10 +3,11 @@
 // seq_bench); doc/sequencer.md, section "seq_bench", lists what it checks.
 //
 // The expected behaviour is the datasheet's and the specification's, kept here apart from the
-// RTL: BUSY for WARMUP cycles after reset, a read of READ cycles from the edge that samples RD
-// (at most 10), VALID from the end of a read to the next accepted read, DOUT the word of the
-// last read by the specification's thresholds (normal: 1 for R <= 500 kOhm, 0 for R >= 1 GOhm;
-// verify: 1 for R <= 50 kOhm, 0 for R >= 200 kOhm), not by the model's equations.
+// RTL: BUSY for WARMUP cycles after reset, VALID READ cycles after the edge that samples RD and
+// BUSY for CYCLE cycles from it (reads 10 cycles apart at the closest), VALID from the end of a
+// read to the next accepted read, DOUT the word of the last read by the specification's
+// thresholds (normal: 1 for R <= 500 kOhm, 0 for R >= 1 GOhm; verify: 1 for R <= 50 kOhm, 0 for
+// R >= 200 kOhm), not by the model's equations.
 //
 // Plusargs: +npat=N and +pat0=PATH .. +pat<N-1>=PATH, the cell files (tools/pattern.tcl cells),
 // each loaded into the model in turn; +seed=N (default 1); the model's own +otp_params=PATH.
@@ -20,12 +21,14 @@ module seq_bench;
   // ---- the datasheet's and the specification's timing (README, "Pins and use") ----
   localparam int WARMUP = 128;   // BUSY after rst_n rises; the first read is taken at edge WARMUP + 1
   localparam int READ = 8;       // cycles from the edge that samples RD to VALID (E0 .. E7)
+  localparam int CYCLE = 10;     // cycles from the edge that samples RD to BUSY's fall (E0 .. E9):
+                                 // the next RD is taken at E10 at the earliest
   localparam int READ_MAX = 10;  // the specification: reads every 10 cycles at 100 MHz
   localparam int HOLD = 4;       // DOUT holds the last word through the next read's first 4 cycles
   localparam int MAX_SHOWN = 40; // failures printed in full
 
-  if (READ > READ_MAX) begin : g_read_too_long
-    $error("seq_bench: READ exceeds the specification's 10 cycles a read");
+  if (READ > CYCLE || CYCLE > READ_MAX) begin : g_read_too_long
+    $error("seq_bench: READ exceeds CYCLE, or CYCLE the specification's 10 cycles a read");
   end
 
   logic       clk = 1'b0, rst_n = 1'b1, rd = 1'b0, verify = 1'b0;
@@ -55,12 +58,12 @@ module seq_bench;
   logic [15:0] cur_word, last_word;
   bit         have_word = 1'b0; // a read completed since the last reset: VALID's word
   bit         held = 1'b0;      // ... and DOUT must hold it until the next read's LAT
-  int         idle_edges = 0;   // rising edges since the last read ended (at E(READ - 1))
+  int         idle_edges = 0;   // rising edges since BUSY last fell after a read (at E(CYCLE - 1))
 
   int failures = 0, checks = 0, reads = 0, resets = 0;
   int reads_rng[2] = '{0, 0};
   int word_reads[16];
-  int reset_steps[READ + 1];    // resets asserted after edge Ek of a read (k = READ: idle)
+  int reset_steps[CYCLE + 1];   // resets asserted after edge Ek of a read (k = CYCLE: idle)
   int warm_resets = 0, first_checks = 0;
 
   // Failures by kind, printed at the end.
@@ -119,12 +122,14 @@ module seq_bench;
       end else begin
         step++;
         if (step == READ - 1) begin
-          step      = -1;
-          e_busy    = 1'b0;
           e_valid   = 1'b1;
           last_word = cur_word;
           have_word = 1'b1;
           held      = 1'b1;
+        end
+        if (step == CYCLE - 1) begin
+          step      = -1;
+          e_busy    = 1'b0;
           idle_edges = 0;
         end
       end
@@ -293,8 +298,8 @@ module seq_bench;
     rd_held_warm = 1'b0;
   endtask
 
-  // Reset asserted after edge Ek of a read (k = READ - 1: the cycle after its last edge; k =
-  // READ: a later idle cycle), in the low clock phase or the high one (then after the next edge).
+  // Reset asserted after edge Ek of a read (k = CYCLE - 1: the cycle after BUSY fell; k = CYCLE:
+  // a later idle cycle), in the low clock phase or the high one (then after the next edge).
   task automatic reset_in_read(int k, bit high_phase);
     logic [3:0] w;
     w = 4'(rnd(16));
@@ -303,17 +308,17 @@ module seq_bench;
     a = w;
     verify = 1'(rnd(2));
     tick();
-    while (step >= 0 && (step < k || k >= READ - 1)) begin
+    while (step >= 0 && (step < k || k >= CYCLE - 1)) begin
       busy_inputs(pick_mode());
       tick();
     end
     rd = 1'b0;
-    if (k == READ) tick();
+    if (k == CYCLE) tick();
     if (high_phase) #(4.5 + 0.5 * rnd(6));  // after the next rising edge
     else #(0.5 * rnd(7));                   // before it
-    k = (step >= 0) ? step : ((idle_edges == 0) ? READ - 1 : READ);
+    k = (step >= 0) ? step : ((idle_edges == 0) ? CYCLE - 1 : CYCLE);
     reset_steps[k]++;
-    if (k == READ) assert_reset("reset in idle");
+    if (k == CYCLE) assert_reset("reset in idle");
     else assert_reset($sformatf("reset after E%0d", k));
     release_reset(rnd(2));
   endtask
@@ -381,7 +386,7 @@ module seq_bench;
       read_sweep(8);
       // Reset after each edge of a read and in idle, each in one clock phase (the other one
       // with the next file).
-      for (int k = 0; k <= READ; k++) begin
+      for (int k = 0; k <= CYCLE; k++) begin
         reset_in_read(k, (k + p) % 2);
         warm_up(rd_held_warm);
         for (int i = 0; i < 2; i++) one_read(4'(rnd(16)), 1'(rnd(2)), pick_mode(), pick_gap());
@@ -401,13 +406,13 @@ module seq_bench;
     $display("seq_bench: %0d reads (%0d normal, %0d verify), %0d resets (%0d in warm-up), %0d checks",
              reads, reads_rng[0], reads_rng[1], resets, warm_resets, checks);
     path = "";
-    for (int k = 0; k <= READ; k++) path = {path, $sformatf(" %0d", reset_steps[k])};
-    $display("seq_bench: resets after read edges E0..E%0d and in idle:%s", READ - 1, path);
+    for (int k = 0; k <= CYCLE; k++) path = {path, $sformatf(" %0d", reset_steps[k])};
+    $display("seq_bench: resets after read edges E0..E%0d and in idle:%s", CYCLE - 1, path);
     $display("seq_bench: first reads after reset with RD held, checked at edge %0d: %0d",
              WARMUP + 1, first_checks);
     for (int w = 0; w < 16; w++)
       if (word_reads[w] == 0) fail(K_COVER, $sformatf("word %0d was never read", w));
-    for (int k = 0; k <= READ; k++)
+    for (int k = 0; k <= CYCLE; k++)
       if (reset_steps[k] == 0) fail(K_COVER, $sformatf("no reset after read edge E%0d", k));
     path = "";
     for (int i = 0; i < NK; i++) if (by_kind[i] != 0) path = {path, $sformatf(", %s %0d", kind_name[i], by_kind[i])};

@@ -8,7 +8,8 @@
 //     rst_n falling at a rising edge;
 //   - state of the sequencer: power-up (every flop x; rst_n unknown until it falls), in warm-up
 //     (before the first edge after rst_n rose, at the synchroniser's two edges, the next, the
-//     middle, the last two), and after each edge E0 .. E7 of a read and in idle after it.
+//     middle, the last two), and after each edge E0 .. E9 of a read (BUSY high) and in idle after
+//     it.
 // Each case is one instance (input state x clock) and one state; the outputs are looked at
 // 0.1 ns after rst_n falls and again 30 ns later (three rising edges when the clock runs).
 // An output bit counts once a case if it is x or z at either look.
@@ -44,7 +45,7 @@ module seq_reset_case #(
     parameter int CLK   = 0   // 0 stopped low, 1 stopped high, 2 running, 3 running, reset at an edge
 ) ();
   localparam int WARMUP = 128;  // the datasheet's warm-up (README): BUSY for 128 cycles after reset
-  localparam int READ = 8;      // a read's edges E0 .. E7
+  localparam int READ = 10;     // a read's edges with BUSY high, E0 .. E9
 
   logic       clk, rst_n, rd, verify;  // rst_n x until it first falls
   logic [3:0] a;

@@ -46,7 +46,7 @@ test-seq: test-seq-rtl test-seq-cosim
 # "N passed, N failed" and whose exit code is non-zero on any failure.
 test-seq-rtl: $(SEQ_TB_VVP)
 	@mkdir -p $(BUILD)/rtl
-	@for bad in T_LATOFF=7 T_SAE=2 T_LATON=3 T_LATON=6 T_WL=0 WARMUP=2; do \
+	@for bad in T_LATOFF=7 T_SAE=2 T_LATON=3 T_LATON=6 T_WL=0 WARMUP=2 T_BUSY=6; do \
 	  if $(IVERILOG) -g2012 -s otp_seq -P otp_seq.$$bad -o $(BUILD)/rtl/otp_seq_bad.vvp $(SEQ_RTL) \
 	       >$(BUILD)/rtl/otp_seq_bad.log 2>&1; then \
 	    echo "otp_seq elaborated with $$bad: the parameter check is missing"; exit 1; \

@@ -10,7 +10,9 @@ module otp_seq #(
     parameter int T_SAE    = 3,    // edge at which the sense amplifier's latch is enabled
     parameter int T_LATON  = 4,    // edge at which the output latch opens
     parameter int T_LATOFF = 6,    // edge at which the output latch closes
-    parameter int T_END    = 7     // edge at which everything is released and valid rises
+    parameter int T_END    = 7,    // edge at which everything is released and valid rises
+    parameter int T_BUSY   = 9     // edge at which busy falls: the next rd is taken at
+                                   // E(T_BUSY + 1), reads 10 cycles apart at the closest
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,9 +33,9 @@ module otp_seq #(
 
   // Elaboration-time checks of the parameters (one string each: Icarus takes no format here).
   if (!(T_WL >= 1 && T_WL < T_REL && T_REL < T_SAE && T_SAE < T_LATON && T_LATON < T_LATOFF &&
-        T_LATOFF < T_END))
+        T_LATOFF < T_END && T_END <= T_BUSY))
     begin : g_bad_order
-      $error("otp_seq: the parameters must satisfy 1 <= T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END");
+      $error("otp_seq: the parameters must satisfy 1 <= T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END <= T_BUSY");
     end
   if (WARMUP < 3) begin : g_bad_warmup
     $error("otp_seq: WARMUP must be at least 3 (the reset synchroniser takes two of its edges)");
@@ -41,7 +43,7 @@ module otp_seq #(
 
   localparam int WC = WARMUP - 2;                              // edges counted after release
   localparam int WW = (WC < 2) ? 1 : $clog2(WC + 1);           // warm-up counter width
-  localparam int SW = $clog2(T_END + 1);                       // read step counter width
+  localparam int SW = $clog2(T_BUSY + 1);                      // read step counter width
 
   localparam logic [WW-1:0] WARM_INIT = WW'(WC);
   localparam logic [SW-1:0] S_WL      = SW'(T_WL);
@@ -50,9 +52,10 @@ module otp_seq #(
   localparam logic [SW-1:0] S_LATON   = SW'(T_LATON);
   localparam logic [SW-1:0] S_LATOFF  = SW'(T_LATOFF);
   localparam logic [SW-1:0] S_END     = SW'(T_END);
+  localparam logic [SW-1:0] S_BUSY    = SW'(T_BUSY);
 
   logic [WW-1:0] warm;  // warm-up edges still to come; 0 once warmed up
-  logic [SW-1:0] step;  // index of the next edge of the read in progress (E1 .. E(T_END))
+  logic [SW-1:0] step;  // index of the next edge of the read in progress (E1 .. E(T_BUSY))
 
   // Reset synchroniser: rst_n clears it at once (asserted asynchronously) and its release
   // reaches the rest of the sequencer two rising edges later, away from any recovery or removal
@@ -95,7 +98,7 @@ module otp_seq #(
           step  <= SW'(1);
         end
       end else begin
-        // A read in progress: rd is ignored.
+        // A read in progress, then its idle cycles to E(T_BUSY): rd is ignored.
         step <= step + 1'b1;
         if (step == S_WL) begin
           wlen <= 1'b1;
@@ -111,8 +114,10 @@ module otp_seq #(
           pre_n <= 1'b0;
           park  <= 1'b1;
           valid <= 1'b1;
-          busy  <= 1'b0;
-          step  <= '0;
+        end
+        if (step == S_BUSY) begin
+          busy <= 1'b0;
+          step <= '0;
         end
       end
     end

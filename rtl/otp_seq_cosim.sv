@@ -8,7 +8,8 @@ module otp_seq_cosim #(
     parameter int T_REL    = 2,
     parameter int T_SAE    = 3,
     parameter int T_LATOFF = 6,
-    parameter int T_END    = 7
+    parameter int T_END    = 7,
+    parameter int T_BUSY   = 9
 ) (
     input  logic [7:0]  din,
     output logic [12:0] dout
@@ -16,7 +17,7 @@ module otp_seq_cosim #(
 
   otp_seq #(
       .WARMUP(WARMUP), .T_WL(T_WL), .T_REL(T_REL), .T_SAE(T_SAE), .T_LATOFF(T_LATOFF),
-      .T_END(T_END)
+      .T_END(T_END), .T_BUSY(T_BUSY)
   ) u_seq (
       .clk   (din[0]),
       .rst_n (din[1]),

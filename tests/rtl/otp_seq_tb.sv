@@ -6,11 +6,12 @@
 //   - the outputs while rst_n is low, before any clock edge and at clock edges;
 //   - warm-up: busy for WARMUP edges after rst_n rises, the reset levels at the two edges of the
 //     reset synchroniser, csel at the third edge, rd ignored;
-//   - the edge of every output in a read (E0, T_WL, T_REL, T_SAE, T_LATON, T_LATOFF, T_END), in the normal
-//     and the verify range, with rd and other inputs toggled during the read (ignored);
-//   - back to back: rd held high starts the next read at E(T_END + 1), and reads every 10 cycles;
+//   - the edge of every output in a read (E0, T_WL, T_REL, T_SAE, T_LATON, T_LATOFF, T_END, T_BUSY),
+//     in the normal and the verify range, with rd and other inputs toggled during the read (ignored);
+//   - back to back: rd held high starts the next read at E(T_BUSY + 1), and reads every 10 cycles;
 //   - idle: valid, a_q and rsel held until the next read;
-//   - rst_n falling in the middle of a read, after each edge of it, and during warm-up;
+//   - rst_n falling in the middle of a read, after each edge of it up to E(T_BUSY - 1), and during
+//     warm-up;
 //   - no output x or z at any time after the first reset.
 // The last line is "N passed, N failed"; any failure exits non-zero.
 `timescale 1ns / 1ps
@@ -23,6 +24,7 @@ module otp_seq_harness #(
     parameter int    T_LATON  = 4,
     parameter int    T_LATOFF = 6,
     parameter int    T_END    = 7,
+    parameter int    T_BUSY   = 9,
     parameter string NAME     = "defaults"
 ) ();
 
@@ -37,7 +39,7 @@ module otp_seq_harness #(
 
   otp_seq #(
       .WARMUP(WARMUP), .T_WL(T_WL), .T_REL(T_REL), .T_SAE(T_SAE), .T_LATON(T_LATON), .T_LATOFF(T_LATOFF),
-      .T_END(T_END)
+      .T_END(T_END), .T_BUSY(T_BUSY)
   ) dut (.*);
 
   // 100 MHz: rising edges at 5, 15, 25 ... ns. Inputs change and outputs are checked on the
@@ -62,17 +64,17 @@ module otp_seq_harness #(
     return pack(1'b0, j < WARMUP, 1'b0, 1'b0, 1'b0, 1'b0, j >= 3, 1'b1, 1'b0, 4'h0);
   endfunction
 
-  // After edge Ek of a read (0 <= k <= T_END) of address aq in range rs.
+  // After edge Ek of a read (0 <= k <= T_BUSY) of address aq in range rs.
   function automatic outs_t read_levels(int k, logic [3:0] aq, logic rs);
     logic w;
     w = k >= T_WL && k < T_END;
-    return pack(k >= T_END, k < T_END, rs, k >= T_LATON && k < T_LATOFF, k >= T_SAE && k < T_END,
+    return pack(k >= T_END, k < T_BUSY, rs, k >= T_LATON && k < T_LATOFF, k >= T_SAE && k < T_END,
                 k >= T_REL && k < T_END, 1'b1, !w, w, aq);
   endfunction
 
   // Idle after a read: valid high, a_q and rsel held.
   function automatic outs_t idle_levels(logic [3:0] aq, logic rs);
-    return read_levels(T_END, aq, rs);
+    return read_levels(T_BUSY, aq, rs);
   endfunction
 
   function automatic string show(outs_t o);
@@ -130,8 +132,8 @@ module otp_seq_harness #(
     verify = rng;
     cycle();
     check($sformatf("%s: E0", what), read_levels(0, addr, rng));
-    for (int k = 1; k <= T_END; k++) begin
-      rd = disturb || (hold_rd && k == T_END);
+    for (int k = 1; k <= T_BUSY; k++) begin
+      rd = disturb || (hold_rd && k == T_BUSY);
       a = disturb ? ~addr : addr;
       verify = disturb ? !rng : rng;
       cycle();
@@ -194,7 +196,7 @@ module otp_seq_harness #(
     cycle();
     check("idle after verify read", idle_levels(4'hA, 1'b1));
 
-    // rd held high: the next read starts at E(T_END + 1).
+    // rd held high: the next read starts at E(T_BUSY + 1).
     one_read("back to back 1", 4'h3, 1'b0, 1'b0, 1'b1);
     one_read("back to back 2", 4'hC, 1'b1, 1'b0, 1'b1);
     one_read("back to back 3", 4'h0, 1'b0, 1'b0, 1'b0);
@@ -202,14 +204,14 @@ module otp_seq_harness #(
     // Reads every 10 cycles, ranges alternating (10 MHz).
     for (int r = 0; r < 4; r++) begin
       one_read($sformatf("10-cycle read %0d", r), 4'(4 * r + 1), r[0], 1'b0, 1'b0);
-      for (int i = T_END + 1; i < 10; i++) begin
+      for (int i = T_BUSY + 1; i < 10; i++) begin
         cycle();
         check($sformatf("10-cycle read %0d, idle", r), idle_levels(4'(4 * r + 1), r[0]));
       end
     end
 
-    // Reset in the middle of a read, after each of its edges.
-    for (int k = 0; k < T_END; k++) reset_in_read(k);
+    // Reset in the middle of a read, after each of its edges while busy.
+    for (int k = 0; k < T_BUSY; k++) reset_in_read(k);
 
     // Reset during warm-up: the count starts again.
     #1 rst_n = 1'b0;
@@ -234,13 +236,16 @@ endmodule
 
 module otp_seq_tb;
 
-  // The defaults; a slower read of 10 cycles; the shortest legal read and warm-up.
+  // The defaults; a slower read of 10 cycles, busy falling with valid; the shortest legal read
+  // and warm-up.
   otp_seq_harness #(.NAME("defaults")) h_default ();
   otp_seq_harness #(
-      .WARMUP(3), .T_WL(2), .T_REL(4), .T_SAE(5), .T_LATON(6), .T_LATOFF(8), .T_END(9), .NAME("slow read")
+      .WARMUP(3), .T_WL(2), .T_REL(4), .T_SAE(5), .T_LATON(6), .T_LATOFF(8), .T_END(9), .T_BUSY(9),
+      .NAME("slow read")
   ) h_slow ();
   otp_seq_harness #(
-      .WARMUP(3), .T_WL(1), .T_REL(2), .T_SAE(3), .T_LATON(4), .T_LATOFF(5), .T_END(6), .NAME("shortest")
+      .WARMUP(3), .T_WL(1), .T_REL(2), .T_SAE(3), .T_LATON(4), .T_LATOFF(5), .T_END(6), .T_BUSY(6),
+      .NAME("shortest")
   ) h_short ();
 
   int passed, failed;

@@ -11,9 +11,10 @@
 *   edge 140  read 2: A = A, verify
 *   edge 150  read 3: A = 0, normal
 *   edge 153  during read 3, A = F, VERIFY = 1: ignored
-*   edge 160  read 4: A = F, verify
+*   edge 158  read 3's E8, after VALID has risen, BUSY still high: ignored
+*   edge 160  read 4: A = F, verify (read 3's E10, the earliest)
 * For every output edge, the .control part measures its time after the clock edge that should
-* cause it (E0 .. E7 of each read, busy at the end of warm-up, csel after reset) and fails the
+* cause it (E0 .. E9 of each read, busy at the end of warm-up, csel after reset) and fails the
 * run (exit 1) where that is not within the same clock cycle, or where the edge is missing; it
 * also checks every output's level in reset and at the end.
 * Run by `make test-seq` (mk/seq.mk), which replaces $ROOT and $PDK_ROOT and links the .vvp.
@@ -40,8 +41,8 @@ vrst rst_n_s 0 PWL(0 0 22n 0 22.2n {vdd})
 rrst rst_n_s rst_n 100
 vrd rd_s 0 PWL(0n 0 598n 0 598.2n {vdd} 608n {vdd} 608.2n 0 1298n 0 1298.2n {vdd} 1308n {vdd}
 + 1308.2n 0 1398n 0 1398.2n {vdd} 1408n {vdd} 1408.2n 0 1498n 0 1498.2n {vdd} 1508n {vdd}
-+ 1508.2n 0 1528n 0 1528.2n {vdd} 1538n {vdd} 1538.2n 0 1598n 0 1598.2n {vdd} 1608n {vdd}
-+ 1608.2n 0)
++ 1508.2n 0 1528n 0 1528.2n {vdd} 1538n {vdd} 1538.2n 0 1578n 0 1578.2n {vdd} 1588n {vdd}
++ 1588.2n 0 1598n 0 1598.2n {vdd} 1608n {vdd} 1608.2n 0)
 rrd rd_s rd 100
 vverify verify_s 0 PWL(0n 0 598n 0 598.2n {vdd} 608n {vdd} 608.2n 0 1398n 0 1398.2n {vdd}
 + 1498n {vdd} 1498.2n 0 1528n 0 1528.2n {vdd} 1538n {vdd} 1538.2n 0 1598n 0 1598.2n {vdd})
@@ -82,7 +83,7 @@ cvalid valid 0 50f
 
 .control
 set num_threads=1
-tran 50p 1700n 0 1n
+tran 50p 1720n 0 1n
 let vh = mean(v(vdd)) / 2
 let tck = 10n
 let passed = 0
@@ -99,7 +100,7 @@ set edges = ( csel_rise1 csel rise 1 4
 + pre_n_rise1 pre_n rise 1 132 lat_rise1 lat rise 1 134 sae_rise1 sae rise 1 133
 + lat_fall1 lat fall 1 136
 + wlen_fall1 wlen fall 1 137 park_rise1 park rise 1 137 pre_n_fall1 pre_n fall 1 137
-+ sae_fall1 sae fall 1 137 busy_fall2 busy fall 2 137 valid_rise1 valid rise 1 137
++ sae_fall1 sae fall 1 137 busy_fall2 busy fall 2 139 valid_rise1 valid rise 1 137
 + a_q0_fall1 a_q0 fall 1 140 a_q1_rise1 a_q1 rise 1 140 a_q2_fall1 a_q2 fall 1 140
 + a_q3_rise1 a_q3 rise 1 140 rsel_rise1 rsel rise 1 140 busy_rise2 busy rise 2 140
 + valid_fall1 valid fall 1 140
@@ -107,14 +108,14 @@ set edges = ( csel_rise1 csel rise 1 4
 + pre_n_rise2 pre_n rise 2 142 lat_rise2 lat rise 2 144 sae_rise2 sae rise 2 143
 + lat_fall2 lat fall 2 146
 + wlen_fall2 wlen fall 2 147 park_rise2 park rise 2 147 pre_n_fall2 pre_n fall 2 147
-+ sae_fall2 sae fall 2 147 busy_fall3 busy fall 3 147 valid_rise2 valid rise 2 147
++ sae_fall2 sae fall 2 147 busy_fall3 busy fall 3 149 valid_rise2 valid rise 2 147
 + a_q1_fall1 a_q1 fall 1 150 a_q3_fall1 a_q3 fall 1 150 rsel_fall1 rsel fall 1 150
 + busy_rise3 busy rise 3 150 valid_fall2 valid fall 2 150
 + wlen_rise3 wlen rise 3 151 park_fall3 park fall 3 151
 + pre_n_rise3 pre_n rise 3 152 lat_rise3 lat rise 3 154 sae_rise3 sae rise 3 153
 + lat_fall3 lat fall 3 156
 + wlen_fall3 wlen fall 3 157 park_rise3 park rise 3 157 pre_n_fall3 pre_n fall 3 157
-+ sae_fall3 sae fall 3 157 busy_fall4 busy fall 4 157 valid_rise3 valid rise 3 157
++ sae_fall3 sae fall 3 157 busy_fall4 busy fall 4 159 valid_rise3 valid rise 3 157
 + a_q0_rise2 a_q0 rise 2 160 a_q1_rise2 a_q1 rise 2 160 a_q2_rise2 a_q2 rise 2 160
 + a_q3_rise2 a_q3 rise 2 160 rsel_rise2 rsel rise 2 160 busy_rise4 busy rise 4 160
 + valid_fall3 valid fall 3 160
@@ -122,9 +123,9 @@ set edges = ( csel_rise1 csel rise 1 4
 + pre_n_rise4 pre_n rise 4 162 lat_rise4 lat rise 4 164 sae_rise4 sae rise 4 163
 + lat_fall4 lat fall 4 166
 + wlen_fall4 wlen fall 4 167 park_rise4 park rise 4 167 pre_n_fall4 pre_n fall 4 167
-+ sae_fall4 sae fall 4 167 busy_fall5 busy fall 5 167 valid_rise4 valid rise 4 167
++ sae_fall4 sae fall 4 167 busy_fall5 busy fall 5 169 valid_rise4 valid rise 4 167
 + csel_rise_last csel rise last 4 busy_rise_last busy rise last 160
-+ busy_fall_last busy fall last 167 wlen_rise_last wlen rise last 161
++ busy_fall_last busy fall last 169 wlen_rise_last wlen rise last 161
 + wlen_fall_last wlen fall last 167 park_fall_last park fall last 161
 + park_rise_last park rise last 167 pre_n_rise_last pre_n rise last 162
 + pre_n_fall_last pre_n fall last 167 lat_rise_last lat rise last 164
@@ -162,12 +163,12 @@ while i < n
   let i = i + 1
 end
 
-* Levels: in reset (15 ns) and idle after the last read (1695 ns). 1 = above 0.9 vdd, 0 = below
+* Levels: in reset (15 ns) and idle after the last read (1715 ns). 1 = above 0.9 vdd, 0 = below
 * 0.1 vdd; a mid-rail level (an unknown output) fails either way.
 set levels = ( 15n csel 0 15n busy 1 15n valid 0 15n rsel 0 15n wlen 0 15n park 1 15n pre_n 0
 + 15n sae 0 15n lat 0 15n a_q0 0 15n a_q1 0 15n a_q2 0 15n a_q3 0
-+ 1695n csel 1 1695n busy 0 1695n valid 1 1695n rsel 1 1695n wlen 0 1695n park 1 1695n pre_n 0
-+ 1695n sae 0 1695n lat 0 1695n a_q0 1 1695n a_q1 1 1695n a_q2 1 1695n a_q3 1 )
++ 1715n csel 1 1715n busy 0 1715n valid 1 1715n rsel 1 1715n wlen 0 1715n park 1 1715n pre_n 0
++ 1715n sae 0 1715n lat 0 1715n a_q0 1 1715n a_q1 1 1715n a_q2 1 1715n a_q3 1 )
 let n = $#levels / 3
 let i = 0
 while i < n

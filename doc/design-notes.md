@@ -125,6 +125,17 @@ gate contacts stopped short of the VSS rail (LVS counted 62 nfets against 60): t
 down to the rail. Saving with a path renamed the top cell to ./otp_slice, and a FIXED_BBOX in
 the wrong units gave a 4000 um box: the script writes the GDS, then saves by name, with no box.
 
+**N55. Reads 8 cycles apart were allowed but never simulated at transistor level.** Cause: the
+sequencer dropped BUSY at E7, the read's last edge, and took the next RD at E8, while every
+bench on transistors reads every 10 cycles (tools/pattern.tcl stim): two idle cycles between
+reads, with the word line down and the bit lines parked, that no run had shown could be spared.
+Fix: BUSY falls at E9 (T_BUSY = 9), so RD is refused before E10 and reads are 10 cycles apart at
+the closest, the specification's 10 MHz; VALID still rises at E7. The read step counter gains a
+bit: the routed design has 131 logic cells against 128 (26 flip-flops against 25), 1525 um2
+against 1445, with 3.617 and 0.145 ns of setup and hold slack at the slow and fast corners and 0
+route violations (bench seq_flow). otp_seq_tb, seq_bench, seq_reset and the co-simulation smoke
+test (RD at E8 ignored) check the new spacing.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at

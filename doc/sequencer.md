@@ -13,9 +13,14 @@ Edges are counted from E0, the rising edge at which rd = 1 is sampled while idle
   E(T_SAE)   sae <= 1                      regenerative latch enabled
   E(T_LATON) lat <= 1                      output latch transparent, once the SA has resolved
   E(T_LATOFF) lat <= 0                     output latch holds DOUT before anything is released
-  E(T_END)   wlen <= 0, sae <= 0, pre_n <= 0, park <= 1, valid <= 1, busy <= 0
+  E(T_END)   wlen <= 0, sae <= 0, pre_n <= 0, park <= 1, valid <= 1
+  E(T_BUSY)  busy <= 0
 ```
-A read takes T_END + 1 cycles: the next rd is accepted at E(T_END + 1) at the earliest.
+Defaults: T_WL 1, T_REL 2, T_SAE 3, T_LATON 4, T_LATOFF 6, T_END 7, T_BUSY 9. A read gives its
+word after T_END + 1 cycles (8) and holds BUSY for T_BUSY + 1 (10): the next rd is accepted at
+E(T_BUSY + 1) = E10 at the earliest, so reads are 10 cycles apart at the closest (10 MHz), the
+spacing that every transistor-level bench reads at. Between E(T_END) and E(T_BUSY) the core
+idles with the word line down and the bit lines parked, VALID high and BUSY high.
 
 Idle: wlen 0, park 1, csel 1, pre_n 0, sae 0, lat 0; a_q and rsel keep their last values;
 valid stays 1 until the next read is accepted.
@@ -31,8 +36,8 @@ as before the synchroniser (the pattern benches' first read at 1490 ns, 128 edge
 reset edge at 205 ns). rd during warm-up or during a read is ignored (no queueing).
 
 Safety: LAT falls at least one cycle before WLEN, SAE and PRE_N are released, for any legal
-parameter values; the order T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END is checked at
-elaboration. LAT opens after SAE: the output latch's input gates sit on the SA's nodes, and
+parameter values; the order T_WL < T_REL < T_SAE < T_LATON < T_LATOFF < T_END <= T_BUSY is
+checked at elaboration. LAT opens after SAE: the output latch's input gates sit on the SA's nodes, and
 opening it while they integrate kicks them by tens of millivolts, data-dependently.
 Only the synchroniser's two flops see rst_n's release unsynchronised; the first can go
 metastable on a release near an edge and has a whole cycle to settle before the second samples
@@ -49,7 +54,7 @@ bit first, so one input vector and one output vector keep the mapping in one pla
 In the d_cosim instance (spice/otp_seq_cosim.spice) the first element of each vector is its
 most significant bit: [a3 a2 a1 a0 verify rd rst_n clk] and
 [valid busy rsel lat sae pre_n csel park wlen a_q3 a_q2 a_q1 a_q0].
-WARMUP and the step parameters pass through; the build uses the defaults unless told
+WARMUP and the step parameters (T_LATON excepted) pass through; the build uses the defaults unless told
 otherwise (iverilog -P otp_seq_cosim.WARMUP=N).
 
 ## seq_bench (benches/seq_bench.sv)
@@ -63,8 +68,9 @@ parameters (tests/cases/model_tt.params) and stimulus seed 1. It prints `failure
 exits 1 when anything is missing, iverilog or vvp fails, or the count is not the last line.
 
 What it expects is the datasheet's and the specification's, kept apart from the RTL: BUSY for
-128 edges after rst_n rises, a read of 8 cycles from the edge that samples RD (at most 10),
-VALID from the read's last edge to the next accepted read, DOUT the word of the last read by
+128 edges after rst_n rises, VALID 8 cycles after the edge that samples RD (E7), BUSY for 10
+cycles from that edge (falling at E9; the next RD is taken at E10 at the earliest, never
+sooner), VALID from the read's last edge to the next accepted read, DOUT the word of the last read by
 the specification's thresholds (benches/seq_score.sv: normal 1 for R <= 500 kOhm, 0 for
 R >= 1 GOhm; verify 1 for R <= 50 kOhm, 0 for R >= 200 kOhm), never by the model's equations.
 At every falling edge (half a cycle after the rising one) it checks:
@@ -83,11 +89,11 @@ valid 0, wlen, sae, pre_n, lat 0, park 1.
 
 Stimulus, seed 1, at 100 MHz: for each cell file (checker, mixed, three random patterns), every
 word in both ranges in a shuffled order, then random reads; back to back with RD held, or after
-1 to 6 idle cycles; RD pulses, A and VERIFY wandering during BUSY; reset after each edge E0..E7
-of a read and in idle, in the low or the high clock phase, held 1 to 4 cycles; reset during
+1 to 6 idle cycles; RD pulses, or RD held high, A and VERIFY wandering during BUSY; reset after
+each edge E0..E9 of a read and in idle, in the low or the high clock phase, held 1 to 4 cycles; reset during
 warm-up (before its first edge, at edges 1, 2, 3, 65, 127, 128); after each release, RD held
-high through warm-up or pulsed. Run of this commit: 571 reads (288 normal, 283 verify), 56
-resets (10 in warm-up), 12814 checks, 28 first reads after reset checked at edge 129. Words
+high through warm-up or pulsed. Run of this commit: 589 reads (286 normal, 303 verify), 66
+resets (10 in warm-up), 15456 checks, 17 first reads after reset checked at edge 129. Words
 never read or read edges never reset count as failures.
 
 ## seq_reset (benches/seq_reset.sv)
@@ -97,10 +103,11 @@ seq-reset`). One instance of otp_seq for each input state (the 64 combinations o
 a[3:0], and all four inputs x) and clock mode (stopped low, stopped high, running, running with
 rst_n falling at a rising edge); each goes through 17 sequencer states: power-up (every flop x,
 rst_n unknown until it falls), warm-up (before the first edge after the release, after edges 1,
-2, 3, 64, 127, 128) and a read (after each edge E0..E7, and in idle after it). In each case the
-inputs take the instance's state and rst_n falls; the 13 output bits are looked at 0.1 ns later
-and 30 ns later (three rising edges when the clock runs), and a bit x or z at either look counts
-once. 4420 cases; prints `unknown_outputs = N` last, the sum over all cases.
+2, 3, 64, 127, 128) and a read (after each edge E0..E9 while BUSY is high, and in idle after
+it): 19 states. In each case the inputs take the instance's state and rst_n falls; the 13 output
+bits are looked at 0.1 ns later and 30 ns later (three rising edges when the clock runs), and a
+bit x or z at either look counts once. 4940 cases; prints `unknown_outputs = N` last, the sum
+over all cases.
 
 ## Flow and routed netlist (mk/flow.mk, flow/otp_seq)
 
@@ -133,9 +140,11 @@ sequencer: the routed design's own port buffers drive the same kit buffers (buf_
 otptrim's wrapper, which drive the core. The flow adds no decap cells (the stock sky130hd fill
 is fill_1..fill_8, which hold no devices); its wires' capacitance is not in the netlist.
 
-The routed design (`make flow`, NUM_CORES=2): a 59.25 x 59.25 um die, 128 cells of logic (25
-flip-flops, 64 combinational cells, 11 inverters, 4 clock buffers, 24 port and hold buffers;
-1445 um2, 47 % of the core), 44 tap and 292 fill cells; 0 detailed-route violations.
+The routed design (bench seq_flow, FLOW_CORES=2; `make flow` on eight cores gives the same
+counts): a 60.46 x 60.46 um die, 131 cells of logic (26 flip-flops, 66 combinational cells, 12
+inverters, 4 clock buffers and inverters, 23 port and hold buffers; 1525 um2, 48 % of the core),
+44 tap and 307 fill cells; 0 detailed-route violations. Worst slacks after routing: setup 3.617
+ns and hold 0.497 ns at the slow corner, setup 4.754 ns and hold 0.145 ns at the fast one.
 
 ![otp_seq routed](otp_seq_layout.png)
 
