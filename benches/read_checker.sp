@@ -3,10 +3,18 @@ read_checker: the whole macro reads the checker pattern, 16 words in each range,
 * resistors (build/cases/checker_rox.sp) and the reads of tests/cases/read_checker.sched as RD, A and
 * VERIFY (build/cases/read_checker_stim.sp), one every 10 cycles (10 MHz), the first right after
 * warm-up. The deck writes VALID and DOUT; tools/pattern.tcl (the bench's post command) checks
-* each word against the pattern and prints errors. The deck itself prints the settling time of
-* the bias nodes from the start of the supply ramp (the last time before the first read that each
-* was below 99 % of its value then), ready_ns, the time at which BUSY falls after the warm-up
-* count, and the warm-up's slack over each settling time.
+* each word against the pattern and prints errors. The deck itself prints, from the start of the
+* supply ramp, the settling times of the bias nodes judged in the currents that they set: the last
+* time before the first read (1485 ns) at which the current was more than 1 % off its value then.
+* - VREFN: the drain current of one of the refgen's 64 diode units (xrg.xmdu1), the same device at
+*   the same gate voltage as each column's mirror unit: the mirror's current, k_n * I_ref.
+* - VCLAMP and VBT: the drain current of the refgen's replica clamp (xrg.xmrcl), I_ref. The
+*   replica path (clamp, column select, AT, BT into R_ref) carries VCLAMP and VBT together as a
+*   cell's read path does, so its current is the read current that both set; the measure does
+*   not separate them, and both rows take it.
+* Then ready_ns, the time at which BUSY falls after the warm-up count, and the warm-up's slack
+* over each settling time; the nodes' own settling in voltage (below 99 % of their value at the
+* first read) is printed for reference.
 * No device bypass: it left the bias nodes' slow settling behind by up to 5 % (VBT, read_checker
 * at tt: 740 ns with bypass, 703 ns without, trtol 1 or 7 alike) for a few per cent of CPU time.
 .option klu bypass=0
@@ -22,6 +30,8 @@ set xtrtol=7
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8)
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(vddm)
++ @m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id]
++ @m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id]
 tran 1n 4.7u 0 5n
 * The run's cost: time points (accepted, rejected), iterations, analysis time.
 rusage time tranpoints accept rejected traniter
@@ -33,20 +43,35 @@ meas tran vbt_f FIND v(xtop.xcore.vbt) AT=1485n
 meas tran t_vrefn WHEN v(xtop.xcore.vrefn)=$&vrefn_f*0.99 RISE=LAST FROM=0 TO=1485n
 meas tran t_vclamp WHEN v(xtop.xcore.vclamp)=$&vclamp_f*0.99 RISE=LAST FROM=0 TO=1485n
 meas tran t_vbt WHEN v(xtop.xcore.vbt)=$&vbt_f*0.99 RISE=LAST FROM=0 TO=1485n
+* Mirror unit and replica clamp: off by more than 1 % of the value at 1485 ns, either way.
+meas tran imir_f FIND @m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id] AT=1485n
+meas tran iref_f FIND @m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id] AT=1485n
+let imir_off = abs(@m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id] / imir_f - 1)
+let iref_off = abs(@m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id] / iref_f - 1)
+meas tran t_imir WHEN imir_off=0.01 FALL=LAST FROM=0 TO=1485n
+meas tran t_iref WHEN iref_off=0.01 FALL=LAST FROM=0 TO=1485n
 meas tran vdd_f FIND v(vddm) AT=1485n
 let vhalf = vdd_f / 2
 meas tran t_busy WHEN v(busy)=$&vhalf FALL=1
 let settle_vrefn_ns = t_vrefn * 1e9
 let settle_vclamp_ns = t_vclamp * 1e9
 let settle_vbt_ns = t_vbt * 1e9
+let settle_imirror_ns = t_imir * 1e9
+let settle_iref_ns = t_iref * 1e9
+let imirror_na = imir_f * 1e9
+let iref_na = iref_f * 1e9
 let ready_ns = t_busy * 1e9
 echo "settle_vrefn_ns = $&settle_vrefn_ns"
 echo "settle_vclamp_ns = $&settle_vclamp_ns"
 echo "settle_vbt_ns = $&settle_vbt_ns"
+echo "imirror_na = $&imirror_na"
+echo "iref_na = $&iref_na"
+echo "settle_imirror_ns = $&settle_imirror_ns"
+echo "settle_iref_ns = $&settle_iref_ns"
 echo "ready_ns = $&ready_ns"
-let slack_vrefn = ready_ns - settle_vrefn_ns
-let slack_vclamp = ready_ns - settle_vclamp_ns
-let slack_vbt = ready_ns - settle_vbt_ns
+let slack_vrefn = ready_ns - settle_imirror_ns
+let slack_vclamp = ready_ns - settle_iref_ns
+let slack_vbt = ready_ns - settle_iref_ns
 echo "warmup_slack_vrefn_ns = $&slack_vrefn"
 echo "warmup_slack_vclamp_ns = $&slack_vclamp"
 echo "warmup_slack_vbt_ns = $&slack_vbt"

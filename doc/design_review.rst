@@ -21,7 +21,7 @@ the bench named was built to show.
      - built
    * - R2
      - reference not settled at the first read after reset and after a range change
-     - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and the project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold each settling time under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26).
+     - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and read_checker also the settling in current (settle_imirror_ns: a refgen diode unit's drain current, the mirror's; settle_iref_ns: the replica clamp's, I_ref; each within 1 %, N56); the project's rows warmup_vrefn (mirror current), warmup_vclamp and warmup_vbt (both the replica current) hold each under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26).
      - built
    * - R3
      - access measured at the SA node; a 1 GOhm read resolves late
@@ -101,7 +101,7 @@ the bench named was built to show.
      - built
    * - C3
      - warm-up from power-up
-     - The read benches start from 0 V supplies and take their first read right after the warm-up; the 1:4 fold into a 64-unit diode (N26). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner.
+     - The read benches start from 0 V supplies and take their first read right after the warm-up; the 1:4 fold into a 64-unit diode (N26). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner, judged in current: the mirror unit's and the replica path's drain currents within 1 % (N56; VCLAMP and VBT both take the replica current).
      - built
 
 Cases C1-C3 were found by reading the plan and the specification after its first review,

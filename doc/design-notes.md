@@ -380,3 +380,24 @@ is dropped. Best figure: about 229 two-core minutes, 110 of them the ten whole-m
 What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-up slack at sf is
 136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
 apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).
+
+**N56. Judged in voltage, the warm-up rows overstated VREFN's slack fivefold (design review
+R22).** Cause: read_checker called a bias node settled once its voltage stayed within 1 % of its
+value at the first read, but 1 % of VREFN (6.7 mV at tt) is several per cent of the mirror's
+current: at tt, when VREFN is within 1 % (1133 ns after the start of the supply ramp), one
+diode unit's current, the same device at the same gate voltage as each column's mirror unit, is
+still 8.4 % short, and when VCLAMP is within 1 % (904 ns) the replica's read current is 3.0 %
+off. Fix: the rows are judged in current. VREFN: the drain current of the refgen's diode unit
+xrg.xmdu1 (k_n * I_ref, 121.4 nA at tt); VCLAMP and VBT: the drain current of the replica's
+clamp xrg.xmrcl (I_ref, 1.949 uA at tt); each settled at the last time before the first read
+(1485 ns) that it was more than 1 % off its value then, either way. The replica path carries
+VCLAMP and VBT together as a cell's read path does, so its current is the read current that the
+two set, and the measure does not separate them: warmup_vclamp and warmup_vbt take the same
+figure. The refgen is a schematic in every bench (never extracted), so @m.xtop.xcore.xrg.xmdu1
+.msky130_fd_pr__nfet_01v8[id] keeps its name under signoff. Slacks, `signoff sim
+signoff/otptrim.toml read_checker --corner tt,sf --samples 0` (extracted slice, warm-up of 128
+cycles unchanged, BUSY falling at 1480.6 ns), against the voltage measure of the same runs:
+VREFN 145.6 ns at tt and 27.2 ns at sf (347.3 and 136.3 by voltage), VCLAMP and VBT 457.1 ns at
+tt and 327.0 ns at sf (VCLAMP 576.6 and 444.7, VBT 707.3 and 575.7 by voltage); 0 bits wrong in
+32 reads at both. At sf the slack is under three cycles: a warm-up three cycles shorter would
+not cover VREFN.
