@@ -381,7 +381,7 @@ What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-u
 136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
 apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).
 
-**N56. Judged in voltage, the warm-up rows overstated VREFN's slack fivefold (design review
+**N56. Judged in voltage, the warm-up rows overstated VREFN's slack fivefold at sf (design review
 R22).** Cause: read_checker called a bias node settled once its voltage stayed within 1 % of its
 value at the first read, but 1 % of VREFN (6.7 mV at tt) is several per cent of the mirror's
 current: at tt, when VREFN is within 1 % (1133 ns after the start of the supply ramp), one
@@ -394,10 +394,10 @@ clamp xrg.xmrcl (I_ref, 1.949 uA at tt); each settled at the last time before th
 VCLAMP and VBT together as a cell's read path does, so its current is the read current that the
 two set, and the measure does not separate them: warmup_vclamp and warmup_vbt take the same
 figure. The refgen is a schematic in every bench (never extracted), so @m.xtop.xcore.xrg.xmdu1
-.msky130_fd_pr__nfet_01v8[id] keeps its name under signoff. Slacks, `signoff sim
-signoff/otptrim.toml read_checker --corner tt,sf --samples 0` (extracted slice, warm-up of 128
-cycles unchanged, BUSY falling at 1480.6 ns), against the voltage measure of the same runs:
-VREFN 145.6 ns at tt and 27.2 ns at sf (347.3 and 136.3 by voltage), VCLAMP and VBT 457.1 ns at
-tt and 327.0 ns at sf (VCLAMP 576.6 and 444.7, VBT 707.3 and 575.7 by voltage); 0 bits wrong in
-32 reads at both. At sf the slack is under three cycles: a warm-up three cycles shorter would
-not cover VREFN.
+.msky130_fd_pr__nfet_01v8[id] keeps its name under signoff. Slacks in current at tt, ss, ff,
+sf and fs (`signoff sim signoff/otptrim.toml read_checker --corner C --samples 0`, extracted
+slice, warm-up of 128 cycles unchanged, BUSY falling at 1480.6 ns): VREFN 145.6, 107.5, 127.1,
+27.2 and 345.1 ns (by voltage in the same runs 347.3, 318.2, 312.0, 136.3, 534.6); VCLAMP and
+VBT 457.1, 436.2, 340.6, 327.0 and 605.8 ns (VCLAMP by voltage 576.6, 550.2, 520.5, 444.7,
+705.1). Every row holds at every corner, with 0 bits wrong in 32 reads at each, but VREFN's
+slack at sf is under three cycles: a warm-up three cycles shorter would not cover it.
