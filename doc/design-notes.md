@@ -136,6 +136,13 @@ against 1445, with 3.617 and 0.145 ns of setup and hold slack at the slow and fa
 route violations (bench seq_flow). otp_seq_tb, seq_bench, seq_reset and the co-simulation smoke
 test (RD at E8 ignored) check the new spacing.
 
+**N57. After the read spacing change, `make build` stopped at the routed netlist's cell list.**
+Cause: the wider step counter made the flow pick eleven kit cells that signoff/otptrim.toml did
+not list (a211oi_2, and3b_1, and4b_1, bufinv_16, nand3b_1, nor3_1, o2bb2ai_1, o32ai_1, o41ai_1,
+or2_2, or4_4), so bench supply would have simulated them as missing subcircuits. Fix: they are
+listed with the earlier ones (kept, for a flow on another core count). `make test-seq-routed`
+(the routed netlist under the smoke test's schedule, tt): 123 passed, 0 failed.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
