@@ -139,8 +139,8 @@ test (RD at E8 ignored) check the new spacing.
 **N57. After the read spacing change, `make build` stopped at the routed netlist's cell list.**
 Cause: the wider step counter made the flow pick eleven kit cells that signoff/otptrim.toml did
 not list (a211oi_2, and3b_1, and4b_1, bufinv_16, nand3b_1, nor3_1, o2bb2ai_1, o32ai_1, o41ai_1,
-or2_2, or4_4), so bench supply would have simulated them as missing subcircuits. Fix: they are
-listed with the earlier ones (kept, for a flow on another core count). `make test-seq-routed`
+or2_2, or4_4), which signoff would not have supplied to bench supply. Fix: they are listed; the
+earlier ones stay, for a flow on another core count. `make test-seq-routed`
 (the routed netlist under the smoke test's schedule, tt): 123 passed, 0 failed.
 
 ## Benches and tools
