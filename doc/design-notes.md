@@ -125,6 +125,24 @@ gate contacts stopped short of the VSS rail (LVS counted 62 nfets against 60): t
 down to the rail. Saving with a path renamed the top cell to ./otp_slice, and a FIXED_BBOX in
 the wrong units gave a 4000 um box: the script writes the GDS, then saves by name, with no box.
 
+**N55. Reads 8 cycles apart were allowed but never simulated at transistor level.** Cause: the
+sequencer dropped BUSY at E7, the read's last edge, and took the next RD at E8, while every
+bench on transistors reads every 10 cycles (tools/pattern.tcl stim): two idle cycles between
+reads, with the word line down and the bit lines parked, that no run had shown could be spared.
+Fix: BUSY falls at E9 (T_BUSY = 9), so RD is refused before E10 and reads are 10 cycles apart at
+the closest, the specification's 10 MHz; VALID still rises at E7. The read step counter gains a
+bit: the routed design has 131 logic cells against 128 (26 flip-flops against 25), 1525 um2
+against 1445, with 3.617 and 0.145 ns of setup and hold slack at the slow and fast corners and 0
+route violations (bench seq_flow). otp_seq_tb, seq_bench, seq_reset and the co-simulation smoke
+test (RD at E8 ignored) check the new spacing.
+
+**N57. After the read spacing change, `make build` stopped at the routed netlist's cell list.**
+Cause: the wider step counter made the flow pick eleven kit cells that signoff/otptrim.toml did
+not list (a211oi_2, and3b_1, and4b_1, bufinv_16, nand3b_1, nor3_1, o2bb2ai_1, o32ai_1, o41ai_1,
+or2_2, or4_4), which signoff would not have supplied to bench supply. Fix: they are listed; the
+earlier ones stay, for a flow on another core count. `make test-seq-routed`
+(the routed netlist under the smoke test's schedule, tt): 123 passed, 0 failed.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
@@ -394,6 +412,27 @@ passed its 30 samples. Fix, not yet made: a larger "0" differential (a larger k_
 the 500 kOhm margin's room of 3.3 x against 2 x, or less integration capacitance in the normal
 range) or a smaller latch offset (larger MNA/MNB and MP1/MP2), and a row on the latch's offset
 against the "0" differential with mismatch.
+**N56. Judged in voltage, the warm-up rows overstated VREFN's slack fivefold at sf (design review
+R22).** Cause: read_checker called a bias node settled once its voltage stayed within 1 % of its
+value at the first read, but 1 % of VREFN (6.7 mV at tt) is several per cent of the mirror's
+current: at tt, when VREFN is within 1 % (1133 ns after the start of the supply ramp), one
+diode unit's current, the same device at the same gate voltage as each column's mirror unit, is
+still 8.4 % short, and when VCLAMP is within 1 % (904 ns) the replica's read current is 3.0 %
+off. Fix: the rows are judged in current. VREFN: the drain current of the refgen's diode unit
+xrg.xmdu1 (k_n * I_ref, 121.4 nA at tt); VCLAMP and VBT: the drain current of the replica's
+clamp xrg.xmrcl (I_ref, 1.949 uA at tt); each settled at the last time before the first read
+(1485 ns) that it was more than 1 % off its value then, either way. The replica path carries
+VCLAMP and VBT together as a cell's read path does, so its current is the read current that the
+two set, and the measure does not separate them: warmup_vclamp and warmup_vbt take the same
+figure. The refgen is a schematic in every bench (never extracted), so @m.xtop.xcore.xrg.xmdu1
+.msky130_fd_pr__nfet_01v8[id] keeps its name under signoff. Slacks in current at tt, ss, ff,
+sf and fs (`signoff sim signoff/otptrim.toml read_checker --corner C --samples 0`, extracted
+slice, warm-up of 128 cycles unchanged, BUSY falling at 1480.6 ns): VREFN 145.6, 107.5, 127.1,
+27.2 and 345.1 ns (by voltage in the same runs 347.3, 318.2, 312.0, 136.3, 534.6); VCLAMP and
+VBT 457.1, 436.2, 340.6, 327.0 and 605.8 ns (VCLAMP by voltage 576.6, 550.2, 520.5, 444.7,
+705.1). Every row holds at every corner, with 0 bits wrong in 32 reads at each, but VREFN's
+slack at sf is under three cycles: a warm-up three cycles shorter would not cover it.
+
 **N61. The column bench did not hold the verify trip for the core (R20, R21).** Bench core_verify
 (victims at 0.98 and 1.02 times the column's trip, read in the whole core with its 16 extracted
 slices) at tt, on the circuit of 70c1f32: 3 of its 6 reads were wrong. The first read after an
