@@ -91,6 +91,26 @@ more than the bench named was built to show.
      - a reset synchroniser moves the end of the warm-up by two edges
      - The reset is released through a two-flop synchroniser and WARMUP counts its two edges, so BUSY falls and the first read is taken at the same edges as before (N41): read_checker at tt read every word. seq_bench checks that the first read after each reset, RD held high, is taken at edge WARMUP + 1 (129) after RST_N rises (28 such reads in its run); the directed test and the co-simulation smoke test check the reset levels through the synchroniser's two edges.
      - built
+   * - R20
+     - the bleed stacks' gates hang on VREFN: 16 columns dip it 2-5 mV at E1 of every read
+     - The bleeds' gates sit on VBLD, VREFN through 186 kOhm in otp_refgen (RB1-RB2), a metal3 bus of its own in the drawn slice (N61). Bench core_verify (the whole core, 16 extracted slices) reads victims at 0.98 and 1.02 times the column bench's trip in the verify range, first read after 1 us of idle, at every corner: the project's row core_verify_trip. It prints VREFN's dip from E0 to SAE (vrefn_dip_idle_mv: 1.36 mV at tt before the fix, about 0.25 mV after).
+     - built
+   * - R21
+     - a word's strong cells move VCLAMP and VREFN in a victim's verify read
+     - VCLAMP's source impedance cut from about 84 to about 21 kOhm and its decoupling raised to 3.2 pF in otp_refgen (N62). core_verify's second and third histories: the victim beside 15 cells of 5 kOhm, and right after a word of 16 cells of 5 kOhm, at every corner (row core_verify_trip); VCLAMP's dip beside the aggressors 9.3 mV at tt before, about 2.7 mV after.
+     - built
+   * - R22
+     - the warm-up rows judged settling in voltage, not in the mirror's current
+     - read_checker takes VREFN as settled when the drain current of a reference diode unit (the same device at the same gate voltage as each column's mirror unit) stays within 1 % of its value at the first read, and VCLAMP and VBT when the replica clamp's current, the read current that the two set together, does (both rows print that one figure); rows warmup_vrefn, warmup_vclamp, warmup_vbt at every corner, with the 128-cycle warm-up kept (N56).
+     - built
+   * - R23
+     - the verify window's ends: the low end on thin margin, the high end taken beside unprogrammed cells
+     - Bench trip's two histories: after a 5 kOhm "1" with the column's other 14 cells at 5 kOhm (verify_trip, the high end) and after a 1 GOhm "0" with them unprogrammed (verify_trip_after0, the low end), 30 samples at every corner; R_ref centred between the ss and sf ends of the samples (84.5 um, N64). The datasheet gives how many sigma each end stands from its limit.
+     - built
+   * - R24
+     - what the project feeds the sign-off command
+     - (a) The decoder bench is a bench of signoff/otptrim.toml with its rows (wldec_rise, wldec_fall, wldec_delay, wldec_selected, wldec_unselected at every corner, wldec_idle at tt; N52), and mk/wldec.mk keeps no corners and no judge; `make crossings` runs records/crossings.toml (the locked limits and the project's configuration with nine crossing corners added) and reads signoff's own table (tools/crossings.tcl judges nothing). (b) The review table and the design notes cite no file outside the project. (c) tests/access/rc_ladder.sp: steps through RC sections in ngspice, delays worked by hand, in make unit-test. (d) tests/model: bench model run whole on a stand-in for ngspice, a trip outside its bracket leaving out only that trip; the faults' catch is recorded from the final run (records/faults.txt). (e) README and datasheet say that model_access compares the clock-set access and that the decision times and trips carry the model's accuracy. (f) signoff/pending row ci_aim_30min. (g) the datasheet names the worst read's current beside read_current.
+     - built; (d)'s record and (g) from the final run
    * - C1
      - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
      - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.

@@ -56,8 +56,9 @@ through cascodes that hold the clamps in saturation, then a latch resolves the d
 | VDD, VSS | supply | 1.62-1.98 V |
 | VPP | supply | 3.3 V in read (the blocking gates sit at VPP/2) |
 
-A read takes 8 cycles (80 ns) from the edge that samples RD; reads can follow each other every
-10 cycles (10 MHz). The word line rises one cycle after RD is sampled and DOUT is settled about
+A read gives its word 8 cycles (80 ns) after the edge that samples RD, when VALID rises; BUSY
+stays high for 10 cycles, so the next RD is taken 10 cycles after the last at the earliest
+(10 MHz), as every bench reads. The word line rises one cycle after RD is sampled and DOUT is settled about
 31 ns later (30.4-30.9 ns over the corners, extracted slice, the run under Results). After reset the macro holds BUSY for 128 cycles while its always-on reference
 settles.
 
@@ -193,7 +194,7 @@ Beyond the rows, from the same run and the records named:
 - The read current 153.2 uA at tt with the routed sequencer (idle, clock running: 94.6 uA;
   I(VPP) in read 7.0 uA); the d_cosim view, whose logic drew nothing, gave 93.6 uA (N48).
 - The sequencer after routing: setup slack 3.62 ns (slow) and 4.76 ns (fast), hold slack 0.36 ns
-  and 0.14 ns, 0 route violations; 128 logic cells on a 59.25 x 59.25 um die.
+  and 0.14 ns, 0 route violations; 131 logic cells on a 60.46 x 60.46 um die after the read spacing change (N55).
 - The trip after each history and range, nominal: doc/trip-history.md (`make trip-history`):
   the verify trip within 1 % after a "1" and after a "0", with and without a range change; the
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).

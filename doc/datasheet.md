@@ -59,27 +59,27 @@ After RST_N rises the macro holds BUSY for 128 CLK edges while its always-on ref
 VCLAMP, VBT) settles; RD is ignored until BUSY falls. A read then goes:
 
 ```
- CLK edge     E0     E1     E2     E3     E4     E5     E6     E7     E8
- CLK       _/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__
- RD        _/~~~~\_________________________________________________  (sampled at E0)
- A, VERIFY =<valid>=====================================================
- BUSY      ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
- VALID     ~~~\______________________________________________/~~~~~~
- word line ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______  (inside)
- PRE_N     _______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______  (inside: release)
- SAE       ______________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~\______  (inside: latch)
- LAT       _____________________________/~~~~~~~~~~~~\_____________  (inside: output latch)
- DOUT      ====previous word=============X====new word================
+ CLK edge     E0     E1     E2     E3     E4     E5     E6     E7     E8     E9     E10
+ CLK       _/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__
+ RD        _/~~~~\_______________________________________________________________/~~~~
+ A, VERIFY =<valid>=================================================================<next
+ BUSY      ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______/~~
+ VALID     ~~~\______________________________________________/~~~~~~~~~~~~~~~~~~~~\__
+ word line ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________
+ PRE_N     _______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________
+ SAE       ______________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________
+ LAT       _____________________________/~~~~~~~~~~~~\_____________________________
+ DOUT      ====previous word=============X====new word================================
 ```
 
 - E0: RD, A and VERIFY are sampled; BUSY rises, VALID falls.
 - E1: the word line rises. E2: the sense amplifiers' nodes are released and integrate the cell
   current against k * I_ref. E3: the latches fire. E4: the output latch opens and DOUT takes the
   new word (about 31 ns after the word line's rise). E6: the output latch holds. E7: everything
-  is released, BUSY falls and VALID rises.
+  is released and VALID rises; BUSY falls at E9, and the next RD is taken at E10 at the earliest
+  (one read every 10 cycles, 10 MHz, as every bench reads).
 - DOUT is the new word from VALID's rise until the next read's E4. Sample DOUT while VALID is
   high.
-- The next RD is taken at E8 at the earliest; the benches read every 10 cycles (10 MHz).
 - RST_N low at any time drops VALID and returns every control line to idle at once; a read in
   progress is abandoned, and the warm-up runs again after the release.
 
@@ -194,8 +194,8 @@ its centre line so that the two latch nodes carry equal wire capacitance. It pas
 and Magic) and LVS, and every transistor figure above simulates it as extracted (capacitance
 only) in all 16 columns. The word-line decoder, the reference, the divider and the array's
 periphery are not drawn. The sequencer is placed and routed by the stock flow on sky130hd
-(59.25 x 59.25 um and 128 logic cells by `make flow` at NUM_CORES=2; 0 route violations in
-bench seq_flow of the run of commit cc3f873).
+(60.46 x 60.46 um and 131 logic cells by `make flow` at NUM_CORES=2 after the read spacing
+change, design note N55; 0 route violations in bench seq_flow).
 
 ![otp_slice](otp_slice_layout.png)
 
