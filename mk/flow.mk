@@ -71,7 +71,8 @@ $(ROUTED_NETLIST): $(FLOW_WORK)/otp_seq.cdl tools/cdlspice.tcl
 test-flow:
 	tclsh tests/flow/run.tcl $(BUILD)/tests/flow
 
-# The whole-macro fixture with the routed sequencer, for bench supply: benches/macro.inc with
+# The whole-macro fixture with the routed sequencer (bench supply's reads in one run, the
+# reference of its two; design note N58; no bench includes it): benches/macro.inc with
 # otptrim_routed (spice/otptrim_routed.spice) in place of otptrim, made by two replacements,
 # each of which must happen exactly once.
 ROUTED_FIXTURE := $(BUILD)/cases/macro_routed.inc

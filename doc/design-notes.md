@@ -369,3 +369,27 @@ is dropped. Best figure: about 229 two-core minutes, 110 of them the ten whole-m
 What is left: a start-up path that lets the 128-cycle warm-up shrink (the warm-up slack at sf is
 136 ns, so without one no more than 13 cycles can go), and bench supply's routed logic simulated
 apart from the macro under the same stimulus (a quarter of its present cost by N48's counts).
+
+**N58. Bench supply in two runs: the macro with d_cosim, the routed logic alone.** Cause of its
+cost (N48): the routed logic's edges set the time step of the whole macro; alone it takes 55,317
+of the whole run's 56,399 iterations, and in the whole run each of them solves the core too.
+Fix: benches/supply.tcl runs the macro with the d_cosim sequencer (benches/supply.sp) and
+otp_seq_routed alone (benches/supply_logic.sp) under the same stimulus, side by side, one thread
+each, and adds their mean VDD currents; the logic's outputs carry the wrapper's buffer inputs
+(on a supply of their own) and 5 fF of wire each, the flow's SDC estimate. At tt (`signoff sim
+signoff/otptrim.toml supply --corner tt --samples 0`, this machine shared with three other
+workers): i_read_ua 154.99 uA (93.62 macro, 61.37 logic) against 153.20 uA from the whole macro
+in one run (the deck of commit 70c1f32, same session), 1.2 % above; i_idle_ua 94.69 against
+94.56; i_vpp_ua 6.997 in both; the 8 words read right. The 13 outputs' 147 edges from 300 ns to
+2290 ns come in the same number and order in both runs, the routed ones 0.18 to 0.49 ns after
+d_cosim's (CSEL high throughout in both), and the bench checks this on every run. Cost: 12.6
+minutes wall, run 1 520 s of analysis (7037 time points), run 2 741 s (9717 points), 21.1 CPU
+minutes in all, against 29.5 minutes (1746 s of analysis) for the whole run. Device bypass in run
+2 changed nothing (673 s against 689 s, the same points and figures). Run 2, the logic's 230
+clock cycles, now bounds the bench.
+
+**N59. Bench supply's edge check refused CSEL, which never moves.** The first check asked each
+of the sequencer's outputs for at least one edge in the window, and the bench's first run at tt
+stopped there: CSEL stays high through the supply schedule's reads, in both runs. Fix: each
+line's level at the window's start is compared as well; a line may hold its level in both runs,
+and some line must have an edge.

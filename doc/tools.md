@@ -616,3 +616,97 @@ ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLA
 constraint.sdc (100 MHz, 5 % derate early and late, the port budgets), sta.tcl (one corner:
 its Liberty alone, the final design and its extracted parasitics, the SDC read afresh),
 netlist.tcl (write_cdl with every instance).
+
+## supply (benches/supply.tcl)
+
+The command bench of the macro's VDD current in back-to-back reads at 10 MHz (row read_current,
+figure supply.i_read_ua), in two ngspice runs side by side, one thread each, in place of one run
+of the whole macro with the routed sequencer (design notes N48, N58).
+
+```
+  tclsh benches/supply.tcl          from the project's root, as signoff runs it
+```
+
+signoff runs it at tt with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (otp_slice as
+extracted, otp_wldec, otp_refgen, otp_btdiv, the kit's buf_2 and buf_8, and the routed
+netlist's kit cells) and SIGNOFF_VDD. Both runs take the reads of tests/cases/supply.sched
+(build/cases/supply_stim.sp) from power-up, with macro.inc's supply ramp, clock and reset.
+
+1. SIGNOFF_DIR/macro: benches/supply.sp, the macro (benches/macro.inc, otptrim) with the d_cosim
+   sequencer and the mixed pattern. Its folder gets copies of macro.inc, spice/otptrim.spice and
+   spice/otp_seq_cosim.spice that include each other there, and a link to build/rtl/otp_seq.vvp
+   (ngspice neither expands $ROOT in sim_args nor keeps that path's case); each replacement
+   must happen in exactly one line outside comments.
+2. SIGNOFF_DIR/logic: benches/supply_logic.sp, otp_seq_routed alone on its own VDD source, its
+   outputs loaded by the kit buffers that they drive in the macro (the wrapper's, on a supply of
+   their own, outputs open) and 5 fF of wire each (the flow's SDC estimate).
+
+Each run writes the sequencer's 13 outputs (run 1: the d_cosim bridges' outputs inside the
+wrapper; run 2: the routed outputs), I(VDD) and (run 1) VALID and DOUT, and prints its measures
+(ivdd over the 8 reads, 1490-2290 ns; ivdd_idle over 1400-1480 ns; run 1 ivpp), each preset to
+a sentinel. Then, in this order:
+- each log (tools/supplysum.tcl, checklog): no error line, exit 0, the transient to 2.3 us, every
+  measure printed, finite, not the sentinel;
+- the edges: each output's level at 300 ns (reset released, supplies settled) and its
+  crossings of vdd/2 from there to 2290 ns, in both runs; run 2 must start each line at the same
+  level and have as many edges on it, each the same way and within 2 ns (a fifth of a clock
+  period) of run 1's, or the sum would add the current of other logic activity than the
+  macro's (CSEL stays high through these reads, in both);
+- the words read: tools/pattern.tcl check of tests/cases/mixed.pat and supply.sched on run 1's
+  VALID and DOUT (-tfirst 1490n -tck 10n), which must print "errors = N" and "reads = 8";
+- SIGNOFF_DIR/supply_ivdd.txt: the two runs' I(VDD) added on the union of their time points
+  (for make datasheet).
+
+Prints, after comment lines with each run's wall time, ngspice's analysis time and time points,
+and each line's edge count and the routed edges' delay after the d_cosim ones (or its level):
+```
+  seq_edges = <edges compared>
+  seq_edge_skew_ns = <the largest |delay|>
+  i_read_macro_ua = ...   i_read_logic_ua = ...   i_read_ua = <their sum>
+  i_idle_macro_ua = ...   i_idle_logic_ua = ...   i_idle_ua = <their sum>
+  i_vpp_ua = <run 1's>
+  # read K word W range ... (the pattern check's lines), errors = N, reads = 8
+```
+Currents are in uA, drawn from the supply (positive). Any doubt is an exit 1 with the reason on
+stderr and no figure: a missing variable or file, an ngspice that does not start, exits
+non-zero or logs an error line, a measure missing, garbled or left at its sentinel, a transient
+short of its end, outputs that do not follow, a pattern check that fails or prints no count.
+Exit 2 for a wrong command line. Tests: tests/supply/run.tcl (`make test-supply`), with a
+stand-in ngspice (tests/supply/ngspice_stub.tcl) that fails run 1, leaves a figure out or logs
+an error in run 2, or slips SAE by a clock period.
+
+## supplysum (tools/supplysum.tcl)
+
+The measurements of bench supply.
+
+```
+  package require supplysum      (or source this file; it sources wrdata and modeldeck)
+  supplysum::edges PATH NAMES VTH T0 T1      -> dict NAME -> {level {{t dir} ...}}
+  supplysum::follow E1 E2 TOL ?SPREADVAR?    -> {edges worst line}
+  supplysum::merge A B OUT ?NAME?            -> points written
+  supplysum::checklog TAG LOG STATUS NAMES TSTOP -> dict of the figures
+  supplysum::cost LOG                        -> {analysis-seconds time-points}
+```
+
+- edges: PATH is wrdata's file of NAMES (tools/wrdata.tcl); each vector's level at T0 (1 at
+  VTH or above, else 0) and its crossings of VTH, linear between points, from T0 to T1
+  (seconds), dir 1 rising, -1 falling. The waves must run over [T0, T1].
+- follow: E2's lines against E1's: the same lines, on each the same level at T0 and the same
+  number of edges, each the same way and within TOL seconds; a line may hold its level in both,
+  but some line must have an edge. Returns the edges compared, the largest |t2 - t1| and its
+  line; SPREADVAR gets line -> {count least greatest} of t2 - t1 (both empty with no edge).
+- merge: A and B, each one vector NAME (default i(vdd)), must span the same time (within
+  1e-6 relative); OUT gets their sum at every time point of either, each linear between its own
+  points, as lines "time value" (printf's "% .10e"), so that the charge over any window is the
+  sum of the two runs' charges. Nothing is written after a refusal.
+- checklog: as bench model's runs (tools/modeldeck.tcl): no line of tripsearch's and modeldeck's
+  error patterns, STATUS 0, "SUPPLY_TEND t" with t at TSTOP or later, each of NAMES printed as
+  "name = number" (modelfit::figures: finite, alike when printed twice, not -1.5e30).
+- cost: the "Total analysis time (seconds)" and "Transient timepoints" lines of rusage.
+
+Any doubt is a Tcl error whose message starts with "supplysum:" (or is wrdata's). Tests:
+tests/supply/run.tcl on tests/cases/supply_* (edges at 10.5, 30.5, 21 and 41 ns and a pulse
+before the window, levels at the window's start; the second run 0.4 and 0.7 ns later, in both
+orders; a slip of one period; a line held in both runs, or at two levels;
+two current waves whose sum is worked at 0, 1, 2, 4 ns and whose charge is 12.5 fC; logs
+whole, with an error line, a figure missing, nan, twice or at its sentinel, cut short).
