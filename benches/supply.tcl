@@ -15,7 +15,7 @@ if {[llength $argv]} {
     exit 2
 }
 
-# The stimulus's timing (mk/pattern.mk), the windows of the means, the transient's end, the
+# The stimulus's timing (mk/pattern.mk), the transient's end (the decks'), the
 # edges compared (from reset's release and the supplies settled to the reads' end) and their
 # tolerance: a fifth of a clock period.
 set tfirst 1490e-9
@@ -42,10 +42,8 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 set dir [file normalize $::env(SIGNOFF_DIR)]
 set header [file normalize $::env(SIGNOFF_HEADER)]
 set netlist [file normalize $::env(SIGNOFF_NETLIST)]
-foreach p [list $dir] {
-    if {![file isdirectory $p]} {
-        fail "SIGNOFF_DIR is not a folder: $p"
-    }
+if {![file isdirectory $dir]} {
+    fail "SIGNOFF_DIR is not a folder: $dir"
 }
 set need [list $header $netlist]
 foreach p {benches/supply.sp benches/supply_logic.sp benches/macro.inc spice/otptrim.spice
@@ -213,7 +211,7 @@ if {[catch {
 lassign $res nedges worst wline
 if {[catch {exec tclsh [file join $root tools pattern.tcl] check [file join $root tests cases mixed.pat] \
         [file join $root tests cases supply.sched] [file join $mdir supply.txt] \
-        -tfirst 1490n -tck 10n -vdd $vdd 2>@1} check]} {
+        -tfirst $tfirst -tck $tck -vdd $vdd 2>@1} check]} {
     fail "the pattern check failed: $check"
 }
 if {![regexp -line {^errors = \d+$} $check] || ![regexp -line {^reads = 8$} $check]} {

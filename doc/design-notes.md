@@ -380,7 +380,8 @@ each, and adds their mean VDD currents; the logic's outputs carry the wrapper's 
 signoff/otptrim.toml supply --corner tt --samples 0`, this machine shared with three other
 workers): i_read_ua 154.99 uA (93.62 macro, 61.37 logic) against 153.20 uA from the whole macro
 in one run (the deck of commit 70c1f32, same session), 1.2 % above; i_idle_ua 94.69 against
-94.56; i_vpp_ua 6.997 in both; the 8 words read right. The 13 outputs' 147 edges from 300 ns to
+94.56; i_vpp_ua 6.997 in both; the 8 words read right. Of the 1.79 uA, the wire estimate, which
+the whole run did not have, is 1.12 uA (run 2 without it: 60.26 uA, a sum 0.44 % above). The 13 outputs' 147 edges from 300 ns to
 2290 ns come in the same number and order in both runs, the routed ones 0.18 to 0.49 ns after
 d_cosim's (CSEL high throughout in both), and the bench checks this on every run. Cost: 12.6
 minutes wall, run 1 520 s of analysis (7037 time points), run 2 741 s (9717 points), 21.1 CPU
