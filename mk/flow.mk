@@ -88,13 +88,19 @@ $(ROUTED_FIXTURE): benches/macro.inc
 	      -e 's|^+ vppm vddm 0 otptrim$$|+ vppm vddm 0 otptrim_routed|' $<; } >$@
 
 # Every kit cell of the routed netlist must be listed in signoff/otptrim.toml (library.cells,
-# simulated from the kit's cell SPICE): a cell that the flow newly picks fails the build here.
+# simulated from the kit's cell SPICE) and in bench supply's cells: a cell that the flow newly
+# picks fails the build here.
 build: flow-cells-listed
 .PHONY: flow-cells-listed
 flow-cells-listed: $(ROUTED_NETLIST)
 	@missing=$$(grep -oE 'sky130_fd_sc_hd__\w+' $< | sort -u | while read c; do \
 	  grep -q "\"$$c\"" signoff/otptrim.toml || echo $$c; done); \
 	[ -z "$$missing" ] || { echo "signoff/otptrim.toml does not list the routed netlist's cells: $$missing"; exit 1; }
+	@supply=$$(sed -n '/^name = "supply"$$/,/^minutes/p' signoff/otptrim.toml); \
+	[ -n "$$supply" ] || { echo "signoff/otptrim.toml: no bench supply"; exit 1; }; \
+	missing=$$(grep -oE 'sky130_fd_sc_hd__\w+' $< | sort -u | while read c; do \
+	  echo "$$supply" | grep -q "\"$$c\"" || echo $$c; done); \
+	[ -z "$$missing" ] || { echo "bench supply (signoff/otptrim.toml) does not list the routed netlist's cells: $$missing"; exit 1; }
 
 # The routed netlist against the sequencer's schedule: the co-simulation smoke test's deck
 # (tests/sim/seq_cosim.sp: every output edge within the cycle of the clock edge that causes it,
