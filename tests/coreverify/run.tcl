@@ -1,14 +1,17 @@
 # Tests of tools/coreshift.tcl, the measurement of bench core_verify: the crossing of a
-# differential between two reads, the shift from the column's trip, and the read of a DOUT.
+# differential between two reads, the shift from the column's trip, and the read of a DOUT; and
+# of the bench itself run whole with a stand-in for ngspice (tests/coreverify/fake_ngspice.tcl).
 # Answers are worked by hand here.
 #
-#   tclsh tests/coreverify/run.tcl
+#   tclsh tests/coreverify/run.tcl [WORKDIR]      (default build/tests/coreverify)
 #
 # Prints one line a case and "N passed, N failed" last; exits 1 on any failure.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build tests coreverify]}]]
 cd $root
+file mkdir $work
 source [file join $root tests harness.tcl]
 source [file join $root tools coreshift.tcl]
 
@@ -56,5 +59,75 @@ expect_error "crossing, missing" {coreshift::crossing 9e4 "" 1.1e5 -1e-3} "*not 
 expect_error "shift, zero column trip" {coreshift::shift 1e5 0} "*positive*"
 expect_error "reads, garbled DOUT" {coreshift::reads 1.2.3 1.8} "*not a finite number*"
 expect_error "reads, no vdd" {coreshift::reads 1.2 0} "*positive*"
+
+# ---- the bench run whole (benches/core_verify.tcl) ----
+# The column's search answers for a trip of 100 kOhm (within the search's 0.5 %); the core's
+# log is tests/cases/coreverify_core.txt or a copy with one fault put in.
+set fakebin [file join $work fakebin]
+file mkdir $fakebin
+set fp [open [file join $fakebin ngspice] w]
+puts $fp "#!/bin/sh\nexec tclsh [file join $root tests coreverify fake_ngspice.tcl] \"\$@\"\n"
+close $fp
+file attributes [file join $fakebin ngspice] -permissions 0755
+set core [readtext tests/cases/coreverify_core.txt]
+# Runs the bench on a core log; returns {status figures stdout stderr}.
+proc bench {name corelog {trip 100e3} {seed ""}} {
+    global work fakebin root
+    set dir [file join $work bench_$name]
+    file delete -force $dir
+    file mkdir $dir
+    set cf [file join $dir core_log.txt]
+    set f [open $cf w]; puts -nonewline $f $corelog; close $f
+    set vars [dict create PATH "$fakebin:$::env(PATH)" SIGNOFF_DIR [file join $dir run] \
+        SIGNOFF_HEADER [file join $root tests cases model_fake_header.spice] \
+        SIGNOFF_NETLIST [file join $root tests cases model_fake_slice.spice] \
+        SIGNOFF_CORNER tt SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_SEED $seed \
+        FAKE_CORE $cf FAKE_COLUMN_TRIP $trip]
+    with_env $vars {
+        lassign [run_tool $work benches/core_verify.tcl] status out err
+    }
+    set figs [dict create]
+    foreach l [split $out \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $l -> k v]} { dict set figs $k $v }
+    }
+    return [list $status $figs $out $err]
+}
+proc expect_fail {name corelog pattern args} {
+    lassign [bench $name $corelog {*}$args] status figs out err
+    report [expr {$status != 0 && [string match $pattern $err] && ![dict exists $figs wrong_reads]}] \
+        bench_$name "exit $status: $err"
+}
+
+lassign [bench good $core] status figs out err
+set ok [expr {$status == 0 && [dict exists $figs wrong_reads] && [dict get $figs wrong_reads] == 0}]
+report $ok bench_good_reads "exit $status, wrong_reads [expr {[dict exists $figs wrong_reads] ? [dict get $figs wrong_reads] : {none}}]; $err"
+foreach h {idle aggr after5k} {
+    set k shift_${h}_pct
+    report [expr {[dict exists $figs $k] && abs([dict get $figs $k] - 0.985) <= 0.001}] bench_good_$k \
+        "got [expr {[dict exists $figs $k] ? [dict get $figs $k] : {none}}], want 0.985"
+}
+report [expr {[dict exists $figs r_trip_column_kohm] && abs([dict get $figs r_trip_column_kohm] / 100.0 - 1) <= 0.005}] \
+    bench_good_column_trip "got [expr {[dict exists $figs r_trip_column_kohm] ? [dict get $figs r_trip_column_kohm] : {none}}], want 100 within 0.5 %"
+# VREFN 0.6711 -> 0.6708 V: a 0.3 mV dip; VCLAMP 0.9604 down to 0.9580 V: 2.4 mV
+report [expr {[dict exists $figs vrefn_dip_idle_mv] && abs([dict get $figs vrefn_dip_idle_mv] - 0.3) < 1e-6
+    && abs([dict get $figs vclamp_dip_aggr_mv] - 2.4) < 1e-6}] bench_good_dips "vrefn [dict get $figs vrefn_dip_idle_mv], vclamp [dict get $figs vclamp_dip_aggr_mv]"
+
+# a 1.02 T victim that reads 1, and a 0.98 T one that reads 0
+lassign [bench wrong [string map {"CV_dout_v2 = 2e-07" "CV_dout_v2 = 1.8" "CV_dout_v5 = 1.8" "CV_dout_v5 = 0.1"} $core]] status figs
+report [expr {$status == 0 && [dict exists $figs wrong_reads] && [dict get $figs wrong_reads] == 2}] bench_two_wrong \
+    "exit $status, wrong_reads [expr {[dict exists $figs wrong_reads] ? [dict get $figs wrong_reads] : {none}}]"
+# the differential's sign swapped (-1 mV at 0.98 T, +3 mV at 1.02 T): a quarter of the way in
+# ln(R), 0.98 * (1.02 / 0.98)^0.25 = 0.98985, -1.015 %
+lassign [bench swapped [string map {"CV_diff_v1 = 0.003" "CV_diff_v1 = -0.001" "CV_diff_v2 = -0.001" "CV_diff_v2 = 0.003"} $core]] status figs
+report [expr {$status == 0 && abs([dict get $figs shift_idle_pct] + 1.015) <= 0.001}] bench_swapped_shift \
+    "got [expr {[dict exists $figs shift_idle_pct] ? [dict get $figs shift_idle_pct] : {none}}], want -1.015"
+
+expect_fail missing_figure [regsub -line {^CV_diff_v3 = .*$} $core ""] "*no figure CV_diff_v3*"
+expect_fail failed_measure [string map {"CV_dout_v4 = 2e-07" "CV_dout_v4 = -1.5e30"} $core] "*measure cv_dout_v4 failed*"
+expect_fail garbled_figure [string map {"CV_vr0_v6 = 0.6711" "CV_vr0_v6 = 0.67.11"} $core] "*no figure CV_vr0_v6*"
+expect_fail error_line "$core\nError: no such vector v(xcore.xs7.xsa_a)\n" "*ngspice error*"
+expect_fail short_transient [string map {"CV_TEND = 4.8e-06" "CV_TEND = 2.1e-06"} $core] "*did not reach*"
+expect_fail column_outside_bracket $core "*column's trip search failed*" 5e6
+expect_fail mismatch_sample $core "*nominal bench*" 100e3 1001
 
 summary
