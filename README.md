@@ -14,7 +14,9 @@ kit's stock OpenROAD flow (sky130hd, 100 MHz) and simulated as its routed netlis
 the supply bench; the column slice drawn in Magic, which every bench simulates as extracted from
 its layout; a real-number SystemVerilog model of the read path whose parameters come from block
 simulations at each corner; the sequencer's self-checking bench against that model and its reset
-test; and a datasheet (doc/datasheet.md). What is not met is listed in `signoff/pending`.
+test; a core-level verify bench (core_verify) that holds the verify trip of the whole core, 16
+extracted slices, to the column bench's within 2 % in three histories; and a datasheet
+(doc/datasheet.md). What is not met is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -126,20 +128,22 @@ doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`mak
 ## Results
 
 The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied unchanged)
-from `.ci/run` in a clean clone of commit cc3f873 on this machine, with an empty HOME, under
-`taskset -c 2-7`, on 2026-12-21 (the run of the CI table below); doc/datasheet.md's table is
-generated from the same run (`make datasheet`). Every transistor figure is from the drawn slice
-as extracted (capacitance only) in every column, with the decoder, the reference, the divider and
-the kit buffers as schematics: signoff prints "met on the schematic" because those blocks have no
-layout. "Worst" is the worst over the five corners and, where a row has samples, the 3-sigma
-bound of 30 fixed-seed mismatch samples. The sequencer's rows sit at one corner (no_corners):
-seq_bench and seq_reset are logic simulations, and seq_flow times its own slow and fast library
-corners. verify_trip_stretch is a stretch row and gates nothing (out of reach by the analysis of
-review finding R10). After the locked rows come the project's own. The same run gave
-`SIGNOFF PASS` for the drawn slice (signoff/otp_slice.toml: DRC, LVS, extraction, slice_access,
-the layout fault caught by lvs) and, for otptrim, all 31 rows met; of otptrim's three faults
-the reference-length and the logic faults were caught, and the fold fault was not, because its
-model bench stopped at ss instead of measuring (CI cost below; fixed since, design note N47).
+from `.ci/run` in a clean clone of commit dae8527 on this machine (all 8 cores), with an empty
+HOME, on 2026-12-21 (the run of the CI table below); doc/datasheet.md's table is generated from
+the same run (`make datasheet`), and records/faults.txt records its faults (`make
+faults-record`). Every transistor figure is from the drawn slice as extracted (capacitance only)
+in every column, with the decoder, the reference, the divider and the kit buffers as schematics:
+signoff prints "met on the schematic" because those blocks have no layout. "Worst" is the worst
+over the five corners and, where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch
+samples. The sequencer's rows sit at one corner (no_corners): seq_bench and seq_reset are logic
+simulations, and seq_flow times its own slow and fast library corners. verify_trip_stretch is a
+stretch row and gates nothing (out of reach by the analysis of review finding R10). After the
+locked rows come the project's own. The same run gave `SIGNOFF PASS` for the drawn slice
+(signoff/otp_slice.toml: DRC, LVS, extraction, slice_access, the layout fault caught by lvs) and
+`SIGNOFF PASS` for otptrim: all 38 rows met and its three faults caught (the reference's length
+by verify_reads_60k, the fold by model_verify_trip at every corner, 194-294 kOhm, the logic by
+seq_bench). The commits after dae8527 add docs, records and tests (the core bench run whole on a
+stand-in for ngspice, make faults-record); `make unit-test` passed on the last of them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -149,52 +153,73 @@ model bench stopped at ss instead of measuring (CI cost below; fixed since, desi
 | mixed-resistance pattern read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | normal range, word line at 50 % to latched data (DOUT) settled, 500 kOhm cell | at most 60 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic |
 | stretch: normal access of 35 ns or less | at most 35 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic (stretch) |
-| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.1139 | x | fs, 3sigma of 30 samples | 3.1139 | 5.561 | met on the schematic |
-| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.25881 | x | ss temp=125, 3sigma of 30 samples | 0.12897 | 0.25881 | met on the schematic |
-| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 62.497 | kOhm | ss, 3sigma of 30 samples | 62.497 | 146.56 | met on the schematic |
-| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 146.56 | kOhm | sf, 3sigma of 30 samples | 62.497 | 146.56 | missed on the schematic (stretch) |
-| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 153.2 | uA | tt | 153.2 | 153.2 | met on the schematic |
+| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.0661 | x | fs, 3sigma of 30 samples | 3.0661 | 5.7584 | met on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.26788 | x | ss temp=125, 3sigma of 30 samples | 0.12917 | 0.26788 | met on the schematic |
+| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 61.568 | kOhm | ss, 3sigma of 30 samples | 61.568 | 155.97 | met on the schematic |
+| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 155.97 | kOhm | sf, 3sigma of 30 samples | 61.568 | 155.97 | missed on the schematic (stretch) |
+| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 178.77 | uA | tt | 178.77 | 178.77 | met on the schematic |
 | real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 | 0.003284 | % | ff | 0.001311 | 0.003284 | met on the schematic |
 | self-checking sequencer bench against the model, ranges mixed with reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| routed sequencer, 100 MHz, setup slack at the slow corner | at least 0 | 3.623 | ns | tt | 3.623 | 3.623 | met |
-| routed sequencer, hold slack at the slow corner | at least 0 | 0.36 | ns | tt | 0.36 | 0.36 | met |
-| routed sequencer, setup slack at the fast corner | at least 0 | 4.761 | ns | tt | 4.761 | 4.761 | met |
-| routed sequencer, hold slack at the fast corner | at least 0 | 0.142 | ns | tt | 0.142 | 0.142 | met |
+| routed sequencer, 100 MHz, setup slack at the slow corner | at least 0 | 3.617 | ns | tt | 3.617 | 3.617 | met |
+| routed sequencer, hold slack at the slow corner | at least 0 | 0.497 | ns | tt | 0.497 | 0.497 | met |
+| routed sequencer, setup slack at the fast corner | at least 0 | 4.754 | ns | tt | 4.754 | 4.754 | met |
+| routed sequencer, hold slack at the fast corner | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met |
 | routed sequencer: detailed-route DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.0914 | x | ss, 3sigma of 30 samples | 3.0914 | 5.4461 | met on the schematic |
-| verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 62.435 | kOhm | ss, 3sigma of 30 samples | 62.435 | 146.38 | met on the schematic |
-| normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 16 | 1.6198 | 1.98 | met on the schematic |
-| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00043648 | V | ff temp=125 sample 18 | -6.6105e-05 | 0.00043648 | met on the schematic |
+| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.0497 | x | ss, 3sigma of 30 samples | 3.0497 | 5.6442 | met on the schematic |
+| verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 61.633 | kOhm | ss, 3sigma of 30 samples | 61.633 | 155.81 | met on the schematic |
+| normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 10 | 1.6198 | 1.9801 | met on the schematic |
+| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00042749 | V | ff temp=125 sample 11 | -6.5492e-05 | 0.00042749 | met on the schematic |
 | verify range, nominal: a 60 kOhm cell (the lowest verify trip allowed) reads 1 (DOUT) | at least 1 | 1.6201 | V | ss | 1.6201 | 1.9801 | met on the schematic |
-| verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1617e-05 | 0.00028565 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VREFN from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 136.31 | ns | sf | 136.31 | 534.62 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VCLAMP from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 444.69 | ns | sf | 444.69 | 705.09 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBT from power-up (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 545.79 | ns | ff | 545.79 | 836.12 | met on the schematic |
-| real-number model's decision time (SAE at 50 % to the latch nodes' differential at half VDD) against the transistors', 500 kOhm normal read, nominal | at most 15 | 6.017 | % | fs | 0.01061 | 6.017 | met on the schematic |
-| real-number model's decision time against the transistors', 1 GOhm normal read, nominal | at most 15 | 0.4249 | % | ss | 0.01249 | 0.4249 | met on the schematic |
-| real-number model's normal-range trip resistance against the transistors' (after a 1 GOhm read), nominal | at most 15 | 7.689 | % | sf | 3.316 | 7.689 | met on the schematic |
-| real-number model's verify-range trip resistance against the transistors' (after a 5 kOhm read), nominal | at most 15 | 5.203 | % | ss | 3.544 | 5.203 | met on the schematic |
-| real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 74.078 | kOhm | fs | 74.078 | 111.13 | met on the schematic |
+| verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1611e-05 | 0.00028565 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up, judged in current: the mirror unit's drain current within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 51.558 | ns | sf | 51.558 | 150.45 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vbt) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 432.08 | ns | sf | 432.08 | 710.45 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vclamp) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 432.08 | ns | sf | 432.08 | 710.45 | met on the schematic |
+| word line 10-90 % rise, slowest of the four selected rows, 16 cells and wire, nominal | at most 1 | 0.41417 | ns | ss | 0.24552 | 0.41417 | met on the schematic |
+| word line 90-10 % fall, slowest of the four selected rows, nominal | at most 1 | 0.2374 | ns | sf | 0.16066 | 0.2374 | met on the schematic |
+| WLEN at 50 % to the word line at 50 %, slower edge of the four reads: within one state of the read sequence, nominal | at most 10 | 0.37721 | ns | ss | 0.20334 | 0.37721 | met on the schematic |
+| lowest peak of a selected word line while WLEN is high, nominal | at least 90 | 100 | % | tt | 100 | 100 | met on the schematic |
+| highest level of any word line while it is not selected (12 rows never selected, the four others outside their reads), nominal | at most 10 | 0.18084 | % | ff | 0.051082 | 0.18084 | met on the schematic |
+| decoder supply current with WLEN low and the address static, typical corner | at most 100 | 13.255 | nA | tt | 13.255 | 13.255 | met on the schematic |
+| real-number model's decision time (SAE at 50 % to the latch nodes' differential at half VDD) against the transistors', 500 kOhm normal read, nominal | at most 15 | 5.933 | % | fs | 0.127 | 5.933 | met on the schematic |
+| real-number model's decision time against the transistors', 1 GOhm normal read, nominal | at most 15 | 0.4208 | % | ss | 0.01291 | 0.4208 | met on the schematic |
+| real-number model's normal-range trip resistance against the transistors' (after a 1 GOhm read), nominal | at most 15 | 8.115 | % | sf | 3.269 | 8.115 | met on the schematic |
+| real-number model's verify-range trip resistance against the transistors' (after a 5 kOhm read), nominal | at most 15 | 5.1 | % | ss | 3.503 | 5.1 | met on the schematic |
+| real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 74.54 | kOhm | fs | 74.54 | 111.78 | met on the schematic |
+| verify range, nominal: in the whole core, victims at 0.98 and 1.02 times the column bench's trip read 1 and 0 in each history (first read after 1 us of idle; beside 15 cells of 5 kOhm; after a word of 16 cells of 5 kOhm): the core's trip within 2 % of the column's | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
 
 Beyond the rows, from the same run and the records named:
 - Access of a 1 GOhm "0" read 31.1-32.5 ns (t_access0_ns); decision from SAE 0.25-0.56 ns at
   500 kOhm and 0.37-0.77 ns at 1 GOhm (bench model, transistors, column).
 - The normal trip, nominal, after a 1 GOhm read: 1.90-2.63 MOhm (bench model, transistors).
 - The real-number model against the transistors at every corner: access within 0.004 %, decision
-  within 6.1 %, trips within 7.7 %. model_access compares the access that the clock sets (DOUT
-  follows the output latch, which opens at E4 for every cell: the model's access is 30.6 ns for
-  every cell from 5 kOhm to 2 MOhm), so it shows the timing, not the currents; the model's
-  accuracy on the currents is carried by the decision times and the trips (the model's normal trip reads 3-8 % high: the bit line's
-  settling is modelled by one time constant). Its access and decision time against cell
-  resistance at the five corners: records/model_sweep.csv, doc/model_access.png (`make
-  model-sweep`, commit 4ecaca1, 2026-12-21).
-- The verify trip's 3-sigma spread, 62.5 kOhm (ss) to 146.6 kOhm (sf), both histories alike
-  within 0.2 kOhm; ss is the low end, with 4 % of room to 60 kOhm (R_ref 84 um, N30).
-- The read current 153.2 uA at tt with the routed sequencer (idle, clock running: 94.6 uA;
-  I(VPP) in read 7.0 uA); the d_cosim view, whose logic drew nothing, gave 93.6 uA (N48).
-- The sequencer after routing: setup slack 3.62 ns (slow) and 4.76 ns (fast), hold slack 0.36 ns
-  and 0.14 ns, 0 route violations; 131 logic cells on a 60.46 x 60.46 um die after the read spacing change (N55).
+  within 5.9 %, trips within 8.1 % (the model's normal trip reads 3-8 % high: the bit line's
+  settling is modelled by one time constant). model_access compares the access that the clock
+  sets (DOUT follows the output latch, which opens at E4 for every cell: the model's access is
+  30.6 ns for every cell from 5 kOhm to 2 MOhm), so it shows the timing, not the currents; the
+  model's accuracy on the currents is carried by the decision times and the trips. Its access
+  and decision time against cell resistance at the five corners: records/model_sweep.csv,
+  doc/model_access.png (`make model-sweep`, commit 4ecaca1, 2026-12-21, before the reference's
+  changes of N61-N64).
+- The verify trip's 3-sigma spread, 61.6 kOhm (ss) to 156.0 kOhm (sf), both histories alike
+  within 0.2 kOhm; the low end stands 3.22 sigma above 60 kOhm (ss) and the high end 3.34 sigma
+  below 160 kOhm (sf), R_ref 84.5 um (N64; doc/datasheet.md, section 5).
+- The verify trip in the core (bench core_verify, nominal): the column's trip 77.1 (fs) to
+  117.3 kOhm (sf); every victim at 0.98 and 1.02 times it read as it must at every corner, in
+  each history; the estimated shift of the core's trip from the column's -0.09 to +1.33 % (the
+  largest after a word of 5 kOhm, at ss). VREFN fell 0.24-0.29 mV from E0 to SAE in the first read
+  after an idle and 0.60-0.67 mV beside 15 cells of 5 kOhm; VCLAMP 0.28-0.42 mV and 2.56-2.88 mV.
+- The read current 178.8 uA at tt: the macro with the d_cosim sequencer 99.1 uA and the routed
+  sequencer alone 79.6 uA under the same stimulus (N58); the worst read, a verify read of the
+  all-5 kOhm word, 223.4 uA over its 10 cycles; idle with the clock running 113.4 uA; I(VPP) in
+  read 7.0 uA. The reference's stiffer VCLAMP adds about 7 uA (N62); the routed logic drew
+  61.4 uA before the read spacing change (N55) and 79.6 uA after it, on the flow's netlist at
+  NUM_CORES=8 (the cause within the logic is not analysed).
+- The warm-up slack judged in current (N56): 51.6 ns over VREFN at sf, the least, and 432 ns over
+  VCLAMP and VBT; 128 cycles kept.
+- The sequencer after routing: setup slack 3.62 ns (slow) and 4.75 ns (fast), hold slack 0.50 ns
+  and 0.15 ns, 0 route violations; 131 logic cells on a 60.46 x 60.46 um die after the read
+  spacing change (N55).
 - The trip after each history and range, nominal: doc/trip-history.md (`make trip-history`):
   the verify trip within 1 % after a "1" and after a "0", with and without a range change; the
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
@@ -272,50 +297,57 @@ doc/sequencer.md.
 
 ## CI cost
 
-`.ci/run` was measured in two clean clones of commit cc3f873, each with an empty HOME and a copy
-of shared/ beside it, started together on this machine (8 cores) on 2026-12-21: one under
-`taskset -c 2-7` (six cores), one under `taskset -c 0,1` (two cores).
+`.ci/run` was measured in a clean clone of commit dae8527 with an empty HOME and the locked limits
+it compares beside it, on this machine (all 8 cores) on 2026-12-21: 4357 s (72.6 minutes), exit
+0, SIGNOFF PASS for both configurations. Of that, the project's tests, the build (the flow
+included) and signoff/otp_slice.toml took about 6 minutes, otptrim's rows 3594 s and its faults
+388 s. The last landing's run, with bench supply in one 27-minute run that started after the
+trip samples and ended last, took 5778 s.
 
-| run | wall time | verdict |
-|---|---|---|
-| six cores (`taskset -c 2-7`) | 6152 s (103 minutes): the project's tests, the build (the flow included) and signoff/otp_slice.toml about 5 minutes, otptrim's rows 5457 s, its faults 420 s | exit 2: otp_slice SIGNOFF PASS; otptrim all 31 rows met, faults 2 of 3: the fold fault's model bench stopped at ss (its transistor normal-trip search found the faulty circuit's trip past its 20 MOhm bracket and the bench stopped), so the row gave no value there and signoff counted no catch; since, a trip outside the bracket leaves out only that trip and its error (design note N47) |
-| two cores (`taskset -c 0,1`) | over 130 minutes: stopped at 134 minutes, when it had finished the tests, the slice's configuration, 9 of the 10 whole-macro reads (the tenth under way), access, margin and leak, and 20 of the 150 trip samples; by the six-core run's bench costs the whole run needs about 229 minutes | stopped unfinished; listed in signoff/pending (ci_two_cores) |
+signoff starts a configuration's runs in the order of its rows, the locked file's rows first,
+each row's corners and samples in turn, on as many workers as the machine has cores; a run that
+several rows share starts once, where the first of them needs it. The project cannot reorder the
+locked rows, so the longest single run (bench supply, whose row read_current comes after the 150
+trip samples) was cut at its source instead: the routed sequencer is simulated alone under the
+same stimulus, side by side with the macro and its co-simulated sequencer, and the two VDD
+currents add (N58): 13.2 minutes of wall time in two ngspice runs, against 27.4 in one.
 
-Each bench's cost in the six-core run: the sum of its runs' wall times (one ngspice run a core,
-so about its CPU time), from the run folders' file times (their own, not a link's target); two-
-core minutes are half of it.
+Each bench's cost in the run: the sum of its runs' wall times from the run folders' file times
+(one ngspice run a core, so about its CPU time; bench supply: its two runs' own times); two-core
+minutes are half of it.
 
 | bench | runs | core-minutes | two-core minutes |
 |---|---|---|---|
-| read_checker | 5 | 110.6 | 55.3 |
-| read_mixed | 5 | 109.2 | 54.6 |
-| supply (routed sequencer) | 1 | 27.4 | 13.7 |
-| trip | 150 | 121.7 | 60.8 |
-| margin | 150 | 18.4 | 9.2 |
-| leak | 150 | 17.7 | 8.8 |
-| model | 5 | 17.5 | 8.8 |
-| access | 5 | 5.7 | 2.8 |
-| seq_flow | 1 | 3.3 | 1.7 |
-| seq_bench, seq_reset | 2 | 1.8 | 0.9 |
-| verify_reads | 5 | 0.5 | 0.2 |
-| all benches of signoff/otptrim.toml | 479 | 433.8 | 216.9 |
-| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | 15.1 | 7.5 |
+| read_mixed | 5 | 114.6 | 57.3 |
+| read_checker | 5 | 112.8 | 56.4 |
+| trip | 150 | 107.0 | 53.5 |
+| core_verify (new: priced at about 5 core-minutes a corner at tt before it was adopted) | 5 | 27.1 | 13.6 |
+| supply (two runs side by side) | 1 | 22.9 | 11.5 |
+| leak | 150 | 19.1 | 9.6 |
+| margin | 150 | 16.8 | 8.4 |
+| model | 5 | 15.4 | 7.7 |
+| access | 5 | 5.2 | 2.6 |
+| seq_flow | 1 | 4.5 | 2.3 |
+| seq_bench, seq_reset | 2 | 2.2 | 1.1 |
+| wldec, wldec_idle (N52) | 6 | 1.2 | 0.6 |
+| verify_reads | 5 | 0.5 | 0.3 |
+| all benches of signoff/otptrim.toml | 490 | 449.3 | 224.7 |
+| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | about 15 | about 8 |
 
 The whole-macro benches dominate: one read of 4.7 us from power-up costs 22 core-minutes on the
 extracted slices (about 16,500 time points, 1,220-1,350 s of analysis), against 764 s on the
 schematic (N38). Lumping the extraction's coupling capacitors to ground does not pay: on bench
 access at tt, 20.0 ms an iteration as extracted, 21.6 ms lumped, 13.4 ms on the schematic (N51).
-The routed sequencer costs bench supply four times its d_cosim run (N48). On six cores bench
-supply, 27 minutes in one run, started about 64 minutes into otptrim's rows and ended last.
 
 Budget on two cores (minutes) against 90, with the cut made or named for each:
 
 | item | now | cut made or named |
 |---|---|---|
-| read_checker, read_mixed (10 runs) | 109.9 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up can shrink (its slack is 136 ns at sf, so no more than 13 cycles go without one) |
-| supply (1 run) | 13.7 | named: the routed logic alone under the same stimulus, its current added to the d_cosim macro's, in one command bench (two ngspice runs, the small one cheap) |
-| trip (150 samples, two histories each) | 60.8 | made: alter, false position, histories warm-started (N32, N33) |
+| read_checker, read_mixed (10 runs) | 113.7 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up can shrink (its slack judged in current is 52 ns at sf, so no cycle goes without one) |
+| trip (150 samples, two histories each) | 53.5 | made: alter, false position, histories warm-started (N32, N33) |
+| core_verify (5 runs) | 13.6 | the idle before each victim read is the row's own (1 us); the core's reads are the cost |
+| supply (1 run, two ngspice runs) | 11.5 | made: the routed logic alone beside the d_cosim macro (N58); on two cores its two runs take both |
 | margin, leak (300 runs) | 18.0 | made: .spiceinit, a 1 ns step ceiling (N39) |
-| model (5 runs) | 8.8 | made: forced time points instead of a fine step ceiling (N42) |
-| access, verify_reads, sequencer benches, flow, tests, build, DRC, LVS, extraction, faults | about 18 | the flow runs twice (build and seq_flow), about 2.5 minutes each |
-| total | about 229 | against 90: not met (signoff/pending, ci_two_cores) |
+| model (5 runs) | 7.7 | made: forced time points instead of a fine step ceiling (N42) |
+| access, verify_reads, wldec, sequencer benches, flow, tests, build, DRC, LVS, extraction, faults | about 20 | made: the decoder bench at a ninth of its cost (N52); the flow runs twice (build and seq_flow), about 2.5 minutes each |
+| total | about 238 | against 90: not met (signoff/pending, ci_two_cores) |

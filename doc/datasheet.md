@@ -96,42 +96,60 @@ signoff tables of the run named below the table (spec/values.csv).
 | Access, word line at 50 % to DOUT settled, 500 kOhm, normal | 30.44 | 30.57 | 30.95 | ns | transistors, extracted slice in the core |
 | Access of a 1 GOhm "0" read, normal | 31.08 | 31.49 | 32.50 | ns | transistors, extracted slice in the core |
 | Decision, SAE at 50 % to the latch at vdd/2, 500 kOhm, normal | 0.254 | 0.358 | 0.561 | ns | transistors, extracted slice (column) |
-| Decision, SAE at 50 % to the latch at vdd/2, 1 GOhm, normal | 0.372 | 0.517 | 0.766 | ns | transistors, extracted slice (column) |
-| Normal trip resistance, nominal, after a 1 GOhm read | 1895.2 | 2182.3 | 2633.0 | kOhm | transistors, extracted slice (column) |
-| Verify trip resistance after a 5 kOhm read, mean -3 to +3 sigma of 30 samples | 62.50 | 93.31 | 146.6 | kOhm | transistors, extracted slice (column) |
-| Verify trip resistance after a 1 GOhm read, mean -3 to +3 sigma of 30 samples | 62.44 | 93.20 | 146.4 | kOhm | transistors, extracted slice (column) |
-| Normal margin, I_cell(500 kOhm) / (k_n I_ref), mean -3 to +3 sigma | 3.114 | 4.189 | 5.561 | x | transistors, extracted slice (column) |
-| Normal margin straight out of a long idle, mean -3 to +3 sigma | 3.091 | 4.161 | 5.446 | x | transistors, extracted slice (column) |
-| Leakage at the decision (1 GOhm selected, 15 x 5 kOhm, 125 C) / (k_n I_ref), mean -3 to +3 sigma | 0.129 | 0.189 | 0.259 | x | transistors, extracted slice (column) |
-| Bit-line clamp voltage V_BL, 500 kOhm read, every sample | 0.214 | 0.274 | 0.336 | V | transistors, extracted slice (column) |
+| Decision, SAE at 50 % to the latch at vdd/2, 1 GOhm, normal | 0.373 | 0.517 | 0.768 | ns | transistors, extracted slice (column) |
+| Normal trip resistance, nominal, after a 1 GOhm read | 1900.2 | 2182.4 | 2627.9 | kOhm | transistors, extracted slice (column) |
+| Verify trip resistance after a 5 kOhm read, the column's other cells at 5 kOhm (the window's high end), mean -3 to +3 sigma of 30 samples | 61.57 | 96.61 | 156.0 | kOhm | transistors, extracted slice (column) |
+| Verify trip resistance after a 1 GOhm read, the column's other cells unprogrammed (the window's low end), mean -3 to +3 sigma of 30 samples | 61.63 | 96.62 | 155.8 | kOhm | transistors, extracted slice (column) |
+| Verify reads in the core at 0.98 and 1.02 x the column's trip, three histories, nominal: reads wrong | 0 | 0 | 0 | reads | transistors, extracted slices in the core |
+| Verify trip in the core against the column's, largest shift of three histories (estimate), nominal | 0.192 | 0.883 | 1.331 | % | transistors, extracted slices in the core |
+| Normal margin, I_cell(500 kOhm) / (k_n I_ref), mean -3 to +3 sigma | 3.066 | 4.262 | 5.758 | x | transistors, extracted slice (column) |
+| Normal margin straight out of a long idle, mean -3 to +3 sigma | 3.050 | 4.235 | 5.644 | x | transistors, extracted slice (column) |
+| Leakage at the decision (1 GOhm selected, 15 x 5 kOhm, 125 C) / (k_n I_ref), mean -3 to +3 sigma | 0.129 | 0.193 | 0.268 | x | transistors, extracted slice (column) |
+| Bit-line clamp voltage V_BL, 500 kOhm read, every sample | 0.216 | 0.274 | 0.342 | V | transistors, extracted slice (column) |
 | Checkerboard, 16 words in each range: bits wrong | 0 | 0 | 0 | bits | transistors, whole macro |
 | Mixed pattern, 16 words in each range: bits wrong | 0 | 0 | 0 | bits | transistors, whole macro |
-| Read current, 10 MHz back to back, 1.8 V, 27 C (tt only) | 153.2 | 153.2 | 153.2 | uA | transistors, whole macro with the routed sequencer |
-| Idle current, clock running (tt only) | 94.56 | 94.56 | 94.56 | uA | transistors, whole macro with the routed sequencer |
-| I(VPP) in read (tt only) | 6.997 | 6.997 | 6.997 | uA | transistors, whole macro |
-| Warm-up slack over VREFN's settling from power-up | 136.3 | 347.3 | 534.6 | ns | transistors, whole macro |
-| Warm-up slack over VCLAMP's settling from power-up | 444.7 | 576.6 | 705.1 | ns | transistors, whole macro |
-| Warm-up slack over VBT's settling from power-up | 545.8 | 707.3 | 836.1 | ns | transistors, whole macro |
+| Read current, 10 MHz back to back, 1.8 V, 27 C (tt only) | 178.8 | 178.8 | 178.8 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
+| Idle current, clock running (tt only) | 113.4 | 113.4 | 113.4 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
+| I(VPP) in read (tt only) | 6.998 | 6.998 | 6.998 | uA | transistors, whole macro |
+| Warm-up slack over VREFN's settling from power-up (mirror current within 1 %) | 51.56 | 106.5 | 150.5 | ns | transistors, whole macro |
+| Warm-up slack over VCLAMP's and VBT's settling from power-up (replica current within 1 %) | 432.1 | 600.1 | 710.5 | ns | transistors, whole macro |
 | Model against transistors: access | 1.31e-03 | 1.63e-03 | 3.28e-03 | % | real-number model |
-| Model against transistors: decision, 500 kOhm | 0.011 | 0.011 | 6.017 | % | real-number model |
-| Model against transistors: decision, 1 GOhm | 0.012 | 0.089 | 0.425 | % | real-number model |
-| Model against transistors: normal trip | 3.316 | 4.406 | 7.689 | % | real-number model |
-| Model against transistors: verify trip | 3.544 | 4.057 | 5.203 | % | real-number model |
-| Model's verify trip, nominal | 74.08 | 90.45 | 111.1 | kOhm | real-number model |
-| Sequencer setup slack, slow corner (ss 100 C 1.60 V), 100 MHz, 5 % derate | 3.623 | 3.623 | 3.623 | ns | routed sequencer, OpenSTA |
-| Sequencer hold slack, slow corner | 0.360 | 0.360 | 0.360 | ns | routed sequencer, OpenSTA |
-| Sequencer setup slack, fast corner (ff -40 C 1.95 V) | 4.761 | 4.761 | 4.761 | ns | routed sequencer, OpenSTA |
-| Sequencer hold slack, fast corner | 0.142 | 0.142 | 0.142 | ns | routed sequencer, OpenSTA |
+| Model against transistors: decision, 500 kOhm | 0.127 | 0.127 | 5.933 | % | real-number model |
+| Model against transistors: decision, 1 GOhm | 0.013 | 0.088 | 0.421 | % | real-number model |
+| Model against transistors: normal trip | 3.269 | 4.547 | 8.115 | % | real-number model |
+| Model against transistors: verify trip | 3.503 | 3.952 | 5.100 | % | real-number model |
+| Model's verify trip, nominal | 74.54 | 90.98 | 111.8 | kOhm | real-number model |
+| Sequencer setup slack, slow corner (ss 100 C 1.60 V), 100 MHz, 5 % derate | 3.617 | 3.617 | 3.617 | ns | routed sequencer, OpenSTA |
+| Sequencer hold slack, slow corner | 0.497 | 0.497 | 0.497 | ns | routed sequencer, OpenSTA |
+| Sequencer setup slack, fast corner (ff -40 C 1.95 V) | 4.754 | 4.754 | 4.754 | ns | routed sequencer, OpenSTA |
+| Sequencer hold slack, fast corner | 0.145 | 0.145 | 0.145 | ns | routed sequencer, OpenSTA |
+| Word line rise, 10-90 % | 0.246 | 0.300 | 0.414 | ns | transistors, decoder |
+| Unselected word lines' largest glitch | 0.051 | 0.068 | 0.181 | % | transistors, decoder |
 
-From the run of commit cc3f873 (.ci/run in a clean clone, empty HOME, taskset -c 2-7, 2026-12-21).
+From the run of commit dae8527 (.ci/run in a clean clone, empty HOME, all 8 cores, 2026-12-21).
 <!-- END table -->
+
+The verify window's two ends, from the same run's 30 samples (records/datasheet/verify_trip_samples.csv;
+mean and sample sigma worked from that file): the low end is at ss, mean 82.95 kOhm, sigma
+7.13 kOhm (8.6 %), 3.22 sigma above 60 kOhm (after a "0", beside unprogrammed cells: 3.23
+sigma); the high end is at sf, mean 120.35 kOhm, sigma 11.87 kOhm (9.9 %), 3.34 sigma below
+160 kOhm (after a "1", beside 15 cells of 5 kOhm). No other corner comes closer than 4.2 sigma to
+either limit. Thirty samples fix sigma only to about +/-25 % (95 %), so these distances are
+estimates of the same precision.
+
+The read current by read, from the same run (records/datasheet/read_current.csv, each read's
+10 cycles averaged): the largest is a verify read of word 15 (16 cells of 5 kOhm), 223.4 uA in
+the schedule's first pass and 190.7 uA in its second; the normal reads of word 15 take 177.5
+and 181.5 uA, and the reads of word 0 (16 cells of 1 GOhm) 160.8-168.3 uA. The row's 178.8 uA is
+their mean over the eight reads.
 
 ## 6. Curves
 
 Each plot is made by a committed generator from a named run; the run is printed on the plot.
 
 **Access and decision time against cell resistance** (doc/model_access.png, `make model-sweep`,
-tools/model_sweep.tcl and tools/model_access.gp; record records/model_sweep.csv). Lines: the
+tools/model_sweep.tcl and tools/model_access.gp; record records/model_sweep.csv, made before
+the reference's changes of design notes N61-N64). Lines: the
 real-number model at the five corners, with its parameters from bench model's block simulations
 at each corner (extracted slice). Points: the transistors (extracted slice, column fixture) at
 tt. Access (word line at 50 % to DOUT settled) is set by the clock: the output latch opens at E4,
@@ -146,16 +164,17 @@ specified cell value is, decides later.
 **Verify trip over corners and mismatch** (doc/verify_trip.png, `make datasheet`,
 tools/plots/verify_trip.gp; record records/datasheet/verify_trip_samples.csv). The trip
 resistance of each of the 30 mismatch samples at each corner, after a "1" read and after a "0"
-read (bench trip, extracted slice), against the limits 60 and 160 kOhm and the stretch window
-80-125 kOhm.
+read (bench trip, extracted slice; after the "1" the column's other cells are at 5 kOhm, after
+the "0" unprogrammed), against the limits 60 and 160 kOhm and the stretch window 80-125 kOhm.
 
 ![verify trip](verify_trip.png)
 
 **Read current** (doc/read_current.png, `make datasheet`, tools/plots/read_current.gp; record
 records/datasheet/read_current.csv). VDD current of bench supply at tt, averaged over each 10 ns
 clock cycle, through its 8 reads at 10 MHz (word 15, all 5 kOhm, and word 0, all 1 GOhm, each in
-both ranges, twice): the whole macro as transistors, the sequencer as its routed netlist of kit
-cells (no wire capacitance).
+both ranges, twice): the sum of bench supply's two runs, the whole macro as transistors with the
+co-simulated sequencer and the sequencer's routed netlist of kit cells alone under the same
+stimulus (N58; no wire capacitance inside the routed netlist).
 
 ![read current](read_current.png)
 
@@ -205,11 +224,18 @@ change, design note N55; 0 route violations in bench seq_flow).
 
 - Reading only: programming (the oxide's breakdown) is not part of this macro; the benches
   write the pattern as oxide resistors.
-- The verify trip holds 60-160 kOhm at 3 sigma; the stretch window 80-125 kOhm is missed, out of
+- The verify trip holds 60-160 kOhm at 3 sigma in the column bench, and the core reads as the
+  column within 2 % (bench core_verify, nominal); the stretch window 80-125 kOhm is missed, out of
   reach for an untrimmed poly reference (design review R10).
 - The normal trip moves up to 8 % with the column's previous read (1.9-2.7 MOhm nominal, design
   note N40); every 500 kOhm cell reads 1 and every 1 GOhm cell reads 0 in both histories.
-- The routed sequencer's netlist carries no wire capacitance, so the read current's logic share
-  is a little low. The decoder, reference and divider are schematics with estimated wire loads.
+- The read current is the sum of two runs under one stimulus: the macro with the co-simulated
+  sequencer, and the routed sequencer alone driving the buffers' inputs with a 5 fF wire estimate
+  on each output (design note N58; at tt the split gave 155.0 uA where one whole run gave
+  153.2 uA, on the circuit before the reference's changes). The routed netlist carries no wire
+  capacitance of its own.
+- At a crossing of the ranges that the five corners do not take (fs, 125 C, 1.98 V, res and cap
+  high) one mismatch sample of 30 read a 1 GOhm cell as 1 after a 5 kOhm read (design note N53,
+  on the circuit before the reference's changes); the fix is named, not made. The decoder, reference and divider are schematics with estimated wire loads.
 - Noise is not analysed: ngspice's devices are silent in transient.
 - The model is nominal: it carries no mismatch.

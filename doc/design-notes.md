@@ -502,3 +502,11 @@ falls on which device, so the same seeds give another set of 30, and the 3-sigma
 samples move by several per cent between sets. R_ref is 84.5 um, which puts about 2.5 % of room
 on each end of that set (`signoff sim signoff/otptrim.toml trip --corner ss --samples 30`, and
 sf).
+
+**N65. The read current rose from 153.2 to 178.8 uA.** In the run of dae8527 bench supply gave
+99.1 uA for the macro (93.6 in N48's d_cosim run: the stiffer VCLAMP of N62 adds its 7 uA of
+bias, less a little elsewhere) and 79.6 uA for the routed sequencer alone, which the split of
+N58 had measured at 61.4 uA before the read spacing change of N55 (131 logic cells against 128;
+the flow at NUM_CORES=8). Which of the logic's cells draws the rest was not analysed. The row's
+limit is 400 uA; the datasheet names the worst read, 223.4 uA (a verify read of the all-5 kOhm
+word).
