@@ -110,7 +110,7 @@ more than the bench named was built to show.
    * - R24
      - what the project feeds the sign-off command
      - (a) The decoder bench is a bench of signoff/otptrim.toml with its rows (wldec_rise, wldec_fall, wldec_delay, wldec_selected, wldec_unselected at every corner, wldec_idle at tt; N52), and mk/wldec.mk keeps no corners and no judge; `make crossings` runs records/crossings.toml (the locked limits and the project's configuration with nine crossing corners added) and reads signoff's own table (tools/crossings.tcl judges nothing). (b) The review table and the design notes cite no file outside the project. (c) tests/access/rc_ladder.sp: steps through RC sections in ngspice, delays worked by hand, in make unit-test. (d) tests/model: bench model run whole on a stand-in for ngspice, a trip outside its bracket leaving out only that trip; the faults' catch is recorded from the final run (records/faults.txt). (e) README and datasheet say that model_access compares the clock-set access and that the decision times and trips carry the model's accuracy. (f) signoff/pending row ci_aim_30min. (g) the datasheet names the worst read's current beside read_current.
-     - built; (d)'s record and (g) from the final run
+     - built
    * - C1
      - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
      - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.
