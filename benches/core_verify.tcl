@@ -270,7 +270,7 @@ foreach {tag c exp hist} $victims {
 puts [join $lines \n]
 puts [format "r_trip_column_kohm = %.3f" $tcol]
 puts "wrong_reads = $wrong"
-set worst 0
+set shifts {}
 foreach {hist lo hi} {idle v1 v2 aggr v3 v4 after5k v5 v6} {
     if {[catch {
         set rc [coreshift::crossing $rlo [dict get $got CV_diff_$lo] $rhi [dict get $got CV_diff_$hi]]
@@ -279,7 +279,10 @@ foreach {hist lo hi} {idle v1 v2 aggr v3 v4 after5k v5 v6} {
         fail $msg
     }
     puts [format "shift_%s_pct = %.3f" $hist $s]
-    if {abs($s) > abs($worst)} { set worst $s }
+    lappend shifts $s
+}
+if {[catch {coreshift::worst $shifts} worst]} {
+    fail $worst
 }
 puts [format "shift_worst_pct = %.3f" $worst]
 foreach hist {idle aggr after5k} {

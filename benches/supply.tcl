@@ -214,8 +214,12 @@ if {[catch {exec tclsh [file join $root tools pattern.tcl] check [file join $roo
         -tfirst $tfirst -tck $tck -vdd $vdd 2>@1} check]} {
     fail "the pattern check failed: $check"
 }
-if {![regexp -line {^errors = \d+$} $check] || ![regexp -line {^reads = 8$} $check]} {
+if {![regexp -line {^errors = (\d+)$} $check -> nerr] || ![regexp -line {^reads = 8$} $check]} {
     fail "the pattern check printed no error count or not 8 reads: $check"
+}
+set bad [regexp -all -inline -line {^# read .* ERR.*$} $check]
+if {$nerr != 0 || [llength $bad]} {
+    fail "the macro read wrong, $nerr wrong bits in [llength $bad] of 8 reads: [join $bad { | }]"
 }
 if {[catch {supplysum::merge [file join $mdir supply_ivdd.txt] [file join $ldir supply_ivdd.txt] \
         [file join $dir supply_ivdd.txt]} npts]} {

@@ -41,6 +41,22 @@ proc coreshift::shift {rcore rcol} {
     return [expr {100.0 * ($rcore / $rcol - 1.0)}]
 }
 
+# The worst of a list of shifts: the one of largest magnitude, with its sign; of equal
+# magnitudes, the first.
+proc coreshift::worst {shifts} {
+    if {![llength $shifts]} {
+        error "coreshift: no shift to pick the worst of"
+    }
+    set w ""
+    foreach s $shifts {
+        set s [number shift $s]
+        if {$w eq "" || abs($s) > abs($w)} {
+            set w $s
+        }
+    }
+    return $w
+}
+
 # The read a DOUT voltage gives against half of vdd: 1 or 0.
 proc coreshift::reads {v vdd} {
     set v [number DOUT $v]

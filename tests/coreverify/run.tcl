@@ -49,7 +49,19 @@ expect_value "shift down" {coreshift::shift 100e3 102e3} [expr {100.0 * (100.0 /
 # reads
 expect_value "reads 1 above half vdd" {coreshift::reads 1.62 1.62} 1 0
 expect_value "reads 0 below half vdd" {coreshift::reads 0.79 1.62} 0 0
+# worst: the largest magnitude with its sign, first or last in the list (the least, 0.5, or the
+# signed greatest, 0.8, or the magnitude without its sign, 1.2, are wrong)
+expect_value "worst, negative and first" {coreshift::worst {-1.2 0.8 0.5}} -1.2 0
+expect_value "worst, negative and last" {coreshift::worst {0.5 0.8 -1.2}} -1.2 0
+# a positive worst beside a negative shift (the signed least, -0.8, is wrong), both orders
+expect_value "worst, positive and first" {coreshift::worst {1.2 -0.8 0.5}} 1.2 0
+expect_value "worst, positive and last" {coreshift::worst {0.5 -0.8 1.2}} 1.2 0
+# equal magnitudes: the first
+expect_value "worst, a tie keeps the first" {coreshift::worst {0.3 -0.7 0.7}} -0.7 0
 # refused
+expect_error "worst, no shift" {coreshift::worst {}} "*no shift*"
+expect_error "worst, garbled" {coreshift::worst {0.5 abc -1.2}} "*not a finite number*"
+expect_error "worst, nan" {coreshift::worst {0.5 nan}} "*not a finite number*"
 expect_error "crossing, same resistance" {coreshift::crossing 1e5 1e-3 1e5 -1e-3} "*same resistance*"
 expect_error "crossing, no slope" {coreshift::crossing 9e4 1e-3 1.1e5 1e-3} "*no crossing*"
 expect_error "crossing, negative resistance" {coreshift::crossing -9e4 1e-3 1.1e5 -1e-3} "*positive*"
@@ -108,6 +120,8 @@ foreach h {idle aggr after5k} {
 }
 report [expr {[dict exists $figs r_trip_column_kohm] && abs([dict get $figs r_trip_column_kohm] / 100.0 - 1) <= 0.005}] \
     bench_good_column_trip "got [expr {[dict exists $figs r_trip_column_kohm] ? [dict get $figs r_trip_column_kohm] : {none}}], want 100 within 0.5 %"
+report [expr {[dict exists $figs shift_worst_pct] && abs([dict get $figs shift_worst_pct] - 0.985) <= 0.001}] \
+    bench_good_shift_worst_pct "got [expr {[dict exists $figs shift_worst_pct] ? [dict get $figs shift_worst_pct] : {none}}], want 0.985"
 # VREFN 0.6711 -> 0.6708 V: a 0.3 mV dip; VCLAMP 0.9604 down to 0.9580 V: 2.4 mV
 report [expr {[dict exists $figs vrefn_dip_idle_mv] && abs([dict get $figs vrefn_dip_idle_mv] - 0.3) < 1e-6
     && abs([dict get $figs vclamp_dip_aggr_mv] - 2.4) < 1e-6}] bench_good_dips "vrefn [dict get $figs vrefn_dip_idle_mv], vclamp [dict get $figs vclamp_dip_aggr_mv]"
@@ -121,6 +135,34 @@ report [expr {$status == 0 && [dict exists $figs wrong_reads] && [dict get $figs
 lassign [bench swapped [string map {"CV_diff_v1 = 0.003" "CV_diff_v1 = -0.001" "CV_diff_v2 = -0.001" "CV_diff_v2 = 0.003"} $core]] status figs
 report [expr {$status == 0 && abs([dict get $figs shift_idle_pct] + 1.015) <= 0.001}] bench_swapped_shift \
     "got [expr {[dict exists $figs shift_idle_pct] ? [dict get $figs shift_idle_pct] : {none}}], want -1.015"
+
+# Three unequal shifts, the largest negative: +3/-1 mV gives +0.985 %, +1/-1 mV
+# 0.98 * (1.02 / 0.98)^0.5 - 1 = -0.020 %, -1/+3 mV -1.015 %; the worst, -1.015 %, last (after5k)
+# and then first (idle). The least (-0.020) or the signed greatest (+0.985) is wrong.
+set worst_cases {
+    last  {idle {0.003 -0.001 0.985} aggr {0.001 -0.001 -0.020} after5k {-0.001 0.003 -1.015}}
+    first {idle {-0.001 0.003 -1.015} aggr {0.001 -0.001 -0.020} after5k {0.003 -0.001 0.985}}
+}
+foreach {order diffs} $worst_cases {
+    set map {}
+    set want [dict create worst -1.015]
+    foreach {hist lo hi} {idle v1 v2 aggr v3 v4 after5k v5 v6} {
+        lassign [dict get $diffs $hist] dlo dhi s
+        lappend map "CV_diff_$lo = 0.003" "CV_diff_$lo = $dlo" "CV_diff_$hi = -0.001" "CV_diff_$hi = $dhi"
+        dict set want $hist $s
+    }
+    lassign [bench worst_$order [string map $map $core]] status figs out err
+    set ok [expr {$status == 0}]
+    set got {}
+    dict for {hist w} $want {
+        set k shift_${hist}_pct
+        if {![dict exists $figs $k] || abs([dict get $figs $k] - $w) > 0.0005} {
+            set ok 0
+        }
+        lappend got "$k [expr {[dict exists $figs $k] ? [dict get $figs $k] : {none}}] (want $w)"
+    }
+    report $ok bench_worst_$order "exit $status: [join $got {, }]"
+}
 
 expect_fail missing_figure [regsub -line {^CV_diff_v3 = .*$} $core ""] "*no figure CV_diff_v3*"
 expect_fail failed_measure [string map {"CV_dout_v4 = 2e-07" "CV_dout_v4 = -1.5e30"} $core] "*measure cv_dout_v4 failed*"

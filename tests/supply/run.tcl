@@ -161,6 +161,30 @@ expect_error checklog_twice {supplysum::checklog macro $cases/supply_log_twice.t
 expect_error checklog_nolog {supplysum::checklog macro $cases/supply_none.txt 0 $names 2.3e-6} {no log}
 
 # ---- the bench with a stand-in ngspice (tests/supply/ngspice_stub.tcl) ----
+# The bench runs in a tree of its own under WORK: links to the project's sources that it reads,
+# and one-line stand-ins for the built files that it checks and names in the decks (the
+# stand-in ngspice reads none of them; the routed netlist is made by the flow). A tree's bench
+# is a link, so that the bench takes the tree as its root.
+set built {build/rtl/otp_seq.vvp build/netlist/otp_seq_routed.spice build/cases/mixed_rox.sp
+           build/cases/supply_stim.sp}
+proc mktree {tree} {
+    global root built
+    file delete -force $tree
+    foreach p {benches/supply.tcl benches/supply.sp benches/supply_logic.sp benches/macro.inc
+               tests/cases/mixed.pat tests/cases/supply.sched spice tools} {
+        file mkdir [file dirname [file join $tree $p]]
+        file link -symbolic [file join $tree $p] [file join $root $p]
+    }
+    foreach p $built {
+        file mkdir [file dirname [file join $tree $p]]
+        set f [open [file join $tree $p] w]
+        puts $f "* stand-in for $p in bench supply's tests"
+        close $f
+    }
+}
+set tree [file join $work tree]
+mktree $tree
+
 set bin [file join $work bin]
 file mkdir $bin
 set f [open [file join $bin ngspice] w]
@@ -172,26 +196,80 @@ set f [open $hdr w]
 puts $f "* stand-in header"
 close $f
 
-# Runs the bench with the stand-in in the given mode; returns {status stdout stderr}.
-proc bench {mode {envs {}}} {
-    global work bin hdr
+# Runs the bench of the tree with the stand-in in the given mode; returns {status stdout stderr}.
+proc bench {mode {envs {}} {tr ""}} {
+    global work bin hdr tree
+    if {$tr eq ""} {
+        set tr $tree
+    }
     set dir [file join $work run_$mode]
     file delete -force $dir
     file mkdir $dir
     set vars [dict merge [dict create PATH "$bin:$::env(PATH)" SUPPLY_STUB $mode SIGNOFF_DIR $dir \
         SIGNOFF_HEADER $hdr SIGNOFF_NETLIST $hdr SIGNOFF_VDD 1.8] $envs]
     with_env $vars {
-        set r [run_tool $work benches/supply.tcl]
+        set r [run_tool $work [file join $tr benches supply.tcl]]
     }
     return $r
 }
 
 # Must exit 1 with the reason on stderr and print no figure.
-proc expect_bench_fails {name mode pattern {envs {}}} {
-    lassign [bench $mode $envs] status out err
+proc expect_bench_fails {name mode pattern {envs {}} {tr ""}} {
+    lassign [bench $mode $envs $tr] status out err
     set ok [expr {$status == 1 && ![regexp -line {^[a-z_]+ = } $out] && [regexp -- $pattern $err]}]
     report $ok $name "status $status, stderr '$err'"
 }
+
+# Both runs well and every read right (mode reads). Run 1's log (tests/cases/supply_log_ok.txt):
+# ivdd -93.6 uA, ivdd_idle -42.8 uA, ivpp -2.1 uA; run 2's (supply_log_logic.txt): ivdd
+# -12.5 uA, ivdd_idle -7.5 uA. Printed drawn from the supply: read 93.6 + 12.5 = 106.1 uA (run 1
+# alone 93.6, a sign slip in one run 81.1, twice run 1 187.2), idle 42.8 + 7.5 = 50.3 uA, VPP
+# 2.1 uA. The routed lines follow 0.5 ns late: 13 lines of two edges each.
+lassign [bench reads] status out err
+set figs [dict create]
+foreach l [split $out \n] {
+    if {[regexp {^([a-z_]+) = (\S+)$} $l -> k v]} {
+        dict set figs $k $v
+    }
+}
+set want {i_read_macro_ua 93.6 i_read_logic_ua 12.5 i_read_ua 106.1 i_idle_macro_ua 42.8
+          i_idle_logic_ua 7.5 i_idle_ua 50.3 i_vpp_ua 2.1 seq_edges 26 seq_edge_skew_ns 0.5
+          errors 0 reads 8}
+set ok [expr {$status == 0}]
+set got {}
+dict for {k w} $want {
+    if {![dict exists $figs $k] || ![near [dict get $figs $k] $w 1e-6]} {
+        set ok 0
+    }
+    lappend got "$k [expr {[dict exists $figs $k] ? [dict get $figs $k] : {none}}] (want $w)"
+}
+report [expr {$ok && [dict size $figs] == [dict size $want]}] bench_sums \
+    "status $status, [dict size $figs] figures: [join $got {, }]; stderr '$err'"
+# The summed I(VDD) on the union of the runs' points: run 1 -42.8 uA to 1485 ns, -93.6 uA from
+# 1490 ns; run 2 -7.5 uA to 1480 ns, -12.5 uA from 1490 ns (-10 uA at 1485 ns).
+set sumfile [file join $work run_reads supply_ivdd.txt]
+set want {0 -50.3 1480e-9 -50.3 1485e-9 -52.8 1490e-9 -106.1 2300e-9 -106.1}
+set ok [file isfile $sumfile]
+set rows {}
+if {$ok} {
+    set rows [lmap l [split [string trim [readtext $sumfile]] \n] {regexp -all -inline {\S+} $l}]
+    set ok [expr {[llength $rows] == [llength $want] / 2}]
+    foreach r $rows {t w} $want {
+        if {[llength $r] != 2 || ![near [lindex $r 0] $t 1e-15] || ![near [expr {[lindex $r 1] * 1e6}] $w 1e-6]} {
+            set ok 0
+        }
+    }
+}
+report $ok bench_sum_wave "[llength $rows] points: [join $rows {; }]"
+
+# Read 2 (word 15, verify) gives 0xFFF7 and read 5 (word 0, normal) 0x8000: no figure.
+expect_bench_fails bench_wrong_reads wrong \
+    {read wrong, 2 wrong bits in 2 of 8 reads: # read 2 word 15 range V read 0xFFF7 expected 0xFFFF ERR\(1 bits\) \| # read 5 word 0 range N read 0x8000 expected 0x0000 ERR\(1 bits\)$}
+# A built file missing from the tree.
+set tree2 [file join $work tree_missing]
+mktree $tree2
+file delete [file join $tree2 build netlist otp_seq_routed.spice]
+expect_bench_fails bench_missing_built reads {file not found or not readable: .*/build/netlist/otp_seq_routed.spice} {} $tree2
 
 expect_bench_fails bench_macro_fails macro_fails {macro: ngspice exited with status 1}
 expect_bench_fails bench_logic_nofigure logic_nofigure {logic: figure ivdd_idle not printed}

@@ -466,7 +466,8 @@ Printed: r_trip_column_kohm; wrong_reads, the victims whose DOUT (E6 + 5 ns, aga
 vdd) is not what they must read, of six; shift_idle_pct, shift_aggr_pct, shift_after5k_pct and
 shift_worst_pct, where the latch differential B - A 0.5 ns after SAE's rise at half vdd crosses
 zero on a straight line in ln(R) through the history's two reads (tools/coreshift.tcl), against
-T: an estimate, the reads are the verdict; vrefn_dip_*_mv (VREFN at E0 less VREFN at E3) and
+T: an estimate, the reads are the verdict; the worst is the history's shift of largest
+magnitude, with its sign (coreshift::worst); vrefn_dip_*_mv (VREFN at E0 less VREFN at E3) and
 vclamp_dip_*_mv (VCLAMP at E0 less its lowest value up to E3) of the history's "1" read.
 A line a victim, "# v1: ...", gives its figures.
 
@@ -481,9 +482,21 @@ no finite number.
 `coreshift::crossing R1 D1 R2 D2`: the resistance where a differential D, positive towards a
 "1", crosses zero on a straight line in ln(R) through the two points, in either order, extended
 beyond them where both lie on one side. `coreshift::shift RCORE RCOL`: 100 (RCORE / RCOL - 1).
-`coreshift::reads V VDD`: 1 above half of VDD, else 0. Each refuses a value that is not a finite
-number, a resistance or VDD not above zero, two points at one resistance and two equal
-differentials. Tests: tests/coreverify/run.tcl (`make test-coreverify`).
+`coreshift::reads V VDD`: 1 above half of VDD, else 0. `coreshift::worst SHIFTS`: the shift of
+largest magnitude in the list, with its sign; of equal magnitudes, the first. Each refuses a
+value that is not a finite number, a resistance or VDD not above zero, two points at one
+resistance, two equal differentials and an empty list of shifts. Tests: tests/coreverify/run.tcl
+(`make test-coreverify`): the crossing of +3 mV at 90 kOhm and -1 mV at 110 kOhm (104.72 kOhm,
+in both orders), the geometric mean of equal magnitudes, a line extended beyond both points;
+shifts of +2 % and -1.96 %; the worst of -1.2, 0.8 and 0.5 with -1.2 first and last (the least
+or the signed greatest is wrong), of 1.2, -0.8 and 0.5 in both orders (the signed least is
+wrong), and of a tie; each refusal. Then the bench run whole with a stand-in ngspice
+(tests/coreverify/fake_ngspice.tcl) on a core log (tests/cases/coreverify_core.txt): equal
+shifts of +0.985 %; two wrong reads counted; the differentials' signs swapped (-1.015 %); three
+unequal shifts (+0.985, -0.020 and -1.015 %), the largest negative, in the last history and then
+in the first, whose printed worst must be -1.015 %; and a figure missing, garbled or at its
+sentinel, an error line, a short transient, a column search that fails and a mismatch sample,
+each of which must stop it.
 
 ## seq_run (benches/seq_run.tcl)
 
@@ -763,7 +776,8 @@ a sentinel. Then, in this order:
   period) of run 1's, or the sum would add the current of other logic activity than the
   macro's (CSEL stays high through these reads, in both);
 - the words read: tools/pattern.tcl check of tests/cases/mixed.pat and supply.sched on run 1's
-  VALID and DOUT (-tfirst 1490n -tck 10n), which must print "errors = N" and "reads = 8";
+  VALID and DOUT (-tfirst 1490n -tck 10n), which must print "errors = N" and "reads = 8", with
+  N 0 and no read marked ERR: a macro that reads wrong has no read current;
 - SIGNOFF_DIR/supply_ivdd.txt: the two runs' I(VDD) added on the union of their time points
   (for make datasheet).
 
@@ -780,10 +794,25 @@ and each line's edge count and the routed edges' delay after the d_cosim ones (o
 Currents are in uA, drawn from the supply (positive). Any doubt is an exit 1 with the reason on
 stderr and no figure: a missing variable or file, an ngspice that does not start, exits
 non-zero or logs an error line, a measure missing, garbled or left at its sentinel, a transient
-short of its end, outputs that do not follow, a pattern check that fails or prints no count.
-Exit 2 for a wrong command line. Tests: tests/supply/run.tcl (`make test-supply`), with a
-stand-in ngspice (tests/supply/ngspice_stub.tcl) that fails run 1, leaves a figure out or logs
-an error in run 2, or slips SAE by a clock period.
+short of its end, outputs that do not follow, a pattern check that fails or prints no count,
+and any wrong read ("the macro read wrong, N wrong bits in K of 8 reads: " and the pattern
+check's lines of those reads). Exit 2 for a wrong command line.
+
+Tests: tests/supply/run.tcl (`make test-supply`), with a stand-in ngspice
+(tests/supply/ngspice_stub.tcl). The bench runs in a tree of its own under the test's folder:
+links to the sources that it reads, and one-line stand-ins for the four built files that it
+checks (build/rtl/otp_seq.vvp, build/netlist/otp_seq_routed.spice, build/cases/mixed_rox.sp,
+build/cases/supply_stim.sp), which the stand-in does not read; so the tests need no build and no
+flow. With unequal currents in the two runs (run 1's log tests/cases/supply_log_ok.txt: 93.6 uA
+in reads, 42.8 uA idle, 2.1 uA from VPP; run 2's supply_log_logic.txt: 12.5 and 7.5 uA) and all
+8 reads right, every printed figure must be its hand-worked value within 1e-6 uA: i_read_ua
+106.1 and i_idle_ua 50.3 (which a run left out, a sign or the runs swapped, or a factor of 2
+would each miss), each run's own, i_vpp_ua, 26 edges 0.5 ns late, errors 0 and 8 reads; and the summed
+I(VDD) of tests/cases/supply_ivdd_macro.txt and supply_ivdd_logic.txt must be -50.3, -50.3,
+-52.8, -106.1 and -106.1 uA at 0, 1480, 1485, 1490 and 2300 ns. Each of these must exit 1 with
+no figure: two wrong reads (read 2 gives 0xFFF7, read 5 0x8000), both named; a built file
+missing; run 1 failing; run 2 leaving a figure out or logging an error; SAE slipped by a clock
+period; no waves for the pattern check; a variable unset.
 
 ## supplysum (tools/supplysum.tcl)
 
