@@ -44,11 +44,20 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 test: build unit-test
 	$(MAKE) --no-print-directory signoff-run
 
+# otptrim's runs are the longest, so they start once the slice's checks have passed, on all cores
+# but one; signoff/otp_decision.toml runs beside them on that one (its log is printed when it ends).
 signoff-run: build
 	@set -e; for c in signoff/*.toml; do \
-	  case $$c in *.limits.toml) continue;; esac; \
+	  case $$c in *.limits.toml|signoff/otptrim.toml|signoff/otp_decision.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
 	done
+	@n=$$(nproc); j=$$(( n > 1 ? n - 1 : 1 )); mkdir -p $(BUILD); \
+	echo "== signoff run signoff/otptrim.toml -j $$j, beside signoff run signoff/otp_decision.toml -j 1"; \
+	signoff run signoff/otp_decision.toml -j 1 > $(BUILD)/signoff-otp_decision.log 2>&1 & side=$$!; \
+	rc=0; signoff run signoff/otptrim.toml -j $$j || rc=$$?; \
+	rc2=0; wait $$side || rc2=$$?; \
+	echo "== signoff run signoff/otp_decision.toml -j 1 (exit $$rc2)"; cat $(BUILD)/signoff-otp_decision.log; \
+	[ $$rc -eq 0 ] && [ $$rc2 -eq 0 ]
 	@echo "== signoff/pending"; cat signoff/pending
 
 # The main job: both patterns read by the whole macro at 27 C, every word against the expected

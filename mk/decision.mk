@@ -1,0 +1,19 @@
+# Bench decision's measurement (tools/decision.tcl) and the bench run whole on a stand-in for
+# ngspice: `make test-decision` runs their tests.
+.PHONY: test-decision
+test-decision:
+	tclsh tests/decision/run.tcl $(BUILD)/tests/decision
+
+unit-test: test-decision
+
+# The decision's worst corner, a record outside CI: bench decision at the thirteen corners of
+# records/decision_sweep.toml (two runs of 16 slices each, about 26 runs of 4-8 core-minutes),
+# signoff's own table copied to doc/decision-sweep.md with the commit it ran on.
+DECISION_SWEEP_DIR := $(BUILD)/decision_sweep
+.PHONY: decision-sweep
+decision-sweep: build
+	signoff run records/decision_sweep.toml --only spec --out $(DECISION_SWEEP_DIR)
+	@{ echo "# The read decision across the ranges (records/decision_sweep.toml)"; echo; \
+	  echo "\`make decision-sweep\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' (with uncommitted changes)'), $$(date -u +%Y-%m-%d):"; \
+	  echo "signoff's table, copied unchanged (build/decision_sweep/spec/table.md)."; echo; \
+	  cat $(DECISION_SWEEP_DIR)/spec/table.md; } > doc/decision-sweep.md

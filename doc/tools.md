@@ -849,3 +849,86 @@ before the window, levels at the window's start; the second run 0.4 and 0.7 ns l
 orders; a slip of one period; a line held in both runs, or at two levels;
 two current waves whose sum is worked at 0, 1, 2, 4 ns and whose charge is 12.5 fC; logs
 whole, with an error line, a figure missing, nan, twice or at its sentinel, cut short).
+
+## decision (benches/decision.tcl, tools/decision.tcl)
+
+The normal range's read decision against the latch's offset, with mismatch: the offset's mean
+and sigma over many slices, and the margins in sigma of the offset at the column currents of
+the specification's limits.
+
+```
+  tclsh benches/decision.tcl [-slices N] [-ngspice CMD]     from the project's root, as signoff runs it
+```
+
+signoff runs it with SIGNOFF_DIR (work folder), SIGNOFF_HEADER (models, .temp, .option seed,
+.params vdd and vpp), SIGNOFF_NETLIST (otp_slice, extracted or schematic, with otp_refgen,
+otp_btdiv and the kit's buf_8), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for mismatch,
+SIGNOFF_SEED set. N slices (default 32, 2 to 64) stand in one deck, each its own draw, in groups
+of 8 that share a reference, a divider and buffered control lines. Each slice reads a 5 kOhm
+cell in the verify range, then its row-0 cell in the normal range; at that read's SAE it gives
+x, its clamp's current over its dummy clamp's 0.1 ns before SAE (found by their terminal nets,
+tools/devfind.tcl), D = V(B) - V(A) at SAE, positive towards a "1", and 8 ns later (before LAT opens) the latch's
+answer ("1" where A lies below B). Row 0's resistance, slice by slice, one ngspice run a step:
+1 GOhm and 1 MOhm (x against the cell's conductance g, taken as straight), the g of x = 0.5
+and of x = 2, then six halvings of each slice's bracket in g between its highest "0" and its
+lowest "1". Each step runs `CMD -b DECK` (CMD a command line, split as a Tcl list; default
+ngspice) on SIGNOFF_DIR/sNN_LABEL.cir, its output in sNN_LABEL.log, and reads there one line
+"DEC k icl idc va vb ra rb" a slice and "DEC_TEND t".
+
+Each slice's reads {x D out} give its offset (decision::offset: D at the midpoint of its last
+bracket, 1/64 of the span in g between the limits), D at x = 0.5 and at x = 2 (decision::at),
+and the least-squares line's slope and largest residual (decision::fit), one line a slice in
+SIGNOFF_DIR/decision_draws.txt. Printed, from decision::margins over the slices:
+offset_mean_mv, offset_sigma_mv, d_half_mv, d_half_sigma_mv, d_2x_mv, d_2x_sigma_mv,
+margin0_sigma, margin1_sigma, margin_sigma, worst_draw0_mv, worst_draw1_mv and draws. Lines
+starting with "# " (corner, seed, the slice's view) are for the reader, not figures.
+
+It prints no figure and exits 1, with the reason on stderr, on: a missing variable, header or
+netlist, SIGNOFF_VDD not a positive number, CMD not on PATH, a device or net of the slice not
+found, an ngspice that does not start or is killed, logs an error line (tripsearch's patterns)
+or a failed SAE measure, or exits non-zero, a transient short of 160 ns, a slice that prints
+nothing, twice, or not six values, a value not finite or at the sentinel -1.5e30, a reference
+current not above zero, a latch not resolved 8 ns after SAE (|A - B| below vdd/2), a column
+current that does not rise with g, and any refusal of tools/decision.tcl (a slice that never
+reads "1" or "0", or reads "1" below a "0"; offsets that do not vary).
+
+tools/decision.tcl:
+```
+  decision::fit POINTS        -> {a b}      D = a + b x, least squares over {x d ...}
+  decision::at POINTS X       -> D at X     straight between the two reads around X (sorted by
+                                            x); beyond them, the line through the two nearest
+  decision::offset READS      -> {os xlo xhi}  from {x d out}: xlo the highest x that read 0,
+                                            xhi the lowest that read 1, os = at(READS, mid)
+  decision::stats VALUES      -> {mean sigma}  sigma over n - 1
+  decision::margins DRAWS     -> dict       from {os dlo dhi} a draw: os_mean, os_sigma,
+                                            dlo_mean, dlo_sigma, dhi_mean, dhi_sigma,
+                                            margin0 = (os_mean - dlo_mean) / os_sigma,
+                                            margin1 = (dhi_mean - os_mean) / os_sigma,
+                                            margin (the least), worst0 and worst1 (the least
+                                            single-draw os - dlo and dhi - os)
+```
+Each refuses, with a Tcl error whose message starts with "decision:", a value that is not a
+finite number, a point or read of the wrong length, fewer than two points or values, points
+at one x (fit, at; at also refuses two reads at one x where it needs them), an answer other
+than 0 or 1, no "0", no "1" or a "1" at or below a "0" (offset), fewer than two draws and
+offsets that do not vary (margins).
+
+Tests: tests/decision/run.tcl (`make test-decision`, in unit-test). The procs: the line
+D = -0.05 + 0.06 x from four points in both orders, and a least-squares line that the ends
+would miss; D between, at and beyond kinked reads, sorted, unsorted and reversed; the offset
+12 mV of a flip between 0.9 and 1.3 in three orders, and -30 mV below zero; the mean 5 and
+sigma sqrt(32/7) of 2 4 4 4 5 5 7 9 (over n, 2, is wrong); margins of 16 and 18 sigma (the low
+side the worse) and of 26 and 8 (the high side), each in both orders of the draws with worst0
+first and worst1 last and then the reverse; offsets moved towards the "0" side, whose margin0
+falls to 11 and then to -1; each refusal. Then the bench run whole on four slices with a
+stand-in ngspice (tests/decision/fake_ngspice.tcl, netlist tests/cases/decision_slice.spice):
+x = 0.2 + 2e5 g, D = -0.06 + 0.06 x, each slice's offset at the midpoint of one of its last
+brackets, so that the figures are hand-worked: D(0.5) -30 mV, D(2) +60 mV, offsets of mean
+3.046875 mV and sigma 3.630922 mV with margins 9.10147 and 15.6855 (and of mean 45.234375 mV
+with margins 20.7205 and 4.06664), each in both orders of the slices, every offset of the draws
+file, the deck's probe names and its ten steps. A sentinel (in the first step and in the
+eighth), a slice missing, twice or with five values, a garbled value, a short transient, an
+error line, a failed SAE measure, a non-zero exit, an unresolved latch (first and last step),
+a "1" below a "0", no reference current, a column current that does not rise, no "1" at all,
+equal offsets, a missing variable, header, netlist or ngspice, a netlist with no otp_slice, a
+garbled SIGNOFF_VDD and a wrong command line must each stop it with no figure.
