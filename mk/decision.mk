@@ -6,8 +6,8 @@ test-decision:
 
 unit-test: test-decision
 
-# The decision's worst corner, a record outside CI: bench decision at the thirteen corners of
-# records/decision_sweep.toml (two runs of 16 slices each, about 26 runs of 4-8 core-minutes),
+# The decision's worst corner, a record outside CI: bench decision at the fifteen corners of
+# records/decision_sweep.toml (two runs of 16 slices each, 30 runs of 4-8 core-minutes),
 # signoff's own table copied to doc/decision-sweep.md with the commit it ran on.
 DECISION_SWEEP_DIR := $(BUILD)/decision_sweep
 .PHONY: decision-sweep
