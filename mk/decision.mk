@@ -12,7 +12,7 @@ unit-test: test-decision
 DECISION_SWEEP_DIR := $(BUILD)/decision_sweep
 .PHONY: decision-sweep
 decision-sweep: build
-	signoff run records/decision_sweep.toml --only spec --out $(DECISION_SWEEP_DIR)
+	signoff run records/decision_sweep.toml --only spec --out $(DECISION_SWEEP_DIR) $(if $(DECISION_JOBS),-j $(DECISION_JOBS))
 	@{ echo "# The read decision across the ranges (records/decision_sweep.toml)"; echo; \
 	  echo "\`make decision-sweep\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' (with uncommitted changes)'), $$(date -u +%Y-%m-%d):"; \
 	  echo "signoff's table, copied unchanged (build/decision_sweep/spec/table.md)."; echo; \
