@@ -1,13 +1,14 @@
-# decision: the normal range's read decision against the latch's offset, with mismatch.
+# decision: the read decision against the latch's offset, with mismatch (normal range, or verify
+# with -range verify).
 # Usage, formats and what it refuses: doc/tools.md, section "decision".
 #
 # N slices (otp_slice, as the netlist gives it: extracted or schematic) in one deck, each its own
 # mismatch draw, in groups of 8 that share a reference (otp_refgen), a divider (otp_btdiv) and
 # kit buffers for their control lines, as 16 columns share them in the core. Each slice reads a
-# 5 kOhm cell in the verify range, then its row-0 cell in the normal range (the leak bench's
-# history: a strong "1" and a range change before the read judged); its 14 other cells are
+# 5 kOhm cell in the verify range, then its row-0 cell in the range judged (the leak bench's
+# history: a strong "1", and in the normal range a range change, before the read judged); its 14 other cells are
 # 5 kOhm (leaky at 125 C). Row 0's resistance is set per slice:
-#   1G, 1M           the column current x = I_col / (k_n I_ref) against the cell's conductance
+#   1G, 1M (verify: 62.5k)  x = I_col / (k I_ref) against the cell's conductance
 #   x = 0.5, x = 2   the specification's limits, each slice at its own x from the line above
 #   6 halvings       of the bracket between the highest x that read "0" and the lowest that read 1
 # At read 2's SAE each slice gives x (its clamp's current over its dummy clamp's, 0.1 ns before
@@ -21,6 +22,9 @@ source [file join $root tools tripsearch.tcl]
 source [file join $root tools decision.tcl]
 
 namespace eval dbench {
+    # the range of the read judged: 0 normal, 1 verify; the calibration read's resistance
+    variable vrs 0
+    variable rcal 1e6
     variable group 8
     variable halvings 6
     variable sentinel -1.5e30
@@ -66,7 +70,8 @@ proc dbench::deck {header netlist rvals probes vdd} {
     lappend L "+ {e1+3*tck} 0 {e1+3*tck+tr} {vdd} {e1+7*tck} {vdd} {e1+7*tck+tr} 0)"
     lappend L "VLA lat_s 0 PWL(0 0 {e0+4*tck} 0 {e0+4*tck+tr} {vdd} {e0+6*tck} {vdd} {e0+6*tck+tr} 0"
     lappend L "+ {e1+4*tck} 0 {e1+4*tck+tr} {vdd} {e1+6*tck} {vdd} {e1+6*tck+tr} 0)"
-    lappend L "VRS rsel_s 0 PWL(0 {vdd} {e1} {vdd} {e1+tr} 0)"
+    variable vrs
+    lappend L "VRS rsel_s 0 PWL(0 {vdd} {e1} {vdd} {e1+tr} [expr {$vrs ? "{vdd}" : 0}])"
     lappend L "VCS csel_s 0 {vdd}"
     for {set g 0} {$g < $ng} {incr g} {
         lappend L "* group $g: reference, divider, kit buffers (the sequencer's drivers)"
@@ -202,6 +207,8 @@ proc dbench::main {argv} {
     variable group
     variable halvings
     variable ngspice
+    variable vrs
+    variable rcal
     set n 32
     foreach {k v} $argv {
         switch -- $k {
@@ -212,7 +219,14 @@ proc dbench::main {argv} {
                 set n $v
             }
             -ngspice { set ngspice $v }
-            default { fail "usage: tclsh benches/decision.tcl \[-slices N\] \[-ngspice CMD\]" }
+            -range {
+                switch -- $v {
+                    normal { set vrs 0; set rcal 1e6 }
+                    verify { set vrs 1; set rcal 62.5e3 }
+                    default { fail "-range takes normal or verify, not '$v'" }
+                }
+            }
+            default { fail "usage: tclsh benches/decision.tcl \[-slices N\] \[-range normal|verify\] \[-ngspice CMD\]" }
         }
     }
     set missing {}
@@ -256,7 +270,7 @@ proc dbench::main {argv} {
     tripsearch::spiceinit $workdir
     set view [expr {$form eq "flat" ? "flat (extracted)" : "hierarchical (schematic)"}]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? "seed $::env(SIGNOFF_SEED)" : "no SIGNOFF_SEED (every slice nominal)"}]
-    puts "# bench decision: corner $::env(SIGNOFF_CORNER), vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, $n slices, $seed"
+    puts "# bench decision: corner $::env(SIGNOFF_CORNER), vdd $vdd V, temp $::env(SIGNOFF_TEMP) C, $n slices, $seed, [expr {$vrs ? "verify" : "normal"}] range"
     puts "# view: otp_slice in $netlist is $view"
 
     # Each slice's reads: {g x d out}, g the cell's conductance (0 for 1 GOhm).
@@ -264,7 +278,7 @@ proc dbench::main {argv} {
     set run {}
     set stepno 0
     # Calibration: 1 GOhm and 1 MOhm.
-    foreach {label r} {g0 1e9 cal 1e6} {
+    foreach {label r} [list g0 1e9 cal $rcal] {
         set res [step $workdir [format s%02d_%s $stepno $label] $header $netlist [lrepeat $n $r] $probes $vdd]
         incr stepno
         set g [expr {$r >= 1e9 ? 0.0 : 1.0 / $r}]
@@ -278,7 +292,7 @@ proc dbench::main {argv} {
         lassign [lindex $reads $k 0] - x0
         lassign [lindex $reads $k 1] gc xc
         if {$xc <= $x0} {
-            fail "slice $k: the column current does not rise with the cell's conductance (x $x0 at 1 GOhm, $xc at 1 MOhm)"
+            fail "slice $k: the column current does not rise with the cell's conductance (x $x0 at 1 GOhm, $xc at [fmt $rcal] Ohm)"
         }
         set slope [expr {($xc - $x0) / $gc}]
         set glo [expr {max(0.0, (0.5 - $x0) / $slope)}]
@@ -306,7 +320,7 @@ proc dbench::main {argv} {
             }
             if {$g0 eq "" || $g1 eq "" || $g1 <= $g0} {
                 # The offset lies outside the reads (or they disagree): decision::offset refuses it below.
-                set gm [expr {$g1 eq "" ? 2.0 / 1e6 : ($g0 eq "" ? 0.0 : $g0)}]
+                set gm [expr {$g1 eq "" ? 2.0 / $rcal : ($g0 eq "" ? 0.0 : $g0)}]
             } else {
                 set gm [expr {0.5 * ($g0 + $g1)}]
             }

@@ -276,5 +276,6 @@ expect_fail garbled_vdd {SIGNOFF_VDD 1.8V} "*SIGNOFF_VDD is not a positive numbe
 expect_fail missing_ngspice {} "*not found on PATH*" {-slices 4 -ngspice no_such_ngspice_here}
 expect_fail one_slice {} "*-slices takes 2 to 64*" [list -slices 1 -ngspice $ngs]
 expect_fail unknown_option {} "*usage*" [list -slices 4 -ngspice $ngs -seed 3]
+expect_fail bad_range {} "*-range takes normal or verify*" [list -slices 4 -ngspice $ngs -range both]
 
 summary

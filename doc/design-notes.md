@@ -143,6 +143,78 @@ or2_2, or4_4), which signoff would not have supplied to bench supply. Fix: they 
 earlier ones stay, for a flow on another core count. `make test-seq-routed`
 (the routed netlist under the smoke test's schedule, tt): 123 passed, 0 failed.
 
+**N66. The drawn latch lost the normal range's "0" differential above VDD (design review R31).**
+Bench decision (benches/decision.tcl) on the circuit of fbec65e at fs, 1.98 V, 125 C, res and cap
+high, one deck run on the schematic slice and on the extracted one (`signoff sim
+signoff/otp_decision.toml decision --samples 0`, with and without --schematic): at x = 0.41 and
+0.38 (column current over k_n I_ref) D = V(B) - V(A) at SAE was -67 mV on the schematic and -31 mV
+extracted, an integrating capacitance of about 10 fF against 22 fF, while the extraction adds only
+5.2-5.5 fF of wire to each node. Waves of one read (x about 0.2): at PRE_N's rise A and B jump
+165 mV (extracted) to 190 mV (schematic) above VDD, the precharge pfets' channel charge and overlap
+and, extracted, 0.31 fF of PRE_N wire on each node. Above VDD the equaliser MPEQ (gate at VDD, both
+ends above it) conducts between A and B, and MPP1/MPP2 from each node to VDD, in subthreshold: the
+differential leaks away while the nodes sit up there, and the extracted nodes, heavier, stay up for
+most of the cycle. Tried on a copy of the extraction, edited by hand (16 draws, seed 1, the same
+corner; D at x = 0.5, mean offset, sigma, margin in sigma): as drawn -28.0, -11.1, 8.1 mV, 2.08;
+T held at VDD through the integration -27.6 mV (no gain: T sits near VDD - V_T anyway); dummy
+pfets on A and B driven by an inverted PRE_N to take back the injected charge -34.0 mV; MPEQ removed
+-37.6 mV. Fix: no equaliser; MPP1 and MPP2 precharge A and B on their own in the idle cycles
+(otp_sa, layout/otp_slice.tcl). With the keeper twin of N67: -44.5 mV, 5.74 sigma.
+
+**N67. The latch's mean offset pointed towards "1" (R31).** In the extraction B couples 0.116 fF to
+SR and A 0.165 fF to SN. At SAE the keeper MSR pulls SR from about 1.2 V to VDD, at the very
+instant the latch fires, and B follows by about 6 mV; SN does not move. Removing the two couplings
+from the copy of the extraction (the same draws) moved the mean offset from -11.1 to -1.8 mV.
+Fix: MSN, MSR's twin on SN (the dummy DP0 beside MP1 in the drawing becomes MSN, the mirror image
+of MSR): both sides jump alike. Mean offset on the drawn slice after N68: +0.4 to +0.8 mV at fs,
+1.62 V, 125 C (two runs of 16 draws). MSN also holds the clamp saturated, and BL at V_BL, from SAE
+to the release, where a strong cell used to drain SN and BL: the read current rose from 178.8 to
+196.6 uA at tt (bench supply, macro 116.9 uA, logic 79.6 uA; 0 wrong reads).
+
+**N68. The "0" decision needs more signal than the 500 kOhm margin leaves (R30).** The signal of a
+column at the specification's 0.5 x limit is 0.5 k_n I_ref T / C at SAE, while margin_500k =
+I_cell(500 kOhm) / (k_n I_ref) must stay 2 or more at 3 sigma: at the verify window's R_ref, the
+product of the two is fixed, and only T (one cycle of integration) and C (about 16 fF a node,
+a third of it wire) are left. Attempts, drawn and extracted, bench decision at fs, 1.62 V, 125 C,
+res and cap high (the worst corner found), two runs of 16 draws each (margin, sigma of the offset,
+D at x = 0.5):
+1. MSN, no MPEQ, k_n = 1.5/16 (MU0 0.75 / 8), R_ref 84.5 um: 4.35 and 5.44 sigma (10.4 and 13.2 mV,
+   -57 mV); margin_500k fell to 1.94 at fs and the verify window's low end to 58.5 kOhm at ss.
+2. k_n = 1.375/16, MNA/MNB 1.4 / 0.5 (from 1 / 0.5): 5.29 and 5.72 sigma (8.7 mV, -47 mV). On the
+   copy of the extraction the offsets scaled by 0.7 from W = 1 to W = 2 (same draws): the pair's
+   V_T mismatch sets most of the offset; 1.4 um is the widest that the N2 row holds under its VSS
+   tap. Longer pfets (MP1/MP2 0.15 to 0.5 um) moved sigma 8.4 to 7.9 mV and slowed the latch at
+   1.62 V past 3 ns; hvt precharge or latch pfets, and MNA/MNB 1.5 / 1, did worse.
+3. k_n = 1.5/16 with R_ref 92.7 um (N69), MNA/MNB 1.4 / 0.5: 6.19 and 6.23 sigma (8.1 mV, mean
+   +0.4 to +0.8 mV, -49.6 mV); margin_500k 2.05 at fs. Kept. At 1.98 V and at sf and ss the
+   margin is larger (records in doc/decision-sweep.md and the README's run).
+The margin at the worst corner rests on about 3 % of room. The levers not taken: a latch drawn
+with the output latch's inputs beside A and B (each node's 12 um lane down to MM1/MM2 carries
+most of its 5.2 fF of wire), or SAE one cycle later (twice the signal; access one cycle longer,
+the sequencer, the model and every bench's timing with it).
+
+**N69. The verify window moved with the latch.** With k_v = 16.5/16 (MU0 in the verify sum) and the
+latch of N66-N68, R_ref 84.5 um put the verify trip's 3-sigma low end at 58.48 kOhm (ss) and the
+high end at 141.68 kOhm (sf), 30 samples each (`signoff sim signoff/otptrim.toml trip --corner ss
+--samples 30`, and sf, k_n = 1.375/16). At 92.7 um and k_n = 1.5/16: 61.96 kOhm (ss, mean 81.0,
+sigma 6.35) and 150.85 kOhm (sf, mean 121.1, sigma 9.9), 3.3 and 3.9 sigma of room; margin_500k
+2.05 at fs. 95 um gave 63.45 and 154.48 kOhm and 2.08, but cost the decision 2.5 % of its signal,
+which its margin (N68, attempt 3) does not have.
+
+**N70. VBLD was still rising at the first read (design review R33).** VBLD follows VREFN through
+RB1-RB2 (186 kOhm) onto the 16 bleed stacks' gates (about 1.2 pF, 0.23 us), so it trails VREFN's
+own rise from power-up. read_checker's new figure warmup_slack_vbld_ns takes a bleed's current
+on a probe stack of the bleed's own devices (gate on a copy of VBLD made by a bench E source, so
+that the probe adds no seventeenth load; drain at 0.4 V, a parked bit line's level): on the
+circuit of fbec65e, -0.85 ns at tt, -1.17 at ss, -1.21 at ff, -3.55 at sf and +5.55 at fs, with
+VBLD 24-61 mV below VREFN at the first read and the bleed 16-82 % short of its current at VREFN
+(runs of read_checker at each corner, one thread each, 0 wrong bits). The 1 % rule against the
+value at the first read cannot read below about -4.4 ns (a current still rising counts as settled
+for its last few ns), so the bench also prints vbld_lag_mv and ibleed_short_pct; the same blind
+spot holds for warmup_vrefn (the mirror unit's current 2.9 % at tt and 5.8 % at sf below its value
+2.5 us later). Not fixed: the warm-up count would need about 50 cycles more at tt and 100 at sf,
+with every bench's first read moved; row warmup_vbld stands in signoff/pending.
+
 ## Benches and tools
 
 **N9. The whole core took 44 s for 200 ns.** Cause: `tran 0.2n` caps ngspice's time step at
@@ -510,3 +582,16 @@ N58 had measured at 61.4 uA before the read spacing change of N55 (131 logic cel
 the flow at NUM_CORES=8). Which of the logic's cells draws the rest was not analysed. The row's
 limit is 400 uA; the datasheet names the worst read, 223.4 uA (a verify read of the all-5 kOhm
 word).
+
+**N71. The decision bench: draws, cost and where it runs.** Bench decision puts 16 slices in one
+deck, each its own mismatch draw, four groups of 8 each with its own reference, divider and kit
+buffers, and bisects each slice's cell conductance over 10 transients of 160 ns (the leak bench's
+history: a 5 kOhm verify read, then the read judged). A signoff row needs two samples or more, so
+row decision_margin takes two runs of 16 draws (32 in all), each run's margin held to 6. Cost at
+fs, 1.62 V, with four such runs side by side on this machine: 9-12 minutes a run (a 16-slice step
+takes 50-70 s of which the reference and buffers are a small part; memory 1.6 GB a run). The
+crossing corners (fs at 125 C with res and cap high) are not the specification's five: in
+signoff/otptrim.toml every locked row without a corner list (checker, mixed, access, model_access)
+would run at them too, about 90 core-minutes more, so they sit in signoff/otp_decision.toml with
+the decision row and the crossing cases (read_1g_after1_xing, margin_leak_xing, 30 samples), whose
+limits are the project's; `make test` runs it on one core beside otptrim's run on the others.

@@ -852,12 +852,13 @@ whole, with an error line, a figure missing, nan, twice or at its sentinel, cut 
 
 ## decision (benches/decision.tcl, tools/decision.tcl)
 
-The normal range's read decision against the latch's offset, with mismatch: the offset's mean
-and sigma over many slices, and the margins in sigma of the offset at the column currents of
-the specification's limits.
+The read decision against the latch's offset, with mismatch: the offset's mean and sigma over
+many slices, and the margins in sigma of the offset at the column currents of the
+specification's limits (0.5 x and 2 x the reference current), in the normal range or, with
+-range verify, in the verify range.
 
 ```
-  tclsh benches/decision.tcl [-slices N] [-ngspice CMD]     from the project's root, as signoff runs it
+  tclsh benches/decision.tcl [-slices N] [-range normal|verify] [-ngspice CMD]     from the project's root
 ```
 
 signoff runs it with SIGNOFF_DIR (work folder), SIGNOFF_HEADER (models, .temp, .option seed,
@@ -865,11 +866,11 @@ signoff runs it with SIGNOFF_DIR (work folder), SIGNOFF_HEADER (models, .temp, .
 otp_btdiv and the kit's buf_8), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and, for mismatch,
 SIGNOFF_SEED set. N slices (default 32, 2 to 64) stand in one deck, each its own draw, in groups
 of 8 that share a reference, a divider and buffered control lines. Each slice reads a 5 kOhm
-cell in the verify range, then its row-0 cell in the normal range; at that read's SAE it gives
+cell in the verify range, then its row-0 cell in the range judged; at that read's SAE it gives
 x, its clamp's current over its dummy clamp's 0.1 ns before SAE (found by their terminal nets,
 tools/devfind.tcl), D = V(B) - V(A) at SAE, positive towards a "1", and 8 ns later (before LAT opens) the latch's
 answer ("1" where A lies below B). Row 0's resistance, slice by slice, one ngspice run a step:
-1 GOhm and 1 MOhm (x against the cell's conductance g, taken as straight), the g of x = 0.5
+1 GOhm and 1 MOhm (62.5 kOhm in verify; x against the cell's conductance g, taken as straight), the g of x = 0.5
 and of x = 2, then six halvings of each slice's bracket in g between its highest "0" and its
 lowest "1". Each step runs `CMD -b DECK` (CMD a command line, split as a Tcl list; default
 ngspice) on SIGNOFF_DIR/sNN_LABEL.cir, its output in sNN_LABEL.log, and reads there one line
