@@ -2,7 +2,8 @@ Otptrim: the design review table
 ================================
 
 One row for each finding of the design reviews (R1-R12 on the architecture, R13-R14 on the first
-circuit, R15-R19 on the architecture of the later steps) and for the three cases of the
+circuit, R15-R19 on the architecture of the later steps, R20-R24 on the built read macro, R25-R29
+on the plan of the page program, R30-R33 on the read decision) and for the three cases of the
 architecture's second review, each with the run, row or test that shows it. Which runs passed,
 at which corners, is in the README's results, with the run that made them; nothing here claims
 more than the bench named was built to show.
@@ -111,6 +112,42 @@ more than the bench named was built to show.
      - what the project feeds the sign-off command
      - (a) The decoder bench is a bench of signoff/otptrim.toml with its rows (wldec_rise, wldec_fall, wldec_delay, wldec_selected, wldec_unselected at every corner, wldec_idle at tt; N52), and mk/wldec.mk keeps no corners and no judge; `make crossings` runs records/crossings.toml (the locked limits and the project's configuration with nine crossing corners added) and reads signoff's own table (tools/crossings.tcl judges nothing). (b) The review table and the design notes cite no file outside the project. (c) tests/access/rc_ladder.sp: steps through RC sections in ngspice, delays worked by hand, in make unit-test. (d) tests/model: bench model run whole on a stand-in for ngspice, a trip outside its bracket leaving out only that trip; the faults' catch is recorded from the final run (records/faults.txt). (e) README and datasheet say that model_access compares the clock-set access and that the decision times and trips carry the model's accuracy. (f) signoff/pending row ci_aim_30min. (g) the datasheet names the worst read's current beside read_current.
      - built
+   * - R25
+     - the drawn cell cannot carry the planned program current
+     - Not built: the page program's circuits (signoff/pending, page_program_circuits).
+     - open
+   * - R26
+     - one WP for the whole array stresses the unselected cells of a programming column
+     - Not built: WP by row with a driver per row (signoff/pending, page_program_circuits).
+     - open
+   * - R27
+     - the breakdown bench model runs away with the time step
+     - Not built: the program benches' breakdown model (signoff/pending, page_program_circuits).
+     - open
+   * - R28
+     - the verify read would run with the program circuits on the bit lines
+     - Not built: the program loop's release step (signoff/pending, page_program_loop).
+     - open
+   * - R29
+     - the program rows' cost, WP's read return, idle current, disturb margins between unbroken cells
+     - Not built (signoff/pending, page_program_circuits, power_down).
+     - open
+   * - R30
+     - the normal range's "0" decision stood on about 2.6 sigma of the latch's offset
+     - Bench decision (benches/decision.tcl, tested in tests/decision): 16 slices in one deck, each its own draw, two runs at each corner (32 draws); the offset's mean and sigma by bisecting each slice's cell, D at SAE for a column at 0.5 x and 2 x of k_n I_ref, and the margin in sigma; row decision_margin (signoff/otp_decision.toml, at least 6) at fs 125 C res high at 1.98 and 1.62 V, sf and ss. Fixes: no equaliser, the keeper twin MSN, MNA/MNB 1.4 / 0.5, k_n = 1.5/16 with R_ref 92.7 um (N66-N69); the crossing cases as rows read_1g_after1_xing and margin_leak_xing (30 samples at both crossing corners); the worst corner searched with `make decision-sweep` (records/decision_sweep.toml, doc/decision-sweep.md).
+     - built
+   * - R31
+     - the drawn slice cut the "0" signal 2.5 times and moved the offset towards "1"
+     - One deck on the schematic and the extracted slice (bench decision, --schematic): the nodes' jump above VDD at PRE_N's rise and the equaliser's and precharge pfets' conduction there, and SR's jump into B through 0.116 fF as MSR fires (N66, N67), each shown on a copy of the extraction edited by hand; fixed by removing MPEQ and adding MSN in the schematic and the drawing together (LVS clean, matched nets within 0.03 fF by `make slice-pairs`). The mean offset is within 1 mV of zero; the wire left on A and B (5.2 fF each) is not redrawn (N68).
+     - built, in part
+   * - R32
+     - what the landing claims: supply's sums, supply's wrong reads, core_verify's worst, the listed misses, unit-test in a fresh clone
+     - (a) tests/supply: bench_sums and bench_sum_wave, unequal currents in the two runs, each printed sum worked by hand. (b) coreshift::worst, tested with unequal shifts, the largest negative, in both orders, and bench core_verify run whole on them. (c) Bench supply exits 1 on any wrong bit (test bench_wrong_reads). (d) signoff/pending lists the stretch miss with its figure; `make crossings` rerun on the circuit of this landing with bench trip (doc/crossings.md). (e) The supply tests run the bench in a tree of their own with stand-ins for the built files: `make unit-test` passes in a fresh clone with no build.
+     - built
+   * - R33
+     - VBLD has no warm-up row
+     - read_checker prints warmup_slack_vbld_ns, a bleed's current on a probe stack of the bleed's devices, gate on a copy of VBLD; row warmup_vbld at every corner. It is missed (slack -0.85 to -3.55 ns at four corners, N70) and stands in signoff/pending with the fix named.
+     - open
    * - C1
      - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
      - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.

@@ -15,8 +15,12 @@ the supply bench; the column slice drawn in Magic, which every bench simulates a
 its layout; a real-number SystemVerilog model of the read path whose parameters come from block
 simulations at each corner; the sequencer's self-checking bench against that model and its reset
 test; a core-level verify bench (core_verify) that holds the verify trip of the whole core, 16
-extracted slices, to the column bench's within 2 % in three histories; and a datasheet
-(doc/datasheet.md). What is not met is listed in `signoff/pending`.
+extracted slices, to the column bench's within 2 % in three histories; a decision bench
+(benches/decision.tcl) that holds the normal range's read decision at 6 sigma of the latch's
+offset, 32 mismatch draws of the extracted slice at each of its corners, in a configuration of
+its own with the crossing corners where a read once went wrong (signoff/otp_decision.toml); and a
+datasheet (doc/datasheet.md). What is not met or not built yet (the page program, power-down, the
+whole macro drawn) is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -39,7 +43,7 @@ extracted slices, to the column bench's within 2 % in three histories; and a dat
 Reading principle: the bit line is held at V_BL = 0.2-0.35 V by an nfet source follower, so a
 cell draws V_BL / (R_ox + R_on). The replica of that path drives a poly reference resistor,
 I_ref = V_BLr / (R_ref + R_on), and each sense amplifier compares the cell current with
-k * I_ref: k = 1/16 in the normal range (trip near 2 MOhm), k = 1 in verify (trip = R_ref,
+k * I_ref: k = 1.5/16 in the normal range (trip near 1.3 MOhm), k = 16.5/16 in verify (trip about R_ref,
 about 100 kOhm). The sense amplifier integrates the two currents on its two nodes for one cycle
 through cascodes that hold the clamps in saturation, then a latch resolves the difference.
 
@@ -70,7 +74,12 @@ Each has its cause in doc/design-notes.md.
 - Sense amplifier: the input nfets are cascodes (gate ISO) that hold both clamps in saturation
   while the latch nodes integrate for one cycle; SAE, one cycle after release, cuts them and fires
   a separate latch (N1, N5). Verify capacitors (MIM, pfet-switched) keep the verify swing like the
-  normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8).
+  normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8), and
+  its twin MSN does the same on SN, so that the two nodes' jumps as the latch fires reach A and B
+  alike (N67). No equaliser between A and B: PRE_N's edge lifts both above VDD, where it conducted
+  and ate the differential (N66). MNA/MNB are 1.4 / 0.5 um and the normal range's mirror unit
+  MU0 0.75 / 8 um (k_n = 1.5/16): the "0" decision of a column at the specification's 0.5 x
+  limit stands at 6 sigma of the latch's offset at the worst corner found (N68, bench decision).
 - The output latch's input nfets sit with their sources at VSS under a drain-side LAT switch, so
   the gate load that they put on the latch nodes does not depend on the data stored: the
   decision is free of the previous read's data (N29, design review R13).
@@ -89,7 +98,7 @@ Each has its cause in doc/design-notes.md.
   (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
   warm-up from power-up (N26).
 - The drawn slice is mirror-symmetric about its centre line, so that the two sides of the sense
-  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref (84.5 um) is centred for the
+  amplifier carry equal wire capacitance (within 0.03 fF, N34); R_ref (92.7 um) is centred for the
   extracted slice between the verify window's two ends, the high end taken beside 15 cells of
   5 kOhm and the low end beside unprogrammed ones (N30, N64).
 - The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
@@ -258,11 +267,14 @@ The project needs:
 - `make`: build, then the main job: both patterns read by the whole macro at 27 C, each word
   printed against the expected one.
 - `make test`: what CI runs (`.ci/run` calls it): build, the project's own tests, `signoff run`
-  on every configuration in `signoff/`, then `signoff/pending`.
+  on every configuration in `signoff/` (signoff/otp_slice.toml first; then signoff/otptrim.toml on
+  all cores but one, with signoff/otp_decision.toml beside it on that one), then
+  `signoff/pending`.
 - `make unit-test`: the project's own tests only (trip search, pattern and read checker, access
   extraction, device finder, net capacitance, crossings reader, the model's fit and measures and
   the model itself, the flow's report reader and netlist converter, the sequencer's directed test,
-  co-simulation and bench tests, the datasheet generator, the core bench's measurement).
+  co-simulation and bench tests, the datasheet generator, the core bench's measurement, the
+  decision bench's measurement and the bench run whole on a stand-in for ngspice).
 - Records, not part of CI, each writing its table to doc/: `make crossings` (doc/crossings.md,
   signoff's verdicts on the column's, the core's and the decoder's benches at the crossings of the
   ranges, records/crossings.toml),
@@ -272,7 +284,8 @@ The project needs:
   `make model-params` (tests/cases/model_tt.params, the model's typical parameters that seq_bench
   uses), `make model-sweep` (records/model_sweep.csv, doc/model_access.png: the model's access and
   decision time against cell resistance at the five corners, with the transistors' reads at tt),
-  `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
+  `make decision-sweep` (doc/decision-sweep.md: the decision's margin at fifteen corners of the
+  ranges, records/decision_sweep.toml), `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
   netlist), `make datasheet DS_RUN=...` (doc/datasheet.md's table and its plots from a signoff
   run).
 
