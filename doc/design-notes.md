@@ -188,7 +188,10 @@ D at x = 0.5):
 3. k_n = 1.5/16 with R_ref 92.7 um (N69), MNA/MNB 1.4 / 0.5: 6.19 and 6.23 sigma (8.1 mV, mean
    +0.4 to +0.8 mV, -49.6 mV); margin_500k 2.05 at fs. Kept. At 1.98 V and at sf and ss the
    margin is larger (records in doc/decision-sweep.md and the README's run).
-The margin at the worst corner rests on about 3 % of room. The levers not taken: a latch drawn
+The margin at the worst corner rests on about 3 % of room. The same deck on the schematic slice
+(`--schematic`, the same seeds, fs, 1.62 V): D at x = 0.5 -108 mV against -49.6 mV extracted,
+mean offset 0.0 and 2.7 mV against 0.4 and 0.8 mV (within 2 mV), sigma 10.7 and 11.3 mV, 9.8 and
+10.1 sigma: the drawing still costs half the signal. The levers not taken: a latch drawn
 with the output latch's inputs beside A and B (each node's 12 um lane down to MM1/MM2 carries
 most of its 5.2 fF of wire), or SAE one cycle later (twice the signal; access one cycle longer,
 the sequencer, the model and every bench's timing with it).
