@@ -41,6 +41,23 @@ proc readtext {path} {
     return $t
 }
 
+# A value case and an error case, for the drivers that define near {got want tol}: the script
+# runs in the caller's frame.
+proc expect_value {name script want tol} {
+    if {[catch {uplevel 1 $script} got]} {
+        report 0 $name "error: $got"
+    } else {
+        report [near $got $want $tol] $name "got $got, want $want"
+    }
+}
+proc expect_error {name script pattern} {
+    if {[catch {uplevel 1 $script} got]} {
+        report [string match $pattern $got] $name "error '$got'"
+    } else {
+        report 0 $name "no error (returned $got)"
+    }
+}
+
 # The last line of every driver; the exit status is 1 on any failure.
 proc summary {} {
     global passed failed

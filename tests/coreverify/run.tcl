@@ -16,20 +16,6 @@ source [file join $root tests harness.tcl]
 source [file join $root tools coreshift.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
-proc expect_value {name script want tol} {
-    if {[catch {uplevel 1 $script} got]} {
-        report 0 $name "error: $got"
-    } else {
-        report [near $got $want $tol] $name "got $got, want $want"
-    }
-}
-proc expect_error {name script pattern} {
-    if {[catch {uplevel 1 $script} got]} {
-        report [string match $pattern $got] $name "error '$got'"
-    } else {
-        report 0 $name "no error (returned $got)"
-    }
-}
 
 # Known answer: +3 mV at 90 kOhm, -1 mV at 110 kOhm. On ln(R) the crossing lies three quarters
 # of the way from ln(90k): 90k * (110/90)^0.75 = 104.72 kOhm (a straight line in R gives 105 kOhm,

@@ -27,20 +27,6 @@ proc near {got want tol} {
     }
     return 1
 }
-proc expect_value {name script want tol} {
-    if {[catch {uplevel 1 $script} got]} {
-        report 0 $name "error: $got"
-    } else {
-        report [near $got $want $tol] $name "got $got, want $want"
-    }
-}
-proc expect_error {name script pattern} {
-    if {[catch {uplevel 1 $script} got]} {
-        report [string match $pattern $got] $name "error '$got'"
-    } else {
-        report 0 $name "no error (returned $got)"
-    }
-}
 
 # ---- decision::fit ----
 # D = -0.05 + 0.06 x at x 0.5, 1, 2, 3: -0.02, 0.01, 0.07, 0.13. A factor of 2 or a swapped sign
