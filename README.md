@@ -234,11 +234,13 @@ Beyond the rows, from the same run and the records named:
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
 - The crossings of the ranges that the five corners do not take: doc/crossings.md (`make
   crossings`, signoff's own verdicts from records/crossings.toml, which adds nine corners to the
-  project's configuration; run without bench trip on commit c311c6e, before the reference's
-  changes of N61-N64): 13 of 14 rows met; read_1g_after1 missed at fs_rhi, one sample of 30
-  (N53, signoff/pending).
-- The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
-  1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`).
+  project's configuration; margin, leak, trip, access, verify_reads and wldec, run on commit
+  9eb7ea0, the circuit of this landing, 2026-12-22): all 17 rows met at the nine corners. The
+  corners of the earlier miss (fs at 125 C, res and cap high, N53) are rows of
+  signoff/otp_decision.toml now (read_1g_after1_xing, margin_leak_xing).
+- The drawn slice's matched nets: A/B 5.223/5.218 fF of wire, KA/KB 5.028/5.028, SN/SR
+  1.843/1.868, X/MX, Y1/Y2 and N1/N2 within 0.002 fF (`make slice-pairs` on the extraction of
+  this landing's layout).
 - The latch nodes' capacitance, as the model's fit takes it (charge over the release against the
   differential at SAE, tests/cases/model_tt.params at tt): 11.1 fF for a "1" and 13.3 fF for a
   "0", over the architecture's budget of 8 fF (not a specification row). The decision still
