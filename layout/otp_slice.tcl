@@ -8,9 +8,9 @@
 #   the verify capacitors CCA (left), CCB (right, drawn mirrored) (MIM, metal3/metal4)
 #   VSS rail | N1: output latch nfets and MON (gates up)
 #   C1: metal1 tracks Y1/Y2 (twisted at the axis) and RSN; metal3 buses LAT and PRE_N
-#   P1: output latch pfets, MOP, the key switches MKA/MKB and precharge MPP1/MPP2 (gates
-#       down) | VDDM rail
-#   P2: latch pfets MP1/MP2 with the keepers MSN and MSR beside them, dummy DP1; the SAE->ISO,
+#   P1: output latch pfets, MOP, the key switches MKA/MKB, precharge MPP1/MPP2 and the
+#       equaliser MPEQ on the axis (gates down) | VDDM rail
+#   P2: latch pfets MP1/MP2 with dummy DP0 and keeper MSR beside them, dummy DP1; the SAE->ISO,
 #       RSEL->RSN and ISO->TEN inverters' pfets at the edges (gates up)
 #   C2: metal1 tracks T, ISO, A, B, ISO, TEN; metal3 buses RSEL and SAE
 #   N2: latch nfets MNA/MNB sharing the tail bar on the axis, cascodes MN1/MN2, dummies DN0/DN1,
@@ -180,12 +180,6 @@ set yWP [expr {$Y0+37.2}];   set yVBT [expr {$Y0+38.0}]
 set yCell15 [expr {$Y0+39.5}]; set cellpitch 1.5
 # the mirror image of x about the axis
 proc mir {x} { global W; expr {$W - $x} }
-# the mirror row's slots (its section below)
-set mp 1.05; set mx0 [expr {($W - 17*$mp)/2.0}]
-# MU0 is 0.75 wide (k_n = 1.5/16, design note N68): it sits 0.125 right of its slot, so that its
-# left edge and the poly joint beside it stay where a unit's are, and the dummy DMU1 0.25 right of
-# its slot, 0.29 of poly from MU0's
-proc mxc {i} { global mp mx0; expr {$mx0 + $i*$mp + ($i == 16 ? 0.125 : 0.0) + ($i == 17 ? 0.25 : 0.0)} }
 
 # ---- the 16 cells on BL ------------------------------------------------------------------
 # Cell r: MAT (access, gate WLr) - Y - MBT (blocking, thick oxide, gate VBT) - AF - MAF
@@ -253,10 +247,11 @@ foreach {l r type w len x} {
     dev $l $type $w $len $x $yP1 b
     dev $r $type $w $len [mir $x] $yP1 b
 }
+dev MPEQ pfet_01v8 0.42 0.15 10.0 $yP1 b
 dev MOP  pfet_01v8 0.84 0.15 16.1 $yP1 b
 foreach {n t} {MK2N s MK1N d MM2 d MM1 s MON s} { stub $n $t $yVSS0 }
 foreach {n t} {MK2P s MK1P d MPP1 s MPP2 d MOP s} { stub $n $t $yVDD }
-foreach n {MK2N MK1N MM2L MM1L MM2 MM1 MON MK2P MK1P MKA MKB MOP} { gv $n }
+foreach n {MK2N MK1N MM2L MM1L MM2 MM1 MON MK2P MK1P MKA MKB MPEQ MOP} { gv $n }
 # N2 and N1: pull-down and LAT switch joined on metal1; Y2 and Y1 bars to the inverters
 hw m1 $yN1 [px MM2L d] [px MM2 s] 0.23;  hw m1 $yN1 [px MM1 d] [px MM1L s] 0.23
 hw m1 $yN1 [px MK2N d] [px MM2L s] 0.23; hw m1 $yN1 [px MM1L d] [px MK1N s] 0.23
@@ -293,16 +288,15 @@ bus LAT $yLAT [list 7.1 [mir 7.1]]
 set xA 8.6; set xB [mir 8.6]
 lane $xA [py MM2 gv] $yN2; lane $xB [py MM1 gv] $yN2
 v1 $xA $yP1; v1 $xB $yP1
+hw m1 $yP1 [px MPP1 d] [px MPEQ s] 0.23; hw m1 $yP1 [px MPEQ d] [px MPP2 s] 0.23
 # key switches: A and B over on metal2 from the inner pad, KA and KB from the outer pad down to
 # the capacitors
 v1 [px MKA d] $yP1; hw m2 $yP1 [px MKA d] $xA
 v1 [px MKB s] $yP1; hw m2 $yP1 $xB [px MKB s]
 jv MKA s 6.55; jv MKB d [mir 6.55]
-# PRE_N: the two gates joined on metal1, down on the axis to the bus (no equaliser: with A and B
-# above VDD after PRE_N's edge it conducted between them, design note N66)
-hw m1 [py MPP1 g] [px MPP1 g] [px MPP2 g] 0.23
-v1 10.0 [py MPP1 gv]
-lane 10.0 $yPRE [py MPP1 gv]
+# PRE_N: the three gates joined on metal1, down on the axis to the bus
+hw m1 [py MPEQ g] [px MPP1 g] [px MPP2 g] 0.23
+lane 10.0 $yPRE [py MPEQ gv]
 bus PRE_N $yPRE {10.0}
 # RSN to MKA, MKB gates (track symmetric about the axis; its feed comes down at the left edge)
 lane 7.1 $yRSN1 [py MKA gv]; lane [mir 7.1] $yRSN1 [py MKB gv]
@@ -312,9 +306,9 @@ hw m1 $yRSN1 [expr {2.35-0.1}] [expr {[mir 2.35]+0.1}]
 # ---- P2 and N2: the latch, cascodes, keeper, tail; the control inverters at the edges -------------
 foreach {l r type w len x gate row} {
     MP1  MP2  pfet_01v8 0.42 0.15 9.1 t P2
-    MSN  MSR  pfet_01v8 0.42 0.15 7.5 t P2
+    DP0  MSR  pfet_01v8 0.42 0.15 7.5 t P2
     MIP  MEP  pfet_01v8 0.42 0.15 1.3 t P2
-    MNA  MNB  nfet_01v8 1.4  0.5  9.1 b N2
+    MNA  MNB  nfet_01v8 1.0  0.5  9.1 b N2
     MN1  MN2  nfet_01v8 0.42 0.15 7.5 b N2
     DN0  DN1  nfet_01v8 1.0  0.5  5.9 b N2
     MIN  MEN  nfet_01v8 0.42 0.15 1.3 b N2
@@ -327,10 +321,10 @@ dev DP1 pfet_01v8 0.42 0.15 [mir 5.9] $yP2 t
 dev MRP pfet_01v8 0.42 0.15 2.9 $yP2 t
 dev MRN nfet_01v8 0.42 0.15 2.9 $yN2 b
 dev MNT nfet_01v8 0.84 0.15 [mir 2.9] $yN2 b
-foreach {n t} {MP1 d MP2 s MSN d DP1 s DP1 d MSR s MIP s MEP d MRP d} { stub $n $t $yVDD }
+foreach {n t} {MP1 d MP2 s DP0 s DP0 d DP1 s DP1 d MSR s MIP s MEP d MRP d} { stub $n $t $yVDD }
 foreach {n t} {DN0 s DN0 d DN1 s DN1 d MIN s MEN d MRN d MNT s} { stub $n $t $yVSS1 }
-tie DP1; tie DN0; tie DN1
-foreach n {MP1 MP2 MSN MSR MIP MEP MRP MNA MNB MN1 MN2 MIN MEN MRN MNT} { gv $n }
+tie DP0; tie DP1; tie DN0; tie DN1
+foreach n {MP1 MP2 MSR MIP MEP MRP MNA MNB MN1 MN2 MIN MEN MRN MNT} { gv $n }
 # A: MP1 pad, MN1 drain and MNA drain on their lane; B the mirror image
 hw m1 $yP2 $xA [px MP1 s] 0.32; v1 $xA $yP2
 hw m1 $yP2 [px MP2 d] $xB 0.32; v1 $xB $yP2
@@ -347,10 +341,10 @@ lane [px MP1 g] [py MP1 gv] [py MNA gv]                  ;# B
 lane [px MP2 g] [py MP2 gv] [py MNB gv]                  ;# A
 trk $yA [list $xA [px MP2 g]]
 trk $yB [list [px MP1 g] $xB]
-# ISO: out of MIN/MIP at the left edge on two tracks across the slice, to MN1, MN2, the keepers
-# MSN (under MN1) and MSR (under MN2) and MEN/MEP at the right edge
+# ISO: out of MIN/MIP at the left edge on two tracks across the slice, to MN1, MN2, the keeper
+# MSR (under MN2) and MEN/MEP at the right edge; a stub below MN1 mirrors the keeper's gate lane
 jv MIP d 1.85; jv MIN d 1.85; lane 1.85 $yP2 $yN2
-lane 7.5 [py MSN gv] [py MN1 gv]
+lane 7.5 $yISOa [py MN1 gv]; vw m2 7.5 [py DP0 gv] $yISOa 0.2
 lane [mir 7.5] [py MSR gv] [py MN2 gv]
 lane [mir 1.3] [py MEP gv] [py MEN gv]
 foreach y [list $yISOa $yISOb] {
@@ -370,10 +364,12 @@ set xRS 16.3
 lane $xRS $yRSEL [expr {$yN3+0.745}]
 bus RSEL $yRSEL [list 2.9 $xRS]
 bus SAE $ySAE {1.3}
-# SN and SR: MN1, MN2 sources up to the clamps and down to their keepers MSN, MSR (mirror images)
+# SN and SR: MN1, MN2 sources up to the clamps; SR also down to its keeper MSR, SN on a stub that
+# goes on 1.8 um further, over the VDDM rail, for the keeper's pads (SR's jog and MSR's VDDM pad
+# beside it): SN and SR then differ by 0.01 fF in the extraction
 jv MN1 s 6.95; jv MN2 d [mir 6.95]
-jv MSN s 6.95; jv MSR d [mir 6.95]
-lane 6.95 $yP2 $yN3; lane [mir 6.95] $yP2 $yN3
+jv MSR d [mir 6.95]
+lane 6.95 [expr {$yP2-1.8}] $yN3; lane [mir 6.95] $yP2 $yN3
 
 # ---- N3: clamp MCL and dummy clamp MDC, column select MCS and MDS, dummies, dump path --------------
 foreach {l r type w len x} {
@@ -398,7 +394,7 @@ hw m1 $yN3 [px MDS d] [px MRS s] 0.23                    ;# M
 hw m1 $yN3 0.75 [px MDD s] 0.23; v1 0.75 $yN3            ;# VDDM
 # BL up to the cells; M up to MU0; MV from MRD and MRS up to the mirror units
 jv MCS s 4.25; lane 4.25 $yN3 $yBL
-v1 15.85 $yN3; lane 15.85 $yN3 $yRSN3; trk $yRSN3 [list 15.85 [mxc 16]]
+v1 15.85 $yN3; lane 15.85 $yN3 $yRSN3; trk $yRSN3 {15.85 17.875}
 jv MRD d 3.75; jv MRS d 17.3
 # gates: VCLAMP, CSEL, VDDM (MDS), RSN (MRD), RSEL (MRS, from its lane beside it)
 foreach x [list 1.6 6.4 [mir 6.4]] { lane $x [py MCL gv] $yVCL }
@@ -415,11 +411,13 @@ hw m1 [py MRS gv] $xRS [px MRS g] 0.23; v1 $xRS [py MRS gv]
 # Units 0.5/8 at a 1.05 um pitch, L along y. The sixteen gates (VREFN) are joined by poly in the
 # gaps between them, with contacts in three gaps; each dummy has its gate contact outside. MU0
 # (drain M) is the rightmost unit, on the side of MDS; MU1..MU15 (drain MV) join on one bar.
+set mp 1.05; set mx0 [expr {($W - 17*$mp)/2.0}]
+proc mxc {i} { global mp mx0; expr {$mx0 + $i*$mp} }
 devr DMU0 0.5 8 [mxc 0] $yMU
 for {set i 1} {$i < 16} {incr i} { devr MU$i 0.5 8 [mxc $i] $yMU }
-devr MU0 0.75 8 [mxc 16] $yMU
+devr MU0 0.5 8 [mxc 16] $yMU
 devr DMU1 0.5 8 [mxc 17] $yMU
-set ymus [py MU1 s]; set ymud [py MU1 d]
+set ymus [py MU0 s]; set ymud [py MU0 d]
 rect m1 [expr {[mxc 0]-0.25}] $yVSS2 [expr {[mxc 17]+0.25}] [expr {$ymus+0.115}]   ;# sources: VSS
 hw m1 $ymud [expr {[mxc 1]-0.23}] 17.3 0.23                                         ;# MV
 foreach x {3.75 17.3} { v1 $x $ymud; lane $x $yN3 $ymud }                           ;# MV: MRD, MRS
@@ -436,7 +434,7 @@ foreach i {6 10 14} {
     pcv $x $yMU; lappend vrx $x
 }
 # dummy gates: contact in the outer gap, metal1 down to the source rail
-foreach {i x} [list 0 0.55 17 [expr {$W-0.55+0.25}]] {
+foreach {i x} [list 0 0.55 17 [expr {$W-0.55}]] {
     set yc [expr {$yMU-3.0}]
     rect poly [expr {min($x-0.165,[mxc $i])}] [expr {$yc-0.3}] [expr {max($x+0.165,[mxc $i])}] [expr {$yc+0.3}]
     sq pc $x $yc 0.17

@@ -24,15 +24,19 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l3 lab=A}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPEQ L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l5 lab=A}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l6 lab=PRE_N}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l7 lab=B}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MPP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l10 lab=PRE_N}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l11 lab=B}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l12 lab=VDD}
-T {MPP1, MPP2 precharge: minimum size; each refills a 60 fF verify
-node in a few ns (by hand), well inside the idle cycles. No equaliser:
-PRE_N's edge lifts A and B above VDD, and a pfet between them, gate
-at VDD, then conducted and ate the differential (design note N66).} 200 -180 0 0 0.2 0.2 {}
+T {MPP1, MPP2, MPEQ precharge and equalise: minimum size; they
+refill a 60 fF verify node in a few ns (by hand), well inside the
+idle cycles.} 200 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l14 lab=B}
@@ -46,21 +50,19 @@ C {devices/lab_pin.sym} 1020 100 0 1 {name=l20 lab=VDD}
 T {MP1/MP2 cross-coupled pfets: minimum size keeps each latch
 node near 8 fF in normal reads; off while both nodes sit above
 VDD - |V_TP|, so they add no gain until one node has fallen.} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNA L=0.5 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNA L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l21 lab=A}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l22 lab=B}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l23 lab=T}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MNB L=0.5 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MNB L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l25 lab=B}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l26 lab=A}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l27 lab=T}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l28 lab=VSS}
-T {MNA/MNB regenerative pair: 1.4 / 0.5 um (0.7 um2): their Vt
-mismatch sets most of the latch's offset (offsets scaled 0.7 from
-W = 1 to 2, same draws, N68); 1.4 is the widest that the drawn row
-holds. By hand, a 10 % step of cell resistance near the verify trip
-puts about 30 mV between A and B.} 300 240 0 0 0.2 0.2 {}
+T {MNA/MNB regenerative pair: 1 / 0.5 um (0.5 um2), for a smaller
+offset than a minimum pair; by hand, a 10 % step of cell resistance
+near the verify trip puts about 30 mV between A and B.} 300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=MNT L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 420 0 1 {name=l29 lab=T}
 C {devices/lab_pin.sym} 580 450 0 0 {name=l30 lab=TEN}
@@ -124,11 +126,6 @@ C {devices/lab_pin.sym} 1020 920 0 1 {name=l57 lab=B}
 C {devices/lab_pin.sym} 980 950 0 0 {name=l58 lab=RSN}
 C {devices/lab_pin.sym} 1020 980 0 1 {name=l59 lab=KB}
 C {devices/lab_pin.sym} 1020 950 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1250 0 0 {name=MSN L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1220 0 1 {name=l300 lab=VDD}
-C {devices/lab_pin.sym} 180 1250 0 0 {name=l301 lab=ISO}
-C {devices/lab_pin.sym} 220 1280 0 1 {name=l302 lab=SN}
-C {devices/lab_pin.sym} 220 1250 0 1 {name=l303 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=MSR L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l205 lab=VDD}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l206 lab=ISO}
@@ -139,10 +136,8 @@ clamp and the mirror units under it stay in saturation through the latch
 phase. Left floating, SR fell to M, the units' drains collapsed and VREFN
 dipped 13 mV, and took 100 ns and more to recover: a 5-7 % error in the
 next read's reference. Minimum size: it carries k * I_ref, at most 2 uA.
-MSN, its twin on SN: SR's jump to VDD as ISO falls reaches B through
-their wire coupling at the instant the latch fires (a -11 mV mean offset
-towards "1", extracted); SN now jumps alike into A (N67). It also holds
-the clamp saturated, BL at V_BL, until the release.} 660 1220 0 0 0.2 0.2 {}
+The cell side has none: there the clamp may drain SN, and the bleed
+re-parks BL between reads.} 660 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1200 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l189 lab=VDD}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l190 lab=RSEL}
@@ -179,7 +174,7 @@ T {MDC dummy clamp (same device as the column clamp) and MDS dummy
 column select: the reference current meets the latch through the
 same path as the cell current, and MDC cascodes the mirror, so a
 falling SR does not kick VREFN (R6).} 1860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MU0 L=8 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MU0 L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l69 lab=M}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l70 lab=VREFN}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l71 lab=VSS}
@@ -206,11 +201,9 @@ moves neither their gate charge (a 13 mV dip of VREFN when they were
 cut and their drains fell to 0 V) nor node M. Cost: 15 units' current,
 about 1.6 uA a column, in the normal range.} 1860 760 0 0 0.2 0.2 {}
 T {Mirror units: 0.5 / 8 um (4 um2, long L) each, separate matched
-instances, the same unit as the 16 of the refgen's diode. MU0, 0.75 / 8,
-alone gives k_n = 1.5/16 (normal: a larger "0" differential against the
-latch's offset, with R_ref at 92.7 um for the verify window, N68); MRS,
-in series with the drains of MU1-MU15 and never with their gates (R2),
-adds them for k_v = 16.5/16 (verify).
+instances, the same unit as the 16 of the refgen's diode. MU0 alone
+gives k_n = 1/16 (normal); MRS, in series with the drains of MU1-MU15
+and never with their gates (R2), adds them for k_v = 16/16 (verify).
 RSEL reaches the column only through drain switches: VREFN and the
 refgen do not depend on the range.} 1860 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MU1 L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -16,9 +16,10 @@ its layout; a real-number SystemVerilog model of the read path whose parameters 
 simulations at each corner; the sequencer's self-checking bench against that model and its reset
 test; a core-level verify bench (core_verify) that holds the verify trip of the whole core, 16
 extracted slices, to the column bench's within 2 % in three histories; a decision bench
-(benches/decision.tcl) that holds the normal range's read decision at 6 sigma of the latch's
+(benches/decision.tcl) that measures the normal range's read decision in sigma of the latch's
 offset, 32 mismatch draws of the extracted slice at each of its corners, in a configuration of
-its own with the crossing corners where a read once went wrong (signoff/otp_decision.toml); and a
+its own with the crossing corners where a read goes wrong (signoff/otp_decision.toml; its rows
+are not met yet and stand in signoff/pending); and a
 datasheet (doc/datasheet.md). What is not met or not built yet (the page program, power-down, the
 whole macro drawn) is listed in `signoff/pending`.
 
@@ -43,7 +44,7 @@ whole macro drawn) is listed in `signoff/pending`.
 Reading principle: the bit line is held at V_BL = 0.2-0.35 V by an nfet source follower, so a
 cell draws V_BL / (R_ox + R_on). The replica of that path drives a poly reference resistor,
 I_ref = V_BLr / (R_ref + R_on), and each sense amplifier compares the cell current with
-k * I_ref: k = 1.5/16 in the normal range (trip near 1.3 MOhm), k = 16.5/16 in verify (trip about R_ref,
+k * I_ref: k = 1/16 in the normal range (trip near 2 MOhm), k = 1 in verify (trip = R_ref,
 about 100 kOhm). The sense amplifier integrates the two currents on its two nodes for one cycle
 through cascodes that hold the clamps in saturation, then a latch resolves the difference.
 
@@ -74,12 +75,13 @@ Each has its cause in doc/design-notes.md.
 - Sense amplifier: the input nfets are cascodes (gate ISO) that hold both clamps in saturation
   while the latch nodes integrate for one cycle; SAE, one cycle after release, cuts them and fires
   a separate latch (N1, N5). Verify capacitors (MIM, pfet-switched) keep the verify swing like the
-  normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8), and
-  its twin MSN does the same on SN, so that the two nodes' jumps as the latch fires reach A and B
-  alike (N67). No equaliser between A and B: PRE_N's edge lifts both above VDD, where it conducted
-  and ate the differential (N66). MNA/MNB are 1.4 / 0.5 um and the normal range's mirror unit
-  MU0 0.75 / 8 um (k_n = 1.5/16): the "0" decision of a column at the specification's 0.5 x
-  limit stands at 6 sigma of the latch's offset at the worst corner found (N68, bench decision).
+  normal one (N3, N6). An SR keeper holds the mirror saturated through the latch phase (N8).
+- The read decision against the latch's offset is not yet where it must be: bench decision finds
+  the normal range's "0" decision of a column at the specification's 0.5 x limit near 2 sigma of
+  the latch's offset at fs, 125 C, res high (row decision_margin, signoff/otp_decision.toml, in
+  signoff/pending). Where the drawn latch loses its signal and where its mean offset comes from
+  is found (N66, N67); three attempts reached 6.2 sigma at the worst corner but cost locked rows
+  elsewhere and were reverted (N68, N69).
 - The output latch's input nfets sit with their sources at VSS under a drain-side LAT switch, so
   the gate load that they put on the latch nodes does not depend on the data stored: the
   decision is free of the previous read's data (N29, design review R13).
@@ -98,7 +100,7 @@ Each has its cause in doc/design-notes.md.
   (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
   warm-up from power-up (N26).
 - The drawn slice is mirror-symmetric about its centre line, so that the two sides of the sense
-  amplifier carry equal wire capacitance (within 0.03 fF, N34); R_ref (92.7 um) is centred for the
+  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref (84.5 um) is centred for the
   extracted slice between the verify window's two ends, the high end taken beside 15 cells of
   5 kOhm and the low end beside unprogrammed ones (N30, N64).
 - The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
@@ -234,13 +236,13 @@ Beyond the rows, from the same run and the records named:
   normal trip 1.90-2.69 MOhm, up to 8 % lower after a "0" than after a "1" (sf, N40).
 - The crossings of the ranges that the five corners do not take: doc/crossings.md (`make
   crossings`, signoff's own verdicts from records/crossings.toml, which adds nine corners to the
-  project's configuration; margin, leak, trip, access, verify_reads and wldec, run on commit
-  9eb7ea0, the circuit of this landing, 2026-12-22): all 17 rows met at the nine corners. The
-  corners of the earlier miss (fs at 125 C, res and cap high, N53) are rows of
-  signoff/otp_decision.toml now (read_1g_after1_xing, margin_leak_xing).
-- The drawn slice's matched nets: A/B 5.223/5.218 fF of wire, KA/KB 5.028/5.028, SN/SR
-  1.843/1.868, X/MX, Y1/Y2 and N1/N2 within 0.002 fF (`make slice-pairs` on the extraction of
-  this landing's layout).
+  project's configuration; run without bench trip on commit c311c6e, before the reference's
+  changes of N61-N64): 13 of 14 rows met; read_1g_after1 missed at fs_rhi, one sample of 30
+  (N53). The corners of that miss (fs at 125 C, res and cap high) are rows of
+  signoff/otp_decision.toml now (read_1g_after1_xing, missed; margin_leak_xing). The record is
+  not rerun on this circuit (signoff/pending, crossings_record_age).
+- The drawn slice's matched nets: A/B 5.485/5.471 fF of wire, KA/KB 5.032/5.028, SN/SR
+  1.881/1.868, X/MX, Y1/Y2 and N1/N2 within 0.015 fF (`make slice-pairs`).
 - The latch nodes' capacitance, as the model's fit takes it (charge over the release against the
   differential at SAE, tests/cases/model_tt.params at tt): 11.1 fF for a "1" and 13.3 fF for a
   "0", over the architecture's budget of 8 fF (not a specification row). The decision still
@@ -303,11 +305,11 @@ doc/sequencer.md.
 | layout/ | the Magic script that draws otp_slice |
 | rtl/ | the read sequencer (SystemVerilog), its d_cosim wrapper, the real-number model of the core |
 | flow/ | the sequencer's stock-flow configuration (ORFS config, SDC, timing and netlist scripts) |
-| benches/ | the ngspice decks and the command benches (trip, probed, model, seq_flow; the sequencer's Icarus benches) |
-| records/ | the corners and bench bodies of the records (crossings, trip history) |
+| benches/ | the ngspice decks and the command benches (trip, probed, model, core_verify, decision, supply, seq_flow; the sequencer's Icarus benches) |
+| records/ | the corners and bench bodies of the records (crossings, trip history, decision sweep) |
 | tools/ | the project's measurements: trip search, pattern and read checker, access extraction, device finder, net capacitance, crossings, the model's fit and measures, the flow's report reader and netlist converter, datasheet generator, layout PNG, plot scripts |
 | tests/ | their tests, the patterns and read schedules (tests/cases), the planted faults (tests/faults) |
-| signoff/ | the two sign-off configurations, the locked limits (unchanged copies) and the pending list |
+| signoff/ | the sign-off configurations (otptrim, the drawn slice otp_slice, the read decision otp_decision), the locked limits (unchanged copies) and the pending list |
 | doc/ | the datasheet, design notes (each failure met, its cause and fix), the review table, tools and sequencer notes, the records, the PNG plots |
 
 ## CI cost
