@@ -134,16 +134,16 @@ more than the bench named was built to show.
      - open
    * - R30
      - the normal range's "0" decision stood on about 2.6 sigma of the latch's offset
-     - Bench decision (benches/decision.tcl, tested in tests/decision): 16 slices in one deck, each its own draw, two runs at each corner (32 draws); the offset's mean and sigma by bisecting each slice's cell, D at SAE for a column at 0.5 x and 2 x of k_n I_ref, and the margin in sigma; row decision_margin (signoff/otp_decision.toml, at least 6) at fs 125 C res high at 1.98 and 1.62 V, sf and ss. Fixes: no equaliser, the keeper twin MSN, MNA/MNB 1.4 / 0.5, k_n = 1.5/16 with R_ref 92.7 um (N66-N69); the crossing cases as rows read_1g_after1_xing and margin_leak_xing (30 samples at both crossing corners); the worst corner searched with `make decision-sweep` (records/decision_sweep.toml, doc/decision-sweep.md).
-     - built
+     - Bench decision (benches/decision.tcl, tested in tests/decision): 16 slices in one deck, each its own draw, two runs at each corner (32 draws); the offset's mean and sigma by bisecting each slice's cell, D at SAE for a column at 0.5 x and 2 x of k_n I_ref, and the margin in sigma; row decision_margin (signoff/otp_decision.toml, at least 6) at fs 125 C res high at 1.98 and 1.62 V, sf and ss; the crossing cases as rows read_1g_after1_xing and margin_leak_xing (30 samples at both crossing corners). Not met on the circuit as it stands (signoff/pending): three attempts reached 6.2 sigma at the worst corner and cost three locked or met rows elsewhere, and were reverted (N68). The worst corner found by hand with the bench over fs 1.98 V, fs 1.62 V, sf and ss (125 C, res high for fs): fs at 1.62 V, a corner of the row; `make decision-sweep` (fifteen corners) is defined but not run.
+     - open
    * - R31
      - the drawn slice cut the "0" signal 2.5 times and moved the offset towards "1"
-     - One deck on the schematic and the extracted slice (bench decision, --schematic): the nodes' jump above VDD at PRE_N's rise and the equaliser's and precharge pfets' conduction there, and SR's jump into B through 0.116 fF as MSR fires (N66, N67), each shown on a copy of the extraction edited by hand; fixed by removing MPEQ and adding MSN in the schematic and the drawing together (LVS clean, matched nets within 0.03 fF by `make slice-pairs`). The mean offset is within 1 mV of zero; the wire left on A and B (5.2 fF each) is not redrawn (N68).
-     - built, in part
+     - One deck on the schematic and the extracted slice (bench decision, --schematic), and copies of the extraction edited by hand: the nodes' jump above VDD at PRE_N's rise, with the equaliser's and the precharge pfets' conduction there, cuts the signal (N66); SR's jump into B through 0.116 fF as MSR fires sets the mean offset (removing that coupling moved it from -11.1 to -1.8 mV, N67). The fixes tried (no equaliser, a twin keeper MSN) were drawn (LVS clean, matched nets within 0.03 fF) and then reverted with the attempts of N68; the latch is not redrawn.
+     - open
    * - R32
      - what the landing claims: supply's sums, supply's wrong reads, core_verify's worst, the listed misses, unit-test in a fresh clone
-     - (a) tests/supply: bench_sums and bench_sum_wave, unequal currents in the two runs, each printed sum worked by hand. (b) coreshift::worst, tested with unequal shifts, the largest negative, in both orders, and bench core_verify run whole on them. (c) Bench supply exits 1 on any wrong bit (test bench_wrong_reads). (d) signoff/pending lists the stretch miss with its figure; `make crossings` rerun on the circuit of this landing with bench trip (doc/crossings.md). (e) The supply tests run the bench in a tree of their own with stand-ins for the built files: `make unit-test` passes in a fresh clone with no build.
-     - built
+     - (a) tests/supply: bench_sums and bench_sum_wave, unequal currents in the two runs, each printed sum worked by hand. (b) coreshift::worst, tested with unequal shifts, the largest negative, in both orders, and bench core_verify run whole on them. (c) Bench supply exits 1 on any wrong bit (test bench_wrong_reads). (d) signoff/pending lists the stretch miss with its figure and the crossing record's age (`make crossings` with bench trip ran on the attempt circuit of N68, since reverted). (e) The supply tests run the bench in a tree of their own with stand-ins for the built files: `make unit-test` passes in a fresh clone with no build.
+     - built, (d) in part
    * - R33
      - VBLD has no warm-up row
      - read_checker prints warmup_slack_vbld_ns, a bleed's current on a probe stack of the bleed's devices, gate on a copy of VBLD; row warmup_vbld at every corner. It is missed (slack -0.85 to -3.55 ns at four corners, N70) and stands in signoff/pending with the fix named.

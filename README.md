@@ -289,7 +289,8 @@ The project needs:
   uses), `make model-sweep` (records/model_sweep.csv, doc/model_access.png: the model's access and
   decision time against cell resistance at the five corners, with the transistors' reads at tt),
   `make decision-sweep` (doc/decision-sweep.md: the decision's margin at fifteen corners of the
-  ranges, records/decision_sweep.toml), `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
+  ranges, records/decision_sweep.toml; not run yet: four of its corners were run by hand, N68),
+  `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
   netlist), `make datasheet DS_RUN=...` (doc/datasheet.md's table and its plots from a signoff
   run).
 

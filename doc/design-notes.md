@@ -158,18 +158,25 @@ most of the cycle. Tried on a copy of the extraction, edited by hand (16 draws, 
 corner; D at x = 0.5, mean offset, sigma, margin in sigma): as drawn -28.0, -11.1, 8.1 mV, 2.08;
 T held at VDD through the integration -27.6 mV (no gain: T sits near VDD - V_T anyway); dummy
 pfets on A and B driven by an inverted PRE_N to take back the injected charge -34.0 mV; MPEQ removed
--37.6 mV. Fix: no equaliser; MPP1 and MPP2 precharge A and B on their own in the idle cycles
-(otp_sa, layout/otp_slice.tcl). With the keeper twin of N67: -44.5 mV, 5.74 sigma.
+-37.6 mV; with the keeper twin of N67 as well, -44.5 mV and 5.74 sigma. Removing MPEQ (MPP1 and
+MPP2 precharge A and B on their own) was drawn and kept through the attempts of N68, then
+reverted with them: the circuit as it stands still has the equaliser.
 
 **N67. The latch's mean offset pointed towards "1" (R31).** In the extraction B couples 0.116 fF to
 SR and A 0.165 fF to SN. At SAE the keeper MSR pulls SR from about 1.2 V to VDD, at the very
 instant the latch fires, and B follows by about 6 mV; SN does not move. Removing the two couplings
 from the copy of the extraction (the same draws) moved the mean offset from -11.1 to -1.8 mV.
-Fix: MSN, MSR's twin on SN (the dummy DP0 beside MP1 in the drawing becomes MSN, the mirror image
-of MSR): both sides jump alike. Mean offset on the drawn slice after N68: +0.4 to +0.8 mV at fs,
-1.62 V, 125 C (two runs of 16 draws). MSN also holds the clamp saturated, and BL at V_BL, from SAE
-to the release, where a strong cell used to drain SN and BL: the read current rose from 178.8 to
-196.6 uA at tt (bench supply, macro 116.9 uA, logic 79.6 uA; 0 wrong reads).
+Tried: MSN, MSR's twin on SN (the dummy DP0 beside MP1 in the drawing became MSN, the mirror image
+of MSR): both sides jump alike, and the mean offset on the drawn slice was +0.4 to +0.8 mV at fs,
+1.62 V, 125 C (two runs of 16 draws, with N68's attempt 3). But MSN holds the clamp saturated
+from SAE to the release, where a strong cell used to drain SN and BL: 16 cells of 5 kOhm kept
+drawing about 25 uA each until the word line fell. The read current rose from 178.8 to 196.6 uA
+at tt (bench supply, 0 wrong reads), and in the whole core the verify trip of the read after a
+word of 5 kOhm moved +3.0 % at ss, so that core_verify read a victim at 1.02 T as 1 (the CI run
+of commit 3b42a15); without MSN the verify window's high end rose to 162.9 kOhm at sf (R_ref 95
+um). Not kept. A keeper that cannot carry a strong cell's current (a long pfet, 3 uA, which the
+P2 row has no room for) or the couplings A-SN and B-SR drawn down to a few aF would keep the
+offset's cure without the current.
 
 **N68. The "0" decision needs more signal than the 500 kOhm margin leaves (R30).** The signal of a
 column at the specification's 0.5 x limit is 0.5 k_n I_ref T / C at SAE, while margin_500k =
@@ -186,9 +193,17 @@ D at x = 0.5):
    tap. Longer pfets (MP1/MP2 0.15 to 0.5 um) moved sigma 8.4 to 7.9 mV and slowed the latch at
    1.62 V past 3 ns; hvt precharge or latch pfets, and MNA/MNB 1.5 / 1, did worse.
 3. k_n = 1.5/16 with R_ref 92.7 um (N69), MNA/MNB 1.4 / 0.5: 6.19 and 6.23 sigma (8.1 mV, mean
-   +0.4 to +0.8 mV, -49.6 mV); margin_500k 2.05 at fs. Kept. At 1.98 V and at sf and ss the
-   margin is larger (records in doc/decision-sweep.md and the README's run).
-The margin at the worst corner rests on about 3 % of room. The same deck on the schematic slice
+   +0.4 to +0.8 mV, -49.6 mV); 8.64 (fs, 1.98 V), 7.71 (sf) and 10.34 sigma (ss); margin_500k
+   2.05 at fs; the crossing record (`make crossings`, with trip, commit 9eb7ea0) met all 17 rows
+   at its nine corners, and read_1g_after1_xing and margin_leak_xing were met. The whole CI on a
+   clean clone of 3b42a15 then failed three rows that the circuit of fbec65e meets:
+   margin_500k_idle 1.991 at ss (its 3 sigma of 30 samples), bench model's fit at fs (a fit read
+   decided 40 ns after SAE: "the larger differential decides later"), and core_verify_trip at ss
+   (N67). Without MSN and with R_ref 95 um the first came back (2.019 at ss) but the verify
+   window's high end rose to 162.9 kOhm at sf and the model's fit still refused at fs.
+Every part of the attempts was reverted: the sense amplifier, the reference and the drawing are
+those of fbec65e, and row decision_margin stands in signoff/pending. The margin at the worst
+corner rested on about 3 % of room. The same deck on the schematic slice
 (`--schematic`, the same seeds, fs, 1.62 V): D at x = 0.5 -108 mV against -49.6 mV extracted,
 mean offset 0.0 and 2.7 mV against 0.4 and 0.8 mV (within 2 mV), sigma 10.7 and 11.3 mV, 9.8 and
 10.1 sigma: the drawing still costs half the signal. The levers not taken: a latch drawn
@@ -196,13 +211,14 @@ with the output latch's inputs beside A and B (each node's 12 um lane down to MM
 most of its 5.2 fF of wire), or SAE one cycle later (twice the signal; access one cycle longer,
 the sequencer, the model and every bench's timing with it).
 
-**N69. The verify window moved with the latch.** With k_v = 16.5/16 (MU0 in the verify sum) and the
+**N69. The verify window moved with the latch (attempt circuit, reverted).** With k_v = 16.5/16 (MU0 in the verify sum) and the
 latch of N66-N68, R_ref 84.5 um put the verify trip's 3-sigma low end at 58.48 kOhm (ss) and the
 high end at 141.68 kOhm (sf), 30 samples each (`signoff sim signoff/otptrim.toml trip --corner ss
 --samples 30`, and sf, k_n = 1.375/16). At 92.7 um and k_n = 1.5/16: 61.96 kOhm (ss, mean 81.0,
 sigma 6.35) and 150.85 kOhm (sf, mean 121.1, sigma 9.9), 3.3 and 3.9 sigma of room; margin_500k
 2.05 at fs. 95 um gave 63.45 and 154.48 kOhm and 2.08, but cost the decision 2.5 % of its signal,
-which its margin (N68, attempt 3) does not have.
+which its margin (N68, attempt 3) did not have: the verify window, margin_500k and the decision
+share one budget, set by the 500 kOhm cell's current.
 
 **N70. VBLD was still rising at the first read (design review R33).** VBLD follows VREFN through
 RB1-RB2 (186 kOhm) onto the 16 bleed stacks' gates (about 1.2 pF, 0.23 us), so it trails VREFN's
