@@ -138,23 +138,26 @@ doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`mak
 
 ## Results
 
-The rows below are signoff's own table (build/signoff/otptrim/spec/table.md, copied unchanged)
-from `.ci/run` in a clean clone of commit dae8527 on this machine (all 8 cores), with an empty
-HOME, on 2026-12-21 (the run of the CI table below); doc/datasheet.md's table is generated from
-the same run (`make datasheet`), and records/faults.txt records its faults (`make
-faults-record`). Every transistor figure is from the drawn slice as extracted (capacitance only)
-in every column, with the decoder, the reference, the divider and the kit buffers as schematics:
+The rows below are signoff's own tables (build/signoff/otptrim/spec/table.md and
+build/signoff/otp_decision/spec/table.md, copied unchanged but for the decision row's
+description, which said "32 mismatch draws in one run" where the bench takes two runs of 16 and
+has been corrected in signoff/otp_decision.toml since) from `.ci/run` in a clean clone of commit
+6ef97a0 on this machine (all 8 cores), with an empty HOME and the locked files beside it, on
+2026-12-22: exit 0 in 3236 s. doc/datasheet.md's table is generated from the same run (`make
+datasheet`). Every transistor figure is from the drawn slice as extracted (capacitance only) in
+every column, with the decoder, the reference, the divider and the kit buffers as schematics:
 signoff prints "met on the schematic" because those blocks have no layout. "Worst" is the worst
-over the five corners and, where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch
+over the corners and, where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch
 samples. The sequencer's rows sit at one corner (no_corners): seq_bench and seq_reset are logic
 simulations, and seq_flow times its own slow and fast library corners. verify_trip_stretch is a
 stretch row and gates nothing (out of reach by the analysis of review finding R10). After the
 locked rows come the project's own. The same run gave `SIGNOFF PASS` for the drawn slice
-(signoff/otp_slice.toml: DRC, LVS, extraction, slice_access, the layout fault caught by lvs) and
-`SIGNOFF PASS` for otptrim: all 38 rows met and its three faults caught (the reference's length
-by verify_reads_60k, the fold by model_verify_trip at every corner, 194-294 kOhm, the logic by
-seq_bench). The commits after dae8527 add docs, records and tests (the core bench run whole on a
-stand-in for ngspice, make faults-record); `make unit-test` passed on the last of them.
+(signoff/otp_slice.toml: DRC, LVS, extraction, slice_access, the layout fault caught by lvs),
+`SIGNOFF OPEN` for otptrim (38 of 39 rows met, its three faults caught; warmup_vbld missed and
+listed in signoff/pending) and `SIGNOFF OPEN` for otp_decision (margin_leak_xing met;
+decision_margin and read_1g_after1_xing missed and listed). The circuit is that of fbec65e and
+dae8527: the attempts at the decision were reverted (design notes N66-N69). The commits after
+6ef97a0 change docs only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -183,9 +186,10 @@ stand-in for ngspice, make faults-record); `make unit-test` passed on the last o
 | normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00042749 | V | ff temp=125 sample 11 | -6.5492e-05 | 0.00042749 | met on the schematic |
 | verify range, nominal: a 60 kOhm cell (the lowest verify trip allowed) reads 1 (DOUT) | at least 1 | 1.6201 | V | ss | 1.6201 | 1.9801 | met on the schematic |
 | verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1611e-05 | 0.00028565 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VREFN from power-up, judged in current: the mirror unit's drain current within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 51.558 | ns | sf | 51.558 | 150.45 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VCLAMP from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vbt) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 432.08 | ns | sf | 432.08 | 710.45 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBT from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vclamp) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 432.08 | ns | sf | 432.08 | 710.45 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up, judged in current: the mirror unit's drain current within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 51.516 | ns | sf | 51.516 | 148.33 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vbt) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 429.38 | ns | sf | 429.38 | 707.78 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vclamp) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 429.38 | ns | sf | 429.38 | 707.78 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBLD from power-up, judged in current: a bleed stack's drain current (MB1-MB3's devices, gate on VBLD, drain at a parked bit line's level) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | -3.546 | ns | sf | -3.546 | 5.547 | missed on the schematic |
 | word line 10-90 % rise, slowest of the four selected rows, 16 cells and wire, nominal | at most 1 | 0.41417 | ns | ss | 0.24552 | 0.41417 | met on the schematic |
 | word line 90-10 % fall, slowest of the four selected rows, nominal | at most 1 | 0.2374 | ns | sf | 0.16066 | 0.2374 | met on the schematic |
 | WLEN at 50 % to the word line at 50 %, slower edge of the four reads: within one state of the read sequence, nominal | at most 10 | 0.37721 | ns | ss | 0.20334 | 0.37721 | met on the schematic |
@@ -199,7 +203,24 @@ stand-in for ngspice, make faults-record); `make unit-test` passed on the last o
 | real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 74.54 | kOhm | fs | 74.54 | 111.78 | met on the schematic |
 | verify range, nominal: in the whole core, victims at 0.98 and 1.02 times the column bench's trip read 1 and 0 in each history (first read after 1 us of idle; beside 15 cells of 5 kOhm; after a word of 16 cells of 5 kOhm): the core's trip within 2 % of the column's | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
 
-Beyond the rows, from the same run and the records named:
+signoff/otp_decision.toml (the read decision, bench decision at fs, 125 C, res and cap high, at
+1.98 and 1.62 V, and at sf and ss; the crossing cases, bench leak, at the two fs corners):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| normal range, extracted slice, two runs of 16 mismatch draws (32): the latch nodes' differential at SAE for a column at 0.5 x (reads 0) and 2 x (reads 1) the reference current, beyond the latch's offset, in sigma of the offset (its mean counted on its own side) | at least 6 |  | sigma |  |  |  | not measured |
+| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, fs at 125 C with res and cap high, every mismatch sample (reads 0) | at most 0.5 | 1.98 | V | fs_hot_rhi sample 4 | 0.00011856 | 1.98 | missed on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells, at the decision of a read that follows a 5 kOhm read, over the reference current, fs at 125 C with res and cap high, with mismatch | at most 0.5 | 0.32616 | x | fs_hot_lowv_rhi, 3sigma of 30 samples | 0.1764 | 0.32616 | met on the schematic |
+
+The decision row has no figure because one of its runs refused: at fs, 1.62 V, 125 C, slice 12
+of the first run reads a 1 GOhm cell as 1 (its offset lies below every read). The other runs
+printed (margin in sigma, offset mean and sigma, D at x = 0.5, from each run's command.log):
+fs 1.62 V second run 0.98 (-8.5, 8.1, -16.4 mV); fs 1.98 V 2.08 and 1.85 (-11.1 and -10.2, 8.1
+and 8.5, -28.0 and -25.9 mV); sf 4.67 and 4.66 (-10.2 and -7.7, 7.6 and 8.4, -45.6 and -46.8 mV);
+ss 5.87 and 5.29 (-12.8 and -9.7, 7.5 and 9.4, -57.0 and -59.4 mV). The decision of the circuit
+as it stands is weakest at fs and 125 C, at the low supply.
+
+Beyond the rows, from the run of dae8527 (the same circuit) and the records named:
 - Access of a 1 GOhm "0" read 31.1-32.5 ns (t_access0_ns); decision from SAE 0.25-0.56 ns at
   500 kOhm and 0.37-0.77 ns at 1 GOhm (bench model, transistors, column).
 - The normal trip, nominal, after a 1 GOhm read: 1.90-2.63 MOhm (bench model, transistors).
@@ -226,8 +247,9 @@ Beyond the rows, from the same run and the records named:
   read 7.0 uA. The reference's stiffer VCLAMP adds about 7 uA (N62); the routed logic drew
   61.4 uA before the read spacing change (N55) and 79.6 uA after it, on the flow's netlist at
   NUM_CORES=8 (the cause within the logic is not analysed).
-- The warm-up slack judged in current (N56): 51.6 ns over VREFN at sf, the least, and 432 ns over
-  VCLAMP and VBT; 128 cycles kept.
+- The warm-up slack judged in current (N56; the run of 6ef97a0): 51.5 ns over VREFN at sf, the
+  least, and 429 ns over VCLAMP and VBT; VBLD's -3.5 ns at sf to +5.5 ns at fs (missed at four
+  corners, N70); 128 cycles kept.
 - The sequencer after routing: setup slack 3.62 ns (slow) and 4.75 ns (fast), hold slack 0.50 ns
   and 0.15 ns, 0 route violations; 131 logic cells on a 60.46 x 60.46 um die after the read
   spacing change (N55).
@@ -315,57 +337,57 @@ doc/sequencer.md.
 
 ## CI cost
 
-`.ci/run` was measured in a clean clone of commit dae8527 with an empty HOME and the locked limits
-it compares beside it, on this machine (all 8 cores) on 2026-12-21: 4357 s (72.6 minutes), exit
-0, SIGNOFF PASS for both configurations. Of that, the project's tests, the build (the flow
-included) and signoff/otp_slice.toml took about 6 minutes, otptrim's rows 3594 s and its faults
-388 s. The last landing's run, with bench supply in one 27-minute run that started after the
-trip samples and ended last, took 5778 s.
+`.ci/run` was measured in a clean clone of commit 6ef97a0 with an empty HOME and the locked limits
+it compares beside it, on this machine (all 8 cores) on 2026-12-22: 3236 s (53.9 minutes), exit
+0; SIGNOFF PASS for otp_slice and SIGNOFF OPEN for otptrim and otp_decision, every failure listed
+in signoff/pending. The project's tests, the build (the flow included) and signoff/otp_slice.toml
+took about 2.2 minutes; then signoff/otptrim.toml ran on 7 cores (its rows 2091 s, its faults
+160 s, ended after 37.5 minutes) beside signoff/otp_decision.toml on one core (51.7 minutes, the
+last to end: its first deck started 13 minutes after its start). The run of dae8527 on this
+machine took 4357 s with every configuration on all cores in turn; ngspice ran faster in this
+run (read_checker 77.5 core-minutes against 112.8, trip 35.8 against 107.0), so the two runs'
+costs compare only bench by bench within one run.
 
 signoff starts a configuration's runs in the order of its rows, the locked file's rows first,
-each row's corners and samples in turn, on as many workers as the machine has cores; a run that
-several rows share starts once, where the first of them needs it. The project cannot reorder the
-locked rows, so the longest single run (bench supply, whose row read_current comes after the 150
-trip samples) was cut at its source instead: the routed sequencer is simulated alone under the
-same stimulus, side by side with the macro and its co-simulated sequencer, and the two VDD
-currents add (N58): 13.2 minutes of wall time in two ngspice runs, against 27.4 in one.
+each row's corners and samples in turn, on as many workers as it is given; a run that several
+rows share starts once, where the first of them needs it.
 
-Each bench's cost in the run: the sum of its runs' wall times from the run folders' file times
-(one ngspice run a core, so about its CPU time; bench supply: its two runs' own times); two-core
-minutes are half of it.
+Each bench's cost in the run: the sum of its runs' wall times from the run folders' file times,
+leaving out the files that signoff writes before a run starts (one ngspice run a core, so about
+its CPU time; bench supply: its two runs' own times from its log); two-core minutes are half of
+it.
 
 | bench | runs | core-minutes | two-core minutes |
 |---|---|---|---|
-| read_mixed | 5 | 114.6 | 57.3 |
-| read_checker | 5 | 112.8 | 56.4 |
-| trip | 150 | 107.0 | 53.5 |
-| core_verify (new: priced at about 5 core-minutes a corner at tt before it was adopted) | 5 | 27.1 | 13.6 |
-| supply (two runs side by side) | 1 | 22.9 | 11.5 |
-| leak | 150 | 19.1 | 9.6 |
-| margin | 150 | 16.8 | 8.4 |
-| model | 5 | 15.4 | 7.7 |
-| access | 5 | 5.2 | 2.6 |
-| seq_flow | 1 | 4.5 | 2.3 |
-| seq_bench, seq_reset | 2 | 2.2 | 1.1 |
-| wldec, wldec_idle (N52) | 6 | 1.2 | 0.6 |
-| verify_reads | 5 | 0.5 | 0.3 |
-| all benches of signoff/otptrim.toml | 490 | 449.3 | 224.7 |
-| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | about 15 | about 8 |
+| read_mixed | 5 | 115.9 | 58.0 |
+| read_checker | 5 | 77.5 | 38.8 |
+| decision (new, signoff/otp_decision.toml: two runs of 16 slices at four corners; priced before adoption at 6-7.5 minutes a run with six runs sharing the machine, N71) | 8 | 49.1 | 24.6 |
+| trip | 150 | 35.8 | 17.9 |
+| core_verify | 5 | 15.1 | 7.6 |
+| supply (two runs side by side: 314.7 s and 435.1 s) | 1 | 12.5 | 6.3 |
+| leak (otptrim) | 150 | 7.1 | 3.6 |
+| margin | 150 | 6.2 | 3.1 |
+| model | 5 | 4.7 | 2.4 |
+| access | 5 | 3.0 | 1.5 |
+| leak (otp_decision: the crossing rows, 30 samples at two corners) | 60 | 2.5 | 1.3 |
+| seq_flow | 1 | 1.9 | 1.0 |
+| seq_bench, seq_reset | 2 | 0.7 | 0.4 |
+| wldec, wldec_idle | 6 | 0.4 | 0.2 |
+| verify_reads | 5 | 0.2 | 0.1 |
+| all benches | 558 | 332.6 | 166.3 |
+| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | about 8 (160 s on 7 cores) | about 4 |
 
-The whole-macro benches dominate: one read of 4.7 us from power-up costs 22 core-minutes on the
-extracted slices (about 16,500 time points, 1,220-1,350 s of analysis), against 764 s on the
-schematic (N38). Lumping the extraction's coupling capacitors to ground does not pay: on bench
-access at tt, 20.0 ms an iteration as extracted, 21.6 ms lumped, 13.4 ms on the schematic (N51).
+The whole-macro benches dominate: one read of 4.7 us from power-up costs 15-23 core-minutes on
+the extracted slices, against 764 s on the schematic (N38). Lumping the extraction's coupling
+capacitors to ground does not pay (N51).
 
-Budget on two cores (minutes) against 90, with the cut made or named for each:
+Budget on two cores (minutes) against 90, by this run's costs, with the cut made or named for each:
 
 | item | now | cut made or named |
 |---|---|---|
-| read_checker, read_mixed (10 runs) | 113.7 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP and VBT so that the 128-cycle warm-up can shrink (its slack judged in current is 52 ns at sf, so no cycle goes without one) |
-| trip (150 samples, two histories each) | 53.5 | made: alter, false position, histories warm-started (N32, N33) |
-| core_verify (5 runs) | 13.6 | the idle before each victim read is the row's own (1 us); the core's reads are the cost |
-| supply (1 run, two ngspice runs) | 11.5 | made: the routed logic alone beside the d_cosim macro (N58); on two cores its two runs take both |
-| margin, leak (300 runs) | 18.0 | made: .spiceinit, a 1 ns step ceiling (N39) |
-| model (5 runs) | 7.7 | made: forced time points instead of a fine step ceiling (N42) |
-| access, verify_reads, wldec, sequencer benches, flow, tests, build, DRC, LVS, extraction, faults | about 20 | made: the decoder bench at a ninth of its cost (N52); the flow runs twice (build and seq_flow), about 2.5 minutes each |
-| total | about 238 | against 90: not met (signoff/pending, ci_two_cores) |
+| read_checker, read_mixed (10 runs) | 96.8 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP, VBT and VBLD so that the 128-cycle warm-up can shrink (VREFN's slack is 52 ns at sf, and VBLD already needs more, N70) |
+| decision (8 runs) | 24.6 | made: 16 slices a run, bisection in 10 transients of 160 ns. Named: five halvings instead of six (the offset's resolution about a third of its sigma) |
+| trip (150 samples, two histories each) | 17.9 | made: alter, false position, histories warm-started (N32, N33) |
+| core_verify, supply, margin, leak, model, access, verify_reads, wldec, sequencer benches | 27.5 | made: the routed logic beside the d_cosim macro (N58), .spiceinit and a 1 ns step ceiling (N39), forced time points in bench model (N42), the decoder bench at a ninth of its cost (N52) |
+| tests, build and flow, DRC, LVS, extraction, faults | about 10 | the flow runs twice (build and seq_flow), about 2.5 minutes each |
+| total | about 177 | against 90, and CI's 120: not met (signoff/pending, ci_two_cores) |

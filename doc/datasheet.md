@@ -111,8 +111,9 @@ signoff tables of the run named below the table (spec/values.csv).
 | Read current, 10 MHz back to back, 1.8 V, 27 C (tt only) | 178.8 | 178.8 | 178.8 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
 | Idle current, clock running (tt only) | 113.4 | 113.4 | 113.4 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
 | I(VPP) in read (tt only) | 6.998 | 6.998 | 6.998 | uA | transistors, whole macro |
-| Warm-up slack over VREFN's settling from power-up (mirror current within 1 %) | 51.56 | 106.5 | 150.5 | ns | transistors, whole macro |
-| Warm-up slack over VCLAMP's and VBT's settling from power-up (replica current within 1 %) | 432.1 | 600.1 | 710.5 | ns | transistors, whole macro |
+| Warm-up slack over VREFN's settling from power-up (mirror current within 1 %) | 51.52 | 107.1 | 148.3 | ns | transistors, whole macro |
+| Warm-up slack over VCLAMP's and VBT's settling from power-up (replica current within 1 %) | 429.4 | 596.7 | 707.8 | ns | transistors, whole macro |
+| Warm-up slack over VBLD's settling from power-up (a bleed's current within 1 %; the row is missed, signoff/pending) | -3.546 | -0.849 | 5.547 | ns | transistors, whole macro |
 | Model against transistors: access | 1.31e-03 | 1.63e-03 | 3.28e-03 | % | real-number model |
 | Model against transistors: decision, 500 kOhm | 0.127 | 0.127 | 5.933 | % | real-number model |
 | Model against transistors: decision, 1 GOhm | 0.013 | 0.088 | 0.421 | % | real-number model |
@@ -126,7 +127,7 @@ signoff tables of the run named below the table (spec/values.csv).
 | Word line rise, 10-90 % | 0.246 | 0.300 | 0.414 | ns | transistors, decoder |
 | Unselected word lines' largest glitch | 0.051 | 0.068 | 0.181 | % | transistors, decoder |
 
-From the run of commit dae8527 (.ci/run in a clean clone, empty HOME, all 8 cores, 2026-12-21).
+From the run of commit 6ef97a0 (.ci/run in a clean clone, empty HOME, all 8 cores, 2026-12-22).
 <!-- END table -->
 
 The verify window's two ends, from the same run's 30 samples (records/datasheet/verify_trip_samples.csv;

@@ -603,12 +603,13 @@ limit is 400 uA; the datasheet names the worst read, 223.4 uA (a verify read of 
 word).
 
 **N71. The decision bench: draws, cost and where it runs.** Bench decision puts 16 slices in one
-deck, each its own mismatch draw, four groups of 8 each with its own reference, divider and kit
+deck, each its own mismatch draw, two groups of 8 each with its own reference, divider and kit
 buffers, and bisects each slice's cell conductance over 10 transients of 160 ns (the leak bench's
 history: a 5 kOhm verify read, then the read judged). A signoff row needs two samples or more, so
-row decision_margin takes two runs of 16 draws (32 in all), each run's margin held to 6. Cost at
-fs, 1.62 V, with four such runs side by side on this machine: 9-12 minutes a run (a 16-slice step
-takes 50-70 s of which the reference and buffers are a small part; memory 1.6 GB a run). The
+row decision_margin takes two runs of 16 draws (32 in all), each run's margin held to 6. Cost,
+priced before adoption at fs, fs 1.98 V, sf and ss with six runs sharing this machine: 5.5-7.5
+minutes a run (memory 1.6 GB a run); in the clean-clone .ci/run of 6ef97a0, on one core beside
+otptrim's seven, 49.1 core-minutes for the eight runs, 5.5-7 minutes each. The
 crossing corners (fs at 125 C with res and cap high) are not the specification's five: in
 signoff/otptrim.toml every locked row without a corner list (checker, mixed, access, model_access)
 would run at them too, about 90 core-minutes more, so they sit in signoff/otp_decision.toml with
