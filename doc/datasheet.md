@@ -138,6 +138,22 @@ sigma); the high end is at sf, mean 120.35 kOhm, sigma 11.87 kOhm (9.9 %), 3.34 
 either limit. Thirty samples fix sigma only to about +/-25 % (95 %), so these distances are
 estimates of the same precision.
 
+The read decision against the latch's offset (bench decision: 16 extracted slices a run, each
+its own mismatch draw; each slice's offset at SAE found by bisecting its cell; D = V(B) - V(A) at
+SAE for a column at 0.5 x and 2 x the reference current; the margin is the distance from D to the
+offset's mean, in sigma of the offset, on the side of the right read, the lesser of the two
+limits). It is not where the design needs it (6 sigma, row decision_margin, signoff/pending).
+- Normal range, from the run of commit 6ef97a0 above (signoff/otp_decision.toml, two runs of 16
+  at each corner): fs, 1.62 V, 125 C, res high 0.98 sigma in one run, and in the other a slice
+  reads a 1 GOhm cell as 1 (no figure); fs, 1.98 V, 125 C, res high 2.08 and 1.85; sf 4.67 and
+  4.66; ss 5.87 and 5.29. The offset's mean is -8 to -13 mV (towards a "1"), its sigma 7.5-9.4
+  mV; D at 0.5 x is -16 to -59 mV.
+- Verify range (`signoff sim signoff/otp_decision.toml decision_verify --corner C --samples 2`
+  on commit 839d3c5, the same circuit, 2026-12-22): fs, 1.62 V, 125 C, res high 9.55 and 10.91
+  sigma (offset mean -4.0 to -0.8 mV, sigma 7.9-8.7 mV, D at 0.5 x -87 mV); sf 9.32 and 14.17
+  sigma (mean -4.8 to +0.1 mV, sigma 7.5-10.7 mV, D at 0.5 x -105 mV). The verify range's
+  currents are 16 times the normal ones on about 7 times the capacitance.
+
 The read current by read, from the same run (records/datasheet/read_current.csv, each read's
 10 cycles averaged): the largest is a verify read of word 15 (16 cells of 5 kOhm), 223.4 uA in
 the schedule's first pass and 190.7 uA in its second; the normal reads of word 15 take 177.5
