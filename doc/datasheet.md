@@ -251,8 +251,14 @@ change, design note N55; 0 route violations in bench seq_flow).
   on each output (design note N58; at tt the split gave 155.0 uA where one whole run gave
   153.2 uA, on the circuit before the reference's changes). The routed netlist carries no wire
   capacitance of its own.
-- At a crossing of the ranges that the five corners do not take (fs, 125 C, 1.98 V, res and cap
-  high) one mismatch sample of 30 read a 1 GOhm cell as 1 after a 5 kOhm read (design note N53,
-  on the circuit before the reference's changes); the fix is named, not made. The decoder, reference and divider are schematics with estimated wire loads.
+- At fs, 125 C, res and cap high (a crossing of the ranges that the five corners do not take) a
+  1 GOhm cell reads as 1 after a 5 kOhm read in 2 of 30 mismatch samples at 1.62 V and 1 of 30
+  at 1.98 V (row read_1g_after1_xing, the run of 6ef97a0): the normal range's "0" decision there
+  stands at 1-2 sigma of the latch's offset (section 5; design notes N66-N68). Fixes were tried
+  and reverted; none is made. A trim memory read at the ppm level needs this first.
+- VBLD, the bleeds' gate line, is still 10-61 mV below VREFN at the first read after power-up
+  (row warmup_vbld missed at four corners, design note N70): the first reads find the bleeds
+  16-82 % weaker than they become; every pattern bench still reads without error.
+- The decoder, reference and divider are schematics with estimated wire loads.
 - Noise is not analysed: ngspice's devices are silent in transient.
 - The model is nominal: it carries no mismatch.
