@@ -36,13 +36,6 @@ proc dbench::fail {msg} {
     exit 1
 }
 
-proc dbench::readfile {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc dbench::fmt {x} {
     return [format %.6g $x]
 }
@@ -151,7 +144,7 @@ proc dbench::step {workdir name header netlist rvals probes vdd} {
             default     { fail "ngspice could not run or was killed: $msg; log $log" }
         }
     }
-    set text [readfile $log]
+    set text [tripsearch::readfile $log]
     set tend ""
     set rows [dict create]
     foreach line [split $text \n] {
