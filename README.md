@@ -157,7 +157,10 @@ locked rows come the project's own. The same run gave `SIGNOFF PASS` for the dra
 listed in signoff/pending) and `SIGNOFF OPEN` for otp_decision (margin_leak_xing met;
 decision_margin and read_1g_after1_xing missed and listed). The circuit is that of fbec65e and
 dae8527: the attempts at the decision were reverted (design notes N66-N69). The commits after
-6ef97a0 change docs only.
+6ef97a0 change the docs, the decision row's description, bench decision's log reader (tripsearch's
+in place of its own copy) and the record target `make decision-sweep`; on a fresh clone of the
+last of them `make unit-test` passed (every driver 0 failed, bench decision's 101 cases among
+them) and `signoff validate` read every configuration; the whole `.ci/run` was not run again.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
