@@ -134,7 +134,7 @@ more than the bench named was built to show.
      - open
    * - R30
      - the normal range's "0" decision stood on about 2.6 sigma of the latch's offset
-     - Bench decision (benches/decision.tcl, tested in tests/decision): 16 slices in one deck, each its own draw, two runs at each corner (32 draws); the offset's mean and sigma by bisecting each slice's cell, D at SAE for a column at 0.5 x and 2 x of k_n I_ref, and the margin in sigma; row decision_margin (signoff/otp_decision.toml, at least 6) at fs 125 C res high at 1.98 and 1.62 V, sf and ss; the crossing cases as rows read_1g_after1_xing and margin_leak_xing (30 samples at both crossing corners). Not met on the circuit as it stands (signoff/pending): three attempts reached 6.2 sigma at the worst corner and cost three locked or met rows elsewhere, and were reverted (N68). The worst corner found by hand with the bench over fs 1.98 V, fs 1.62 V, sf and ss (125 C, res high for fs): fs at 1.62 V, a corner of the row; `make decision-sweep` (fifteen corners) is defined but not run.
+     - Bench decision (benches/decision.tcl, tested in tests/decision): 16 slices in one deck, each its own draw, two runs at each corner (32 draws); the offset's mean and sigma by bisecting each slice's cell, D at SAE for a column at 0.5 x and 2 x of k_n I_ref, and the margin in sigma; row decision_margin (signoff/otp_decision.toml, at least 6) at fs 125 C res high at 1.98 and 1.62 V, sf and ss; the crossing cases as rows read_1g_after1_xing and margin_leak_xing (30 samples at both crossing corners). Not met on the circuit as it stands (signoff/pending): three attempts reached 6.2 sigma at the worst corner and cost three locked or met rows elsewhere, and were reverted (N68). The worst corner found by hand with the bench over fs 1.98 V, fs 1.62 V, sf and ss (125 C, res high for fs): fs at 1.62 V, a corner of the row, which `make decision-sweep` over fifteen corners confirms (doc/decision-sweep.md).
      - open
    * - R31
      - the drawn slice cut the "0" signal 2.5 times and moved the offset towards "1"

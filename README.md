@@ -221,7 +221,9 @@ printed (margin in sigma, offset mean and sigma, D at x = 0.5, from each run's c
 fs 1.62 V second run 0.98 (-8.5, 8.1, -16.4 mV); fs 1.98 V 2.08 and 1.85 (-11.1 and -10.2, 8.1
 and 8.5, -28.0 and -25.9 mV); sf 4.67 and 4.66 (-10.2 and -7.7, 7.6 and 8.4, -45.6 and -46.8 mV);
 ss 5.87 and 5.29 (-12.8 and -9.7, 7.5 and 9.4, -57.0 and -59.4 mV). The decision of the circuit
-as it stands is weakest at fs and 125 C, at the low supply.
+as it stands is weakest at fs and 125 C, at the low supply: `make decision-sweep` over fifteen
+corners (doc/decision-sweep.md) finds no worse corner (fs, 125 C, 1.62 V, res low 1.75-1.84 sigma;
+ff, 125 C, 1.62 V 2.59-2.71; every other corner 3.5-5.9).
 
 Beyond the rows, from the run of dae8527 (the same circuit) and the records named:
 - Access of a 1 GOhm "0" read 31.1-32.5 ns (t_access0_ns); decision from SAE 0.25-0.56 ns at
@@ -314,7 +316,9 @@ The project needs:
   uses), `make model-sweep` (records/model_sweep.csv, doc/model_access.png: the model's access and
   decision time against cell resistance at the five corners, with the transistors' reads at tt),
   `make decision-sweep` (doc/decision-sweep.md: the decision's margin at fifteen corners of the
-  ranges, records/decision_sweep.toml; not run yet: four of its corners were run by hand, N68),
+  ranges, records/decision_sweep.toml; run on commit 03e0f38, the circuit of 6ef97a0: the worst
+  is fs at 125 C and 1.62 V, a corner of row decision_margin, then fs at 125 C with res low, fs at
+  1.98 V and ff at 125 C, 1.62 V; 1.8 to 5.9 sigma elsewhere),
   `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
   netlist), `make datasheet DS_RUN=...` (doc/datasheet.md's table and its plots from a signoff
   run).

@@ -615,3 +615,9 @@ signoff/otptrim.toml every locked row without a corner list (checker, mixed, acc
 would run at them too, about 90 core-minutes more, so they sit in signoff/otp_decision.toml with
 the decision row and the crossing cases (read_1g_after1_xing, margin_leak_xing, 30 samples), whose
 limits are the project's; `make test` runs it on one core beside otptrim's run on the others.
+The worst corner of the decision, by `make decision-sweep` on the circuit of 6ef97a0 (fifteen
+corners, every process at 1.62 V hot and cold with res high, and five others; doc/decision-sweep.md):
+fs at 125 C and 1.62 V (a slice reads a 1 GOhm cell as 1; the other run 0.98 sigma), then fs at
+125 C, 1.62 V, res low (1.75-1.84), fs at 1.98 V (1.85-2.08) and ff at 125 C, 1.62 V (2.59-2.71):
+the hot, slow-nfet corners at the low supply, where k_n I_ref is least. Row decision_margin runs at
+the first of them.
