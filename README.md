@@ -318,7 +318,7 @@ The project needs:
   `make decision-sweep` (doc/decision-sweep.md: the decision's margin at fifteen corners of the
   ranges, records/decision_sweep.toml; run on commit 03e0f38, the circuit of 6ef97a0: the worst
   is fs at 125 C and 1.62 V, a corner of row decision_margin, then fs at 125 C with res low, fs at
-  1.98 V and ff at 125 C, 1.62 V; 1.8 to 5.9 sigma elsewhere),
+  1.98 V and ff at 125 C, 1.62 V; 3.5 to 5.9 sigma elsewhere),
   `make flow-png`, `make test-seq-routed` (the co-simulation smoke test's schedule on the routed
   netlist), `make datasheet DS_RUN=...` (doc/datasheet.md's table and its plots from a signoff
   run).
