@@ -60,6 +60,10 @@ foreach f [concat [lmap b $benches {string cat benches/ $b .sp}] benches/column.
     }
     writefile [file join $outdir old [file tail $f]] "$text\n"
 }
+# column.inc's own include, beside it, where REV has one.
+if {![catch {exec git show $full:benches/column_slice.inc} text]} {
+    writefile [file join $outdir old column_slice.inc] "$text\n"
+}
 
 set rows {}
 set summary {}
