@@ -8,8 +8,8 @@ read_checker: the whole macro reads the checker pattern, 16 words in each range,
 * time before the first read (1485 ns) at which the current was more than 1 % off its value then.
 * - VREFN: the drain current of one of the refgen's 64 diode units (xrg.xmdu1), the same device at
 *   the same gate voltage as each column's mirror unit: the mirror's current, k_n * I_ref.
-* - VCLAMP and VBT: the drain current of the refgen's replica clamp (xrg.xmrcl), I_ref. The
-*   replica path (clamp, column select, AT, BT into R_ref) carries VCLAMP and VBT together as a
+* - VCLAMP and VBT: the drain current of one of the refgen's four replica clamps (xrg.xmrcl1),
+*   I_ref. A replica path (clamp, column select, AT, BT into R_ref) carries VCLAMP and VBT together as a
 *   cell's read path does, so its current is the read current that both set; the measure does
 *   not separate them, and both rows take it.
 * - VBLD: the drain current of the bench's probe stack XPB1-XPB3, the devices of each column's
@@ -61,7 +61,7 @@ save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(d
 + v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(busy)
 + v(xtop.xcore.vrefn) v(xtop.xcore.vclamp) v(xtop.xcore.vbt) v(xtop.xcore.vbld) v(vddm)
 + @m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id]
++ @m.xtop.xcore.xrg.xmrcl1.msky130_fd_pr__nfet_01v8[id]
 + @m.xpb1.msky130_fd_pr__nfet_01v8[id] @m.xpr1.msky130_fd_pr__nfet_01v8[id]
 tran 1n 4.7u 0 5n
 * The run's cost: time points (accepted, rejected), iterations, analysis time.
@@ -76,9 +76,9 @@ meas tran t_vclamp WHEN v(xtop.xcore.vclamp)=$&vclamp_f*0.99 RISE=LAST FROM=0 TO
 meas tran t_vbt WHEN v(xtop.xcore.vbt)=$&vbt_f*0.99 RISE=LAST FROM=0 TO=1485n
 * Mirror unit and replica clamp: off by more than 1 % of the value at 1485 ns, either way.
 meas tran imir_f FIND @m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id] AT=1485n
-meas tran iref_f FIND @m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id] AT=1485n
+meas tran iref_f FIND @m.xtop.xcore.xrg.xmrcl1.msky130_fd_pr__nfet_01v8[id] AT=1485n
 let imir_off = abs(@m.xtop.xcore.xrg.xmdu1.msky130_fd_pr__nfet_01v8[id] / imir_f - 1)
-let iref_off = abs(@m.xtop.xcore.xrg.xmrcl.msky130_fd_pr__nfet_01v8[id] / iref_f - 1)
+let iref_off = abs(@m.xtop.xcore.xrg.xmrcl1.msky130_fd_pr__nfet_01v8[id] / iref_f - 1)
 meas tran t_imir WHEN imir_off=0.01 FALL=LAST FROM=0 TO=1485n
 meas tran t_iref WHEN iref_off=0.01 FALL=LAST FROM=0 TO=1485n
 meas tran vdd_f FIND v(vddm) AT=1485n
