@@ -3,8 +3,8 @@ Otptrim: the design review table
 
 One row for each finding of the design reviews (R1-R12 on the architecture, R13-R14 on the first
 circuit, R15-R19 on the architecture of the later steps, R20-R24 on the built read macro, R25-R29
-on the plan of the page program, R30-R33 on the read decision) and for the three cases of the
-architecture's second review, each with the run, row or test that shows it. Which runs passed,
+on the plan of the page program, R30-R33 on the read decision, R34 on the verify window) and for
+the three cases of the architecture's second review, each with the run, row or test that shows it. Which runs passed,
 at which corners, is in the README's results, with the run that made them; nothing here claims
 more than the bench named was built to show.
 
@@ -22,7 +22,7 @@ more than the bench named was built to show.
      - built
    * - R2
      - reference not settled at the first read after reset and after a range change
-     - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and read_checker also the settling in current (settle_imirror_ns: a refgen diode unit's drain current, the mirror's; settle_iref_ns: the replica clamp's, I_ref; each within 1 %, N56); the project's rows warmup_vrefn (mirror current), warmup_vclamp and warmup_vbt (both the replica current) hold each under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through a 1:4 fold so that it settles within the warm-up (N26).
+     - read_checker and read_mixed start from power-up and take their first read right after the warm-up count; they print settle_vrefn_ns, settle_vclamp_ns, settle_vbt_ns and ready_ns, and read_checker also the settling in current (settle_imirror_ns: a refgen diode unit's drain current, the mirror's; settle_iref_ns: the replica clamp's, I_ref; each within 1 %, N56); the project's rows warmup_vrefn (mirror current), warmup_vclamp and warmup_vbt (both the replica current) hold each under ready_ns at every corner. The reference is always on and does not depend on the range; RSEL switches only drains (MRS, MRD in otp_sa), design notes N7, N8; VREFN charges through the fold, four times I_ref, so that it settles within the warm-up (N26).
      - built
    * - R3
      - access measured at the SA node; a 1 GOhm read resolves late
@@ -102,11 +102,11 @@ more than the bench named was built to show.
      - built
    * - R22
      - the warm-up rows judged settling in voltage, not in the mirror's current
-     - read_checker takes VREFN as settled when the drain current of a reference diode unit (the same device at the same gate voltage as each column's mirror unit) stays within 1 % of its value at the first read, and VCLAMP and VBT when the replica clamp's current, the read current that the two set together, does (both rows print that one figure); rows warmup_vrefn, warmup_vclamp, warmup_vbt at every corner, with the 128-cycle warm-up kept (N56).
+     - read_checker takes VREFN as settled when the drain current of a reference diode unit (the same device at the same gate voltage as each column's mirror unit) stays within 1 % of its value at the first read, and VCLAMP and VBT when a replica clamp's current (one of four), the read current that the two set together, does (both rows print that one figure); rows warmup_vrefn, warmup_vclamp, warmup_vbt at every corner, with the 128-cycle warm-up kept (N56).
      - built
    * - R23
      - the verify window's ends: the low end on thin margin, the high end taken beside unprogrammed cells
-     - Bench trip's two histories: after a 5 kOhm "1" with the column's other 14 cells at 5 kOhm (verify_trip, the high end) and after a 1 GOhm "0" with them unprogrammed (verify_trip_after0, the low end), 30 samples at every corner; R_ref centred between the ss and sf ends of the samples (84.5 um, N64). The datasheet gives how many sigma each end stands from its limit.
+     - Bench trip's two histories: after a 5 kOhm "1" with the column's other 14 cells at 5 kOhm (verify_trip, the high end) and after a 1 GOhm "0" with them unprogrammed (verify_trip_after0, the low end), 30 samples at every corner; R_ref centred between the ss and sf ends (85.5 um), on 120 draws of bench trip_ends (--seed 3) that no row takes; row verify_trip_ends holds both ends over 120 other draws (N64, N72). The datasheet gives how many sigma each end stands from its limit.
      - built
    * - R24
      - what the project feeds the sign-off command
@@ -148,6 +148,10 @@ more than the bench named was built to show.
      - VBLD has no warm-up row
      - read_checker prints warmup_slack_vbld_ns, a bleed's current on a probe stack of the bleed's devices, gate on a copy of VBLD; row warmup_vbld at every corner. It is missed (slack -0.85 to -3.55 ns at four corners, N70) and stands in signoff/pending with the fix named.
      - open
+   * - R34
+     - verify window's low end missed over draws that R_ref was not centred on
+     - Row verify_trip_ends (bench trip_ends, 120 draws at ss and sf); four replica paths in otp_refgen, R_ref 85.5 um centred on other draws (N72).
+     - built
    * - C1
      - the reference after a range change (the verify units' gate charge kicked VREFN by 13 mV)
      - Current steering of the verify units to a dump clamp and the SR keeper (N7, N8). Rows verify_trip and verify_trip_after0 (the trip bench's history read is in the normal range, so every trip is taken right after a normal-to-verify change), margin_leak (its 1 GOhm read follows a verify read) and read_mixed (the range alternates on every read); doc/trip-history.md records the trip with and without the range change.
@@ -158,7 +162,7 @@ more than the bench named was built to show.
      - built
    * - C3
      - warm-up from power-up
-     - The read benches start from 0 V supplies and take their first read right after the warm-up; the 1:4 fold into a 64-unit diode (N26). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner, judged in current: the mirror unit's and the replica path's drain currents within 1 % (N56; VCLAMP and VBT both take the replica current).
+     - The read benches start from 0 V supplies and take their first read right after the warm-up; the fold's four times I_ref into a 64-unit diode (N26, N72). The project's rows warmup_vrefn, warmup_vclamp and warmup_vbt hold the warm-up's slack over each settling time at every corner, judged in current: the mirror unit's and the replica path's drain currents within 1 % (N56; VCLAMP and VBT both take the replica current).
      - built
 
 Cases C1-C3 were found by reading the architecture and the specification after its first review,

@@ -36,14 +36,14 @@ whole macro drawn) is listed in `signoff/pending`.
    └──────────────► [otp_clamp: CSEL pass, source-follower clamp, PARK bleed] ── SN
                                    ▲ VCLAMP   ▲ VBLD (bleed gates)               │
  [otp_refgen]: VCLAMP = V_R + V_GS(4 clamp twins); VBLD = VREFN via 186 kOhm     ▼
-   replica clamp + CSEL + AT + BT ─► R_ref;           [otp_sa: cascodes, integrate one cycle,
-   pfet fold 1:4 ─► 64-unit nfet diode ─► VREFN ──────►  latch at SAE, dummy clamp + k*I_ref
+   4 x (replica clamp + CSEL + AT + BT ─► R_ref);     [otp_sa: cascodes, integrate one cycle,
+   pfet fold 1:1 ─► 64-unit nfet diode ─► VREFN ──────►  latch at SAE, dummy clamp + k*I_ref
                                                          mirror (RSEL), LAT output latch] ─► DOUT[c]
 ```
 
 Reading principle: the bit line is held at V_BL = 0.2-0.35 V by an nfet source follower, so a
-cell draws V_BL / (R_ox + R_on). The replica of that path drives a poly reference resistor,
-I_ref = V_BLr / (R_ref + R_on), and each sense amplifier compares the cell current with
+cell draws V_BL / (R_ox + R_on). Four replicas of that path each drive a poly reference resistor,
+I_ref = V_BLr / (R_ref + R_on) each, and each sense amplifier compares the cell current with
 k * I_ref: k = 1/16 in the normal range (trip near 2 MOhm), k = 1 in verify (trip = R_ref,
 about 100 kOhm). The sense amplifier integrates the two currents on its two nodes for one cycle
 through cascodes that hold the clamps in saturation, then a latch resolves the difference.
@@ -97,12 +97,15 @@ Each has its cause in doc/design-notes.md.
   moved a victim's verify trip in the core by more than 2 % (N62). Bench core_verify reads victims
   at 0.98 and 1.02 times the column bench's trip in the whole core, in three histories (R20, R21).
 - The verify mirror units are steered to a dump clamp in the normal range instead of being cut
-  (N7), and the refgen's fold is 1:4 into a 64-unit diode, so that VREFN settles within the
-  warm-up from power-up (N26).
+  (N7), and the refgen's fold carries four times I_ref into a 64-unit diode (four replica paths,
+  1:1), so that VREFN settles within the warm-up from power-up (N26, N72).
+- The reference has four replica paths, each of the column's own unit devices into its own R_ref,
+  summed in the fold: one path's mismatch counts a quarter, which narrows the verify trip's spread
+  to near the slice's own (N72).
 - The drawn slice is mirror-symmetric about its centre line, so that the two sides of the sense
-  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref (84.5 um) is centred for the
-  extracted slice between the verify window's two ends, the high end taken beside 15 cells of
-  5 kOhm and the low end beside unprogrammed ones (N30, N64).
+  amplifier carry equal wire capacitance (within 0.015 fF, N34); R_ref (85.5 um) is centred for the
+  extracted slice between the verify window's two ends on 120 draws at ss and sf that no row takes
+  (bench trip_ends, --seed 3), and row verify_trip_ends holds both ends over 120 others (N64, N72).
 - The kit buffers that stand for the sequencer's output drivers sit in the sequencer's wrapper
   (spice/otp_seq_cosim.spice), at the boundary between the logic and the core.
 - The hand-written levels name their supply ports VDDM and VPPM, and the benches' supply nodes are
@@ -139,28 +142,23 @@ doc/otp_slice_layout.png is made by tools/layout_png.py from the built GDS (`mak
 ## Results
 
 The rows below are signoff's own tables (build/signoff/otptrim/spec/table.md and
-build/signoff/otp_decision/spec/table.md, copied unchanged but for the decision row's
-description, which said "32 mismatch draws in one run" where the bench takes two runs of 16 and
-has been corrected in signoff/otp_decision.toml since) from `.ci/run` in a clean clone of commit
-6ef97a0 on this machine (all 8 cores), with an empty HOME and the locked files beside it, on
-2026-12-22: exit 0 in 3236 s. doc/datasheet.md's table is generated from the same run (`make
+build/signoff/otp_decision/spec/table.md, copied unchanged) from `.ci/run` in a clean clone of
+commit 2fe3b2f on this machine (all 8 cores), with an empty HOME and the locked files beside it,
+on 2026-12-22: exit 0 in 2419 s. doc/datasheet.md's table is generated from the same run (`make
 datasheet`). Every transistor figure is from the drawn slice as extracted (capacitance only) in
 every column, with the decoder, the reference, the divider and the kit buffers as schematics:
 signoff prints "met on the schematic" because those blocks have no layout. "Worst" is the worst
-over the corners and, where a row has samples, the 3-sigma bound of 30 fixed-seed mismatch
-samples. The sequencer's rows sit at one corner (no_corners): seq_bench and seq_reset are logic
-simulations, and seq_flow times its own slow and fast library corners. verify_trip_stretch is a
-stretch row and gates nothing (out of reach by the analysis of review finding R10). After the
-locked rows come the project's own. The same run gave `SIGNOFF PASS` for the drawn slice
-(signoff/otp_slice.toml: DRC, LVS, extraction, slice_access, the layout fault caught by lvs),
-`SIGNOFF OPEN` for otptrim (38 of 39 rows met, its three faults caught; warmup_vbld missed and
-listed in signoff/pending) and `SIGNOFF OPEN` for otp_decision (margin_leak_xing met;
-decision_margin and read_1g_after1_xing missed and listed). The circuit is that of fbec65e and
-dae8527: the attempts at the decision were reverted (design notes N66-N69). The commits after
-6ef97a0 change the docs, the decision row's description, bench decision's log reader (tripsearch's
-in place of its own copy) and the record target `make decision-sweep`; on a fresh clone of the
-last of them `make unit-test` passed (every driver 0 failed, bench decision's 101 cases among
-them) and `signoff validate` read every configuration; the whole `.ci/run` was not run again.
+over the corners and, where a row has samples, the 3-sigma bound of its fixed-seed mismatch
+samples (30, or 120 for verify_trip_ends). The sequencer's rows sit at one corner (no_corners):
+seq_bench and seq_reset are logic simulations, and seq_flow times its own slow and fast library
+corners. verify_trip_stretch is a stretch row and gates nothing (out of reach by the analysis of
+review finding R10). After the locked rows come the project's own. The same run gave `SIGNOFF
+PASS` for the drawn slice (signoff/otp_slice.toml: DRC, LVS, extraction, slice_access, the layout
+fault caught by lvs), `SIGNOFF OPEN` for otptrim (39 of 40 rows met, its three faults caught,
+records/faults.txt; warmup_vbld missed at sf and listed in signoff/pending) and `SIGNOFF OPEN` for
+otp_decision (margin_leak_xing met; decision_margin and read_1g_after1_xing missed and listed).
+The circuit is that of 6ef97a0 with the reference of N72 (four replica paths, R_ref 85.5 um); the
+slice is unchanged. The commits after 2fe3b2f change the docs and records only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -170,11 +168,11 @@ them) and `signoff validate` read every configuration; the whole `.ci/run` was n
 | mixed-resistance pattern read without error in both ranges, whole macro, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | normal range, word line at 50 % to latched data (DOUT) settled, 500 kOhm cell | at most 60 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic |
 | stretch: normal access of 35 ns or less | at most 35 | 30.947 | ns | ss | 30.435 | 30.947 | met on the schematic (stretch) |
-| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.0661 | x | fs, 3sigma of 30 samples | 3.0661 | 5.7584 | met on the schematic |
-| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.26788 | x | ss temp=125, 3sigma of 30 samples | 0.12917 | 0.26788 | met on the schematic |
-| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 61.568 | kOhm | ss, 3sigma of 30 samples | 61.568 | 155.97 | met on the schematic |
-| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 155.97 | kOhm | sf, 3sigma of 30 samples | 61.568 | 155.97 | missed on the schematic (stretch) |
-| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 178.77 | uA | tt | 178.77 | 178.77 | met on the schematic |
+| normal range: current of a 500 kOhm cell over the reference current at the sense amplifier, with mismatch | at least 2 | 3.2326 | x | fs, 3sigma of 30 samples | 3.2326 | 5.4959 | met on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells at 125 C, at the decision of a read that follows a 5 kOhm read, over the reference current | at most 0.5 | 0.25603 | x | ss temp=125, 3sigma of 30 samples | 0.13263 | 0.25603 | met on the schematic |
+| verify range: cell resistance at which the sense amplifier trips, with mismatch | at least 60, at most 160 | 64.114 | kOhm | ss, 3sigma of 30 samples | 64.114 | 150.25 | met on the schematic |
+| stretch: verify trip between 80 and 125 kOhm | at least 80, at most 125 | 150.25 | kOhm | sf, 3sigma of 30 samples | 64.114 | 150.25 | missed on the schematic (stretch) |
+| VDD current, back-to-back reads at 10 MHz: the all-5 kOhm and all-1 GOhm words, each in both ranges | at most 400 | 184.33 | uA | tt | 184.33 | 184.33 | met on the schematic |
 | real-number model's access time against the transistors', 500 kOhm normal read, each corner | at most 15 | 0.003284 | % | ff | 0.001311 | 0.003284 | met on the schematic |
 | self-checking sequencer bench against the model, ranges mixed with reset | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -183,27 +181,28 @@ them) and `signoff validate` read every configuration; the whole `.ci/run` was n
 | routed sequencer, setup slack at the fast corner | at least 0 | 4.754 | ns | tt | 4.754 | 4.754 | met |
 | routed sequencer, hold slack at the fast corner | at least 0 | 0.145 | ns | tt | 0.145 | 0.145 | met |
 | routed sequencer: detailed-route DRC violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.0497 | x | ss, 3sigma of 30 samples | 3.0497 | 5.6442 | met on the schematic |
-| verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 61.633 | kOhm | ss, 3sigma of 30 samples | 61.633 | 155.81 | met on the schematic |
-| normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 10 | 1.6198 | 1.9801 | met on the schematic |
-| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.00042749 | V | ff temp=125 sample 11 | -6.5492e-05 | 0.00042749 | met on the schematic |
+| normal range: the margin of a 500 kOhm read taken straight out of a long idle (bit line parked by its bleed), with mismatch | at least 2 | 3.1994 | x | ss, 3sigma of 30 samples | 3.1994 | 5.384 | met on the schematic |
+| verify range: the trip resistance when the column's previous read was a 1 GOhm "0" (verify_trip takes it after a 5 kOhm "1"), with mismatch | at least 60, at most 160 | 64.153 | kOhm | ss, 3sigma of 30 samples | 64.153 | 150.5 | met on the schematic |
+| verify range: the trip resistance after a 5 kOhm "1" read, the column's other cells at 5 kOhm, over 120 mismatch samples other than those that R_ref was centred on (bench trip_ends) | at least 60, at most 160 | 62.148 | kOhm | ss, 3sigma of 120 samples | 62.148 | 155.82 | met on the schematic |
+| normal range: DOUT of a 500 kOhm read whose output latch held a "0", straight out of a long idle, every mismatch sample (reads 1) | at least 1 | 1.6198 | V | ss sample 25 | 1.6198 | 1.98 | met on the schematic |
+| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, 125 C, every mismatch sample (reads 0) | at most 0.5 | 0.0004472 | V | ff temp=125 sample 20 | -5.075e-05 | 0.0004472 | met on the schematic |
 | verify range, nominal: a 60 kOhm cell (the lowest verify trip allowed) reads 1 (DOUT) | at least 1 | 1.6201 | V | ss | 1.6201 | 1.9801 | met on the schematic |
-| verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.1611e-05 | 0.00028565 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VREFN from power-up, judged in current: the mirror unit's drain current within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 51.516 | ns | sf | 51.516 | 148.33 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VCLAMP from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vbt) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 429.38 | ns | sf | 429.38 | 707.78 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBT from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vclamp) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 429.38 | ns | sf | 429.38 | 707.78 | met on the schematic |
-| the sequencer's warm-up outlasts the settling of VBLD from power-up, judged in current: a bleed stack's drain current (MB1-MB3's devices, gate on VBLD, drain at a parked bit line's level) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | -3.546 | ns | sf | -3.546 | 5.547 | missed on the schematic |
+| verify range, nominal: a 160 kOhm cell (the highest verify trip allowed) reads 0 (DOUT) | at most 0.5 | 0.00028565 | V | ff | 4.162e-05 | 0.00028565 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VREFN from power-up, judged in current: the mirror unit's drain current within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 76.284 | ns | sf | 76.284 | 181.27 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VCLAMP from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vbt) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 481.06 | ns | sf | 481.06 | 758.56 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBT from power-up, judged in current: the refgen replica's read current (I_ref, which VCLAMP and VBT set together; the same figure as warmup_vclamp) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | 481.06 | ns | sf | 481.06 | 758.56 | met on the schematic |
+| the sequencer's warm-up outlasts the settling of VBLD from power-up, judged in current: a bleed stack's drain current (MB1-MB3's devices, gate on VBLD, drain at a parked bit line's level) within 1 % of its value at the first read (supply ramp from 0 V, reset released once the supplies are in range) | at least 0 | -2.506 | ns | sf | -2.506 | 9.94 | missed on the schematic |
 | word line 10-90 % rise, slowest of the four selected rows, 16 cells and wire, nominal | at most 1 | 0.41417 | ns | ss | 0.24552 | 0.41417 | met on the schematic |
 | word line 90-10 % fall, slowest of the four selected rows, nominal | at most 1 | 0.2374 | ns | sf | 0.16066 | 0.2374 | met on the schematic |
 | WLEN at 50 % to the word line at 50 %, slower edge of the four reads: within one state of the read sequence, nominal | at most 10 | 0.37721 | ns | ss | 0.20334 | 0.37721 | met on the schematic |
 | lowest peak of a selected word line while WLEN is high, nominal | at least 90 | 100 | % | tt | 100 | 100 | met on the schematic |
 | highest level of any word line while it is not selected (12 rows never selected, the four others outside their reads), nominal | at most 10 | 0.18084 | % | ff | 0.051082 | 0.18084 | met on the schematic |
 | decoder supply current with WLEN low and the address static, typical corner | at most 100 | 13.255 | nA | tt | 13.255 | 13.255 | met on the schematic |
-| real-number model's decision time (SAE at 50 % to the latch nodes' differential at half VDD) against the transistors', 500 kOhm normal read, nominal | at most 15 | 5.933 | % | fs | 0.127 | 5.933 | met on the schematic |
-| real-number model's decision time against the transistors', 1 GOhm normal read, nominal | at most 15 | 0.4208 | % | ss | 0.01291 | 0.4208 | met on the schematic |
-| real-number model's normal-range trip resistance against the transistors' (after a 1 GOhm read), nominal | at most 15 | 8.115 | % | sf | 3.269 | 8.115 | met on the schematic |
-| real-number model's verify-range trip resistance against the transistors' (after a 5 kOhm read), nominal | at most 15 | 5.1 | % | ss | 3.503 | 5.1 | met on the schematic |
-| real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 74.54 | kOhm | fs | 74.54 | 111.78 | met on the schematic |
+| real-number model's decision time (SAE at 50 % to the latch nodes' differential at half VDD) against the transistors', 500 kOhm normal read, nominal | at most 15 | 5.537 | % | fs | 0.589 | 5.537 | met on the schematic |
+| real-number model's decision time against the transistors', 1 GOhm normal read, nominal | at most 15 | 0.4244 | % | ss | 0.01266 | 0.4244 | met on the schematic |
+| real-number model's normal-range trip resistance against the transistors' (after a 1 GOhm read), nominal | at most 15 | 8.013 | % | sf | 3.291 | 8.013 | met on the schematic |
+| real-number model's verify-range trip resistance against the transistors' (after a 5 kOhm read), nominal | at most 15 | 5.106 | % | ss | 3.5 | 5.106 | met on the schematic |
+| real-number model's verify trip resistance, parameters from the block simulations at the corner, nominal, within the specification's verify window | at least 60, at most 160 | 75.39 | kOhm | fs | 75.39 | 112.97 | met on the schematic |
 | verify range, nominal: in the whole core, victims at 0.98 and 1.02 times the column bench's trip read 1 and 0 in each history (first read after 1 us of idle; beside 15 cells of 5 kOhm; after a word of 16 cells of 5 kOhm): the core's trip within 2 % of the column's | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
 
 signoff/otp_decision.toml (the read decision, bench decision at fs, 125 C, res and cap high, at
@@ -212,25 +211,28 @@ signoff/otp_decision.toml (the read decision, bench decision at fs, 125 C, res a
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | normal range, extracted slice, two runs of 16 mismatch draws (32): the latch nodes' differential at SAE for a column at 0.5 x (reads 0) and 2 x (reads 1) the reference current, beyond the latch's offset, in sigma of the offset (its mean counted on its own side) | at least 6 |  | sigma |  |  |  | not measured |
-| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, fs at 125 C with res and cap high, every mismatch sample (reads 0) | at most 0.5 | 1.98 | V | fs_hot_rhi sample 4 | 0.00011856 | 1.98 | missed on the schematic |
-| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells, at the decision of a read that follows a 5 kOhm read, over the reference current, fs at 125 C with res and cap high, with mismatch | at most 0.5 | 0.32616 | x | fs_hot_lowv_rhi, 3sigma of 30 samples | 0.1764 | 0.32616 | met on the schematic |
+| normal range: DOUT of a 1 GOhm read that follows a 5 kOhm "1" read, 15 unselected 5 kOhm cells, fs at 125 C with res and cap high, every mismatch sample (reads 0) | at most 0.5 | 1.62 | V | fs_hot_lowv_rhi sample 5 | 0.00013533 | 1.62 | missed on the schematic |
+| normal range: column current with a 1 GOhm selected cell and 15 unselected 5 kOhm cells, at the decision of a read that follows a 5 kOhm read, over the reference current, fs at 125 C with res and cap high, with mismatch | at most 0.5 | 0.31173 | x | fs_hot_lowv_rhi, 3sigma of 30 samples | 0.1807 | 0.31173 | met on the schematic |
 
-The decision row has no figure because one of its runs refused: at fs, 1.62 V, 125 C, slice 12
-of the first run reads a 1 GOhm cell as 1 (its offset lies below every read). The other runs
-printed (margin in sigma, offset mean and sigma, D at x = 0.5, from each run's command.log):
-fs 1.62 V second run 0.98 (-8.5, 8.1, -16.4 mV); fs 1.98 V 2.08 and 1.85 (-11.1 and -10.2, 8.1
-and 8.5, -28.0 and -25.9 mV); sf 4.67 and 4.66 (-10.2 and -7.7, 7.6 and 8.4, -45.6 and -46.8 mV);
-ss 5.87 and 5.29 (-12.8 and -9.7, 7.5 and 9.4, -57.0 and -59.4 mV). The decision of the circuit
-as it stands is weakest at fs and 125 C, at the low supply: `make decision-sweep` over fifteen
-corners (doc/decision-sweep.md) finds no worse corner (fs, 125 C, 1.62 V, res low 1.75-1.84 sigma;
-ff, 125 C, 1.62 V 2.59-2.71; every other corner 3.5-5.9).
+The decision row has no figure because two of its runs refused: at fs, 1.62 V, 125 C, slice 12 of
+the first run and slice 11 of the second read a 1 GOhm cell as 1 (the offset lies below every
+read). The other runs printed (margin in sigma, offset mean and sigma, D at x = 0.5, from each
+run's command.log): fs 1.98 V 1.55 and 1.51 (-15.3 and -9.5, 7.0 and 12.1, -26.1 and -27.7 mV);
+sf 5.08 and 3.58 (-14.0 and -7.0, 5.9 and 10.8, -44.1 and -45.9 mV); ss 6.61 and 4.70 (-17.1 and
+-9.0, 5.8 and 10.4, -55.5 and -57.8 mV). The reference's new devices move every slice's draw, so
+these are other draws than the run of 6ef97a0's (fs 1.98 V 2.08 and 1.85 there); with the same
+draws on the reference before and after its change, fs 1.98 V gave 1.71 and 1.54 before and 1.55
+and 1.51 after, and at 1.62 V both refused on both (design note N72). The decision is weakest at
+fs and 125 C, at the low supply: `make decision-sweep` over fifteen corners on the circuit of
+6ef97a0 (doc/decision-sweep.md) found no worse corner (fs, 125 C, 1.62 V, res low 1.75-1.84
+sigma; ff, 125 C, 1.62 V 2.59-2.71; every other corner 3.5-5.9).
 
-Beyond the rows, from the run of dae8527 (the same circuit) and the records named:
+Beyond the rows, from the same run (2fe3b2f) and the records named:
 - Access of a 1 GOhm "0" read 31.1-32.5 ns (t_access0_ns); decision from SAE 0.25-0.56 ns at
   500 kOhm and 0.37-0.77 ns at 1 GOhm (bench model, transistors, column).
-- The normal trip, nominal, after a 1 GOhm read: 1.90-2.63 MOhm (bench model, transistors).
+- The normal trip, nominal, after a 1 GOhm read: 1.91-2.64 MOhm (bench model, transistors).
 - The real-number model against the transistors at every corner: access within 0.004 %, decision
-  within 5.9 %, trips within 8.1 % (the model's normal trip reads 3-8 % high: the bit line's
+  within 5.6 %, trips within 8.1 % (the model's normal trip reads 3-8 % high: the bit line's
   settling is modelled by one time constant). model_access compares the access that the clock
   sets (DOUT follows the output latch, which opens at E4 for every cell: the model's access is
   30.6 ns for every cell from 5 kOhm to 2 MOhm), so it shows the timing, not the currents; the
@@ -238,23 +240,27 @@ Beyond the rows, from the run of dae8527 (the same circuit) and the records name
   and decision time against cell resistance at the five corners: records/model_sweep.csv,
   doc/model_access.png (`make model-sweep`, commit 4ecaca1, 2026-12-21, before the reference's
   changes of N61-N64).
-- The verify trip's 3-sigma spread, 61.6 kOhm (ss) to 156.0 kOhm (sf), both histories alike
-  within 0.2 kOhm; the low end stands 3.22 sigma above 60 kOhm (ss) and the high end 3.34 sigma
-  below 160 kOhm (sf), R_ref 84.5 um (N64; doc/datasheet.md, section 5).
-- The verify trip in the core (bench core_verify, nominal): the column's trip 77.1 (fs) to
-  117.3 kOhm (sf); every victim at 0.98 and 1.02 times it read as it must at every corner, in
-  each history; the estimated shift of the core's trip from the column's -0.09 to +1.33 % (the
-  largest after a word of 5 kOhm, at ss). VREFN fell 0.24-0.29 mV from E0 to SAE in the first read
-  after an idle and 0.60-0.67 mV beside 15 cells of 5 kOhm; VCLAMP 0.28-0.42 mV and 2.56-2.88 mV.
-- The read current 178.8 uA at tt: the macro with the d_cosim sequencer 99.1 uA and the routed
+- The verify trip's 3-sigma spread over 120 draws of bench trip_ends (row verify_trip_ends,
+  draws other than those R_ref was centred on): 62.15 kOhm (ss, mean 82.15, sigma 8.1 %) to
+  155.82 kOhm (sf, mean 120.10, sigma 9.9 %), 3.32 and 3.35 sigma inside the limits; over bench
+  trip's 30 samples 64.11 to 150.25 kOhm, both histories alike within 0.3 kOhm. R_ref 85.5 um, in
+  four replica paths (N64, N72; doc/datasheet.md, section 5).
+- The verify trip in the core (bench core_verify, nominal): the column's trip 78.0 (fs) to
+  118.5 kOhm (sf); every victim at 0.98 and 1.02 times it read as it must at every corner, in
+  each history; the estimated shift of the core's trip from the column's -0.07 to +0.82 % (the
+  largest after a word of 5 kOhm, at tt). VREFN fell 0.24-0.28 mV from E0 to SAE in the first read
+  after an idle and 0.64-0.70 mV beside 15 cells of 5 kOhm; VCLAMP 0.28-0.42 mV and 2.56-2.88 mV.
+- The read current 184.3 uA at tt: the macro with the d_cosim sequencer 104.7 uA and the routed
   sequencer alone 79.6 uA under the same stimulus (N58); the worst read, a verify read of the
-  all-5 kOhm word, 223.4 uA over its 10 cycles; idle with the clock running 113.4 uA; I(VPP) in
-  read 7.0 uA. The reference's stiffer VCLAMP adds about 7 uA (N62); the routed logic drew
+  all-5 kOhm word, 228.9 uA over its 10 cycles; idle with the clock running 119.2 uA; I(VPP) in
+  read 7.0 uA. The reference's stiffer VCLAMP adds about 7 uA (N62) and its four replica paths
+  5.6 uA against one (N72; 99.1 uA for the macro in the run of 6ef97a0); the routed logic drew
   61.4 uA before the read spacing change (N55) and 79.6 uA after it, on the flow's netlist at
   NUM_CORES=8 (the cause within the logic is not analysed).
-- The warm-up slack judged in current (N56; the run of 6ef97a0): 51.5 ns over VREFN at sf, the
-  least, and 429 ns over VCLAMP and VBT; VBLD's -3.5 ns at sf to +5.5 ns at fs (missed at four
-  corners, N70); 128 cycles kept.
+- The warm-up slack judged in current (N56): 76.3 ns over VREFN at sf, the least, and 481 ns
+  over VCLAMP and VBT; VBLD's -2.5 ns at sf to +9.9 ns at fs (missed at sf, N70; the run of 6ef97a0,
+  before the reference's four replica paths, gave -3.5 to +5.5 ns, missed at four corners; why
+  VBLD now settles sooner was not analysed, N72); 128 cycles kept.
 - The sequencer after routing: setup slack 3.62 ns (slow) and 4.75 ns (fast), hold slack 0.50 ns
   and 0.15 ns, 0 route violations; 131 logic cells on a 60.46 x 60.46 um die after the read
   spacing change (N55).
@@ -344,16 +350,15 @@ doc/sequencer.md.
 
 ## CI cost
 
-`.ci/run` was measured in a clean clone of commit 6ef97a0 with an empty HOME and the locked limits
-it compares beside it, on this machine (all 8 cores) on 2026-12-22: 3236 s (53.9 minutes), exit
+`.ci/run` was measured in a clean clone of commit 2fe3b2f with an empty HOME and the locked limits
+it compares beside it, on this machine (all 8 cores) on 2026-12-22: 2419 s (40.3 minutes), exit
 0; SIGNOFF PASS for otp_slice and SIGNOFF OPEN for otptrim and otp_decision, every failure listed
 in signoff/pending. The project's tests, the build (the flow included) and signoff/otp_slice.toml
-took about 2.2 minutes; then signoff/otptrim.toml ran on 7 cores (its rows 2091 s, its faults
-160 s, ended after 37.5 minutes) beside signoff/otp_decision.toml on one core (51.7 minutes, the
-last to end: its first deck started 13 minutes after its start). The run of dae8527 on this
-machine took 4357 s with every configuration on all cores in turn; ngspice ran faster in this
-run (read_checker 77.5 core-minutes against 112.8, trip 35.8 against 107.0), so the two runs'
-costs compare only bench by bench within one run.
+took about 1.7 minutes; then signoff/otptrim.toml ran on 7 cores (its rows 1899 s, its faults
+138 s) beside signoff/otp_decision.toml on one core (its rows 2317 s, the last to end). The run
+of 6ef97a0 took 3236 s on the same machine; ngspice's speed differs from run to run (read_checker
+56.3 core-minutes here against 77.5 there, trip 31.4 against 35.8), so two runs' costs compare
+only bench by bench within one run.
 
 signoff starts a configuration's runs in the order of its rows, the locked file's rows first,
 each row's corners and samples in turn, on as many workers as it is given; a run that several
@@ -366,35 +371,36 @@ it.
 
 | bench | runs | core-minutes | two-core minutes |
 |---|---|---|---|
-| read_mixed | 5 | 115.9 | 58.0 |
-| read_checker | 5 | 77.5 | 38.8 |
-| decision (new, signoff/otp_decision.toml: two runs of 16 slices at four corners; priced before adoption at 6-7.5 minutes a run with six runs sharing the machine, N71) | 8 | 49.1 | 24.6 |
-| trip | 150 | 35.8 | 17.9 |
-| core_verify | 5 | 15.1 | 7.6 |
-| supply (two runs side by side: 314.7 s and 435.1 s) | 1 | 12.5 | 6.3 |
-| leak (otptrim) | 150 | 7.1 | 3.6 |
-| margin | 150 | 6.2 | 3.1 |
-| model | 5 | 4.7 | 2.4 |
-| access | 5 | 3.0 | 1.5 |
-| leak (otp_decision: the crossing rows, 30 samples at two corners) | 60 | 2.5 | 1.3 |
-| seq_flow | 1 | 1.9 | 1.0 |
-| seq_bench, seq_reset | 2 | 0.7 | 0.4 |
+| read_mixed | 5 | 83.4 | 41.7 |
+| read_checker | 5 | 56.3 | 28.2 |
+| trip_ends (new, row verify_trip_ends: 120 samples at ss and sf, one history; priced before adoption at 51.7 CPU-minutes of signoff sim for the 240 runs on 8 cores, N72) | 240 | 44.1 | 22.1 |
+| decision (signoff/otp_decision.toml: two runs of 16 slices at four corners) | 8 | 36.3 | 18.2 |
+| trip | 150 | 31.4 | 15.7 |
+| core_verify | 5 | 11.2 | 5.6 |
+| supply (two runs side by side: 290.5 s and 353.7 s) | 1 | 10.7 | 5.4 |
+| leak (otptrim) | 150 | 5.0 | 2.5 |
+| margin | 150 | 4.9 | 2.5 |
+| model | 5 | 4.8 | 2.4 |
+| leak (otp_decision: the crossing rows, 30 samples at two corners) | 60 | 2.2 | 1.1 |
+| access | 5 | 2.1 | 1.1 |
+| seq_flow | 1 | 1.8 | 0.9 |
+| seq_bench, seq_reset | 2 | 0.8 | 0.4 |
 | wldec, wldec_idle | 6 | 0.4 | 0.2 |
-| verify_reads | 5 | 0.2 | 0.1 |
-| all benches | 558 | 332.6 | 166.3 |
-| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | about 8 (160 s on 7 cores) | about 4 |
+| verify_reads | 5 | 0.1 | 0.1 |
+| all benches | 798 | 295.6 | 147.8 |
+| faults: fold (model, 5 corners), logic (seq_bench), reference length (verify_reads, 5 corners) | 11 | at most 16 (138 s on 7 cores) | at most 8 |
 
-The whole-macro benches dominate: one read of 4.7 us from power-up costs 15-23 core-minutes on
-the extracted slices, against 764 s on the schematic (N38). Lumping the extraction's coupling
+The whole-macro benches dominate: one read of 4.7 us from power-up costs 11-21 core-minutes on
+the extracted slices in this run (15-23 in that of 6ef97a0), against 764 s on the schematic (N38). Lumping the extraction's coupling
 capacitors to ground does not pay (N51).
 
 Budget on two cores (minutes) against 90, by this run's costs, with the cut made or named for each:
 
 | item | now | cut made or named |
 |---|---|---|
-| read_checker, read_mixed (10 runs) | 96.8 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP, VBT and VBLD so that the 128-cycle warm-up can shrink (VREFN's slack is 52 ns at sf, and VBLD already needs more, N70) |
-| decision (8 runs) | 24.6 | made: 16 slices a run, bisection in 10 transients of 160 ns. Named: five halvings instead of six (the offset's resolution about a third of its sigma) |
-| trip (150 samples, two histories each) | 17.9 | made: alter, false position, histories warm-started (N32, N33) |
-| core_verify, supply, margin, leak, model, access, verify_reads, wldec, sequencer benches | 27.5 | made: the routed logic beside the d_cosim macro (N58), .spiceinit and a 1 ns step ceiling (N39), forced time points in bench model (N42), the decoder bench at a ninth of its cost (N52) |
+| read_checker, read_mixed (10 runs) | 69.9 | made: trtol back to 7 under XSPICE, edges centred, no bypass (N38). Named: a start-up path for VREFN, VCLAMP, VBT and VBLD so that the 128-cycle warm-up can shrink (VREFN's slack is 76 ns at sf, and VBLD already needs more, N70) |
+| decision (8 runs) | 18.2 | made: 16 slices a run, bisection in 10 transients of 160 ns. Named: five halvings instead of six (the offset's resolution about a third of its sigma) |
+| trip (150 samples, two histories each), trip_ends (240 samples, one history) | 37.8 | made: alter, false position, histories warm-started (N32, N33); trip_ends takes one history and a 40-250 kOhm bracket (9.2 middle steps a run in this run, 10.8 without the bracket, N72) |
+| core_verify, supply, margin, leak, model, access, verify_reads, wldec, sequencer benches | 22.2 | made: the routed logic beside the d_cosim macro (N58), .spiceinit and a 1 ns step ceiling (N39), forced time points in bench model (N42), the decoder bench at a ninth of its cost (N52) |
 | tests, build and flow, DRC, LVS, extraction, faults | about 10 | the flow runs twice (build and seq_flow), about 2.5 minutes each |
-| total | about 177 | against 90, and CI's 120: not met (signoff/pending, ci_two_cores) |
+| total | about 158 by this run's costs (about 202 by the run of 6ef97a0's, with trip_ends added at bench trip's ratio between the runs) | against 90, and CI's 120: not met (signoff/pending, ci_two_cores) |

@@ -14,7 +14,7 @@ whether it comes from the real-number model, the schematic, or the drawn slice a
   trip near 2 MOhm) and **program-verify** (a cell of 50 kOhm or less reads 1, 200 kOhm or more
   reads 0; trip 60-160 kOhm over corners and mismatch), for the verify step of a programming loop.
 - The sense path is ratiometric: a source-follower clamp holds each bit line at V_BL = 0.2-0.35 V,
-  a replica of the cell path drives a poly reference resistor, and each column's current latch
+  four replicas of the cell path each drive a poly reference resistor, and each column's current latch
   compares the cell current with k * I_ref (k = 1/16 normal, 1 verify). The verify trip therefore
   tracks the clamp voltage and is free of the supply.
 - A synchronous read sequencer (100 MHz) inside the macro runs the word line, the sense
@@ -95,31 +95,31 @@ signoff tables of the run named below the table (spec/values.csv).
 |---|---|---|---|---|---|
 | Access, word line at 50 % to DOUT settled, 500 kOhm, normal | 30.44 | 30.57 | 30.95 | ns | transistors, extracted slice in the core |
 | Access of a 1 GOhm "0" read, normal | 31.08 | 31.49 | 32.50 | ns | transistors, extracted slice in the core |
-| Decision, SAE at 50 % to the latch at vdd/2, 500 kOhm, normal | 0.254 | 0.358 | 0.561 | ns | transistors, extracted slice (column) |
-| Decision, SAE at 50 % to the latch at vdd/2, 1 GOhm, normal | 0.373 | 0.517 | 0.768 | ns | transistors, extracted slice (column) |
-| Normal trip resistance, nominal, after a 1 GOhm read | 1900.2 | 2182.4 | 2627.9 | kOhm | transistors, extracted slice (column) |
-| Verify trip resistance after a 5 kOhm read, the column's other cells at 5 kOhm (the window's high end), mean -3 to +3 sigma of 30 samples | 61.57 | 96.61 | 156.0 | kOhm | transistors, extracted slice (column) |
-| Verify trip resistance after a 1 GOhm read, the column's other cells unprogrammed (the window's low end), mean -3 to +3 sigma of 30 samples | 61.63 | 96.62 | 155.8 | kOhm | transistors, extracted slice (column) |
+| Decision, SAE at 50 % to the latch at vdd/2, 500 kOhm, normal | 0.254 | 0.358 | 0.560 | ns | transistors, extracted slice (column) |
+| Decision, SAE at 50 % to the latch at vdd/2, 1 GOhm, normal | 0.374 | 0.519 | 0.770 | ns | transistors, extracted slice (column) |
+| Normal trip resistance, nominal, after a 1 GOhm read | 1911.3 | 2192.7 | 2636.1 | kOhm | transistors, extracted slice (column) |
+| Verify trip resistance after a 5 kOhm read, the column's other cells at 5 kOhm (the window's high end), mean -3 to +3 sigma of 30 samples | 64.11 | 96.28 | 150.2 | kOhm | transistors, extracted slice (column) |
+| Verify trip resistance after a 1 GOhm read, the column's other cells unprogrammed (the window's low end), mean -3 to +3 sigma of 30 samples | 64.15 | 96.30 | 150.5 | kOhm | transistors, extracted slice (column) |
 | Verify reads in the core at 0.98 and 1.02 x the column's trip, three histories, nominal: reads wrong | 0 | 0 | 0 | reads | transistors, extracted slices in the core |
-| Verify trip in the core against the column's, largest shift of three histories (estimate), nominal | 0.192 | 0.883 | 1.331 | % | transistors, extracted slices in the core |
-| Normal margin, I_cell(500 kOhm) / (k_n I_ref), mean -3 to +3 sigma | 3.066 | 4.262 | 5.758 | x | transistors, extracted slice (column) |
-| Normal margin straight out of a long idle, mean -3 to +3 sigma | 3.050 | 4.235 | 5.644 | x | transistors, extracted slice (column) |
-| Leakage at the decision (1 GOhm selected, 15 x 5 kOhm, 125 C) / (k_n I_ref), mean -3 to +3 sigma | 0.129 | 0.193 | 0.268 | x | transistors, extracted slice (column) |
-| Bit-line clamp voltage V_BL, 500 kOhm read, every sample | 0.216 | 0.274 | 0.342 | V | transistors, extracted slice (column) |
+| Verify trip in the core against the column's, largest shift of three histories (estimate), nominal | 0.147 | 0.818 | 0.818 | % | transistors, extracted slices in the core |
+| Normal margin, I_cell(500 kOhm) / (k_n I_ref), mean -3 to +3 sigma | 3.233 | 4.228 | 5.496 | x | transistors, extracted slice (column) |
+| Normal margin straight out of a long idle, mean -3 to +3 sigma | 3.199 | 4.198 | 5.384 | x | transistors, extracted slice (column) |
+| Leakage at the decision (1 GOhm selected, 15 x 5 kOhm, 125 C) / (k_n I_ref), mean -3 to +3 sigma | 0.133 | 0.190 | 0.256 | x | transistors, extracted slice (column) |
+| Bit-line clamp voltage V_BL, 500 kOhm read, every sample | 0.216 | 0.274 | 0.340 | V | transistors, extracted slice (column) |
 | Checkerboard, 16 words in each range: bits wrong | 0 | 0 | 0 | bits | transistors, whole macro |
 | Mixed pattern, 16 words in each range: bits wrong | 0 | 0 | 0 | bits | transistors, whole macro |
-| Read current, 10 MHz back to back, 1.8 V, 27 C (tt only) | 178.8 | 178.8 | 178.8 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
-| Idle current, clock running (tt only) | 113.4 | 113.4 | 113.4 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
-| I(VPP) in read (tt only) | 6.998 | 6.998 | 6.998 | uA | transistors, whole macro |
-| Warm-up slack over VREFN's settling from power-up (mirror current within 1 %) | 51.52 | 107.1 | 148.3 | ns | transistors, whole macro |
-| Warm-up slack over VCLAMP's and VBT's settling from power-up (replica current within 1 %) | 429.4 | 596.7 | 707.8 | ns | transistors, whole macro |
-| Warm-up slack over VBLD's settling from power-up (a bleed's current within 1 %; the row is missed, signoff/pending) | -3.546 | -0.849 | 5.547 | ns | transistors, whole macro |
+| Read current, 10 MHz back to back, 1.8 V, 27 C (tt only) | 184.3 | 184.3 | 184.3 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
+| Idle current, clock running (tt only) | 119.2 | 119.2 | 119.2 | uA | transistors, whole macro (d_cosim sequencer) plus the routed sequencer alone |
+| I(VPP) in read (tt only) | 6.997 | 6.997 | 6.997 | uA | transistors, whole macro |
+| Warm-up slack over VREFN's settling from power-up (mirror current within 1 %) | 76.28 | 115.9 | 181.3 | ns | transistors, whole macro |
+| Warm-up slack over VCLAMP's and VBT's settling from power-up (replica current within 1 %) | 481.1 | 655.1 | 758.6 | ns | transistors, whole macro |
+| Warm-up slack over VBLD's settling from power-up (a bleed's current within 1 %; the row is missed, signoff/pending) | -2.506 | 1.047 | 9.940 | ns | transistors, whole macro |
 | Model against transistors: access | 1.31e-03 | 1.63e-03 | 3.28e-03 | % | real-number model |
-| Model against transistors: decision, 500 kOhm | 0.127 | 0.127 | 5.933 | % | real-number model |
-| Model against transistors: decision, 1 GOhm | 0.013 | 0.088 | 0.421 | % | real-number model |
-| Model against transistors: normal trip | 3.269 | 4.547 | 8.115 | % | real-number model |
-| Model against transistors: verify trip | 3.503 | 3.952 | 5.100 | % | real-number model |
-| Model's verify trip, nominal | 74.54 | 90.98 | 111.8 | kOhm | real-number model |
+| Model against transistors: decision, 500 kOhm | 0.589 | 0.589 | 5.537 | % | real-number model |
+| Model against transistors: decision, 1 GOhm | 0.013 | 0.080 | 0.424 | % | real-number model |
+| Model against transistors: normal trip | 3.291 | 4.637 | 8.013 | % | real-number model |
+| Model against transistors: verify trip | 3.500 | 3.918 | 5.106 | % | real-number model |
+| Model's verify trip, nominal | 75.39 | 92.02 | 113.0 | kOhm | real-number model |
 | Sequencer setup slack, slow corner (ss 100 C 1.60 V), 100 MHz, 5 % derate | 3.617 | 3.617 | 3.617 | ns | routed sequencer, OpenSTA |
 | Sequencer hold slack, slow corner | 0.497 | 0.497 | 0.497 | ns | routed sequencer, OpenSTA |
 | Sequencer setup slack, fast corner (ff -40 C 1.95 V) | 4.754 | 4.754 | 4.754 | ns | routed sequencer, OpenSTA |
@@ -127,38 +127,43 @@ signoff tables of the run named below the table (spec/values.csv).
 | Word line rise, 10-90 % | 0.246 | 0.300 | 0.414 | ns | transistors, decoder |
 | Unselected word lines' largest glitch | 0.051 | 0.068 | 0.181 | % | transistors, decoder |
 
-From the run of commit 6ef97a0 (.ci/run in a clean clone, empty HOME, all 8 cores, 2026-12-22).
+From the run of commit 2fe3b2f (.ci/run in a clean clone, empty HOME, all 8 cores, 2026-12-22).
 <!-- END table -->
 
-The verify window's two ends, from the same run's 30 samples (records/datasheet/verify_trip_samples.csv;
-mean and sample sigma worked from that file): the low end is at ss, mean 82.95 kOhm, sigma
-7.13 kOhm (8.6 %), 3.22 sigma above 60 kOhm (after a "0", beside unprogrammed cells: 3.23
-sigma); the high end is at sf, mean 120.35 kOhm, sigma 11.87 kOhm (9.9 %), 3.34 sigma below
-160 kOhm (after a "1", beside 15 cells of 5 kOhm). No other corner comes closer than 4.2 sigma to
-either limit. Thirty samples fix sigma only to about +/-25 % (95 %), so these distances are
-estimates of the same precision.
+The verify window's two ends, from the same run. Over 120 draws of bench trip_ends at each end
+(row verify_trip_ends; draws other than those on which R_ref was centred): the low end is at ss,
+mean 82.15 kOhm, sigma 6.67 kOhm (8.1 %), 62.15 kOhm at 3 sigma, 3.32 sigma above 60 kOhm; the
+high end is at sf, mean 120.10 kOhm, sigma 11.91 kOhm (9.9 %), 155.82 kOhm at 3 sigma, 3.35 sigma
+below 160 kOhm (after a "1", beside 15 cells of 5 kOhm). Over bench trip's 30 samples a corner
+(records/datasheet/verify_trip_samples.csv; mean and sample sigma worked from that file): ss
+3.67 sigma above 60 kOhm, sf 3.96 sigma below 160 kOhm (3.93 after a "0"), and no other corner
+closer than 5.0 sigma to either limit. Thirty samples fix sigma only to about +/-25 % (95 %), 120
+to about +/-13 %.
 
 The read decision against the latch's offset (bench decision: 16 extracted slices a run, each
 its own mismatch draw; each slice's offset at SAE found by bisecting its cell; D = V(B) - V(A) at
 SAE for a column at 0.5 x and 2 x the reference current; the margin is the distance from D to the
 offset's mean, in sigma of the offset, on the side of the right read, the lesser of the two
 limits). It is not where the design needs it (6 sigma, row decision_margin, signoff/pending).
-- Normal range, from the run of commit 6ef97a0 above (signoff/otp_decision.toml, two runs of 16
-  at each corner): fs, 1.62 V, 125 C, res high 0.98 sigma in one run, and in the other a slice
-  reads a 1 GOhm cell as 1 (no figure); fs, 1.98 V, 125 C, res high 2.08 and 1.85; sf 4.67 and
-  4.66; ss 5.87 and 5.29. The offset's mean is -8 to -13 mV (towards a "1"), its sigma 7.5-9.4
-  mV; D at 0.5 x is -16 to -59 mV.
+- Normal range, from the run of commit 2fe3b2f above (signoff/otp_decision.toml, two runs of 16
+  at each corner): fs, 1.62 V, 125 C, res high: in both runs a slice reads a 1 GOhm cell as 1
+  (no figure); fs, 1.98 V, 125 C, res high 1.55 and 1.51; sf 5.08 and 3.58; ss 6.61 and 4.70.
+  The offset's mean is -7 to -17 mV (towards a "1"), its sigma 5.8-12.1 mV; D at 0.5 x is -26 to
+  -58 mV. With the same draws on the reference before its four paths (design note N72), fs at
+  1.98 V gave 1.71 and 1.54.
 - Verify range (`signoff sim signoff/otp_decision.toml decision_verify --corner C --samples 2`
-  on commit 839d3c5, the same circuit, 2026-12-22): fs, 1.62 V, 125 C, res high 9.55 and 10.91
+  on commit 839d3c5, 2026-12-22, the circuit before the reference's four replica paths of N72;
+  not rerun since): fs, 1.62 V, 125 C, res high 9.55 and 10.91
   sigma (offset mean -4.0 to -0.8 mV, sigma 7.9-8.7 mV, D at 0.5 x -87 mV); sf 9.32 and 14.17
   sigma (mean -4.8 to +0.1 mV, sigma 7.5-10.7 mV, D at 0.5 x -105 mV). The verify range's
   currents are 16 times the normal ones on about 7 times the capacitance.
 
 The read current by read, from the same run (records/datasheet/read_current.csv, each read's
-10 cycles averaged): the largest is a verify read of word 15 (16 cells of 5 kOhm), 223.4 uA in
-the schedule's first pass and 190.7 uA in its second; the normal reads of word 15 take 177.5
-and 181.5 uA, and the reads of word 0 (16 cells of 1 GOhm) 160.8-168.3 uA. The row's 178.8 uA is
-their mean over the eight reads.
+10 cycles averaged): the largest is a verify read of word 15 (16 cells of 5 kOhm), 228.9 uA in
+the schedule's first pass and 196.2 uA in its second; the normal reads of word 15 take 183.2
+and 187.0 uA, and the reads of word 0 (16 cells of 1 GOhm) 166.5-173.9 uA. The row's 184.3 uA is
+their mean over the eight reads; the reference's four replica paths draw about 5.8 uA more than
+one (3 I_ref, N72).
 
 ## 6. Curves
 
@@ -241,9 +246,10 @@ change, design note N55; 0 route violations in bench seq_flow).
 
 - Reading only: programming (the oxide's breakdown) is not part of this macro; the benches
   write the pattern as oxide resistors.
-- The verify trip holds 60-160 kOhm at 3 sigma in the column bench, and the core reads as the
-  column within 2 % (bench core_verify, nominal); the stretch window 80-125 kOhm is missed, out of
-  reach for an untrimmed poly reference (design review R10).
+- The verify trip holds 60-160 kOhm at 3 sigma in the column bench, over 30 samples a corner and
+  over 120 at ss and sf (62.15 and 155.82 kOhm, about 3.5 % and 2.6 % inside the limits), and the
+  core reads as the column within 2 % (bench core_verify, nominal); the stretch window 80-125 kOhm
+  is missed, out of reach for an untrimmed poly reference (design review R10).
 - The normal trip moves up to 8 % with the column's previous read (1.9-2.7 MOhm nominal, design
   note N40); every 500 kOhm cell reads 1 and every 1 GOhm cell reads 0 in both histories.
 - The read current is the sum of two runs under one stimulus: the macro with the co-simulated
@@ -252,13 +258,13 @@ change, design note N55; 0 route violations in bench seq_flow).
   153.2 uA, on the circuit before the reference's changes). The routed netlist carries no wire
   capacitance of its own.
 - At fs, 125 C, res and cap high (a crossing of the ranges that the five corners do not take) a
-  1 GOhm cell reads as 1 after a 5 kOhm read in 2 of 30 mismatch samples at 1.62 V and 1 of 30
-  at 1.98 V (row read_1g_after1_xing, the run of 6ef97a0): the normal range's "0" decision there
+  1 GOhm cell reads as 1 after a 5 kOhm read in 2 of 30 mismatch samples at 1.62 V and none of 30
+  at 1.98 V (row read_1g_after1_xing, the run of 2fe3b2f): the normal range's "0" decision there
   stands at 1-2 sigma of the latch's offset (section 5; design notes N66-N68). Fixes were tried
   and reverted; none is made. A trim memory read at the ppm level needs this first.
-- VBLD, the bleeds' gate line, is still 10-61 mV below VREFN at the first read after power-up
-  (row warmup_vbld missed at four corners, design note N70): the first reads find the bleeds
-  16-82 % weaker than they become; every pattern bench still reads without error.
+- VBLD, the bleeds' gate line, is still 7-50 mV below VREFN at the first read after power-up
+  (row warmup_vbld missed at sf, design note N70; the run of 2fe3b2f): the first reads find the
+  bleeds 11-63 % weaker than they become; every pattern bench still reads without error.
 - The decoder, reference and divider are schematics with estimated wire loads.
 - Noise is not analysed: ngspice's devices are silent in transient.
 - The model is nominal: it carries no mismatch.
