@@ -1,6 +1,6 @@
 * Bench trip_ends: the verify trip on draws apart from bench trip's
-* Bench trip's column and reads (trip_circuit.sp), history after1 alone: bench trip's two
-* histories give the window's ends within 0.2 %. Reference and divider after the column, so a
+* Bench trip's column and reads (trip_circuit.sp), history after1 alone (bench trip's two
+* histories give the same ends, design note N72). Reference and divider after the column, so a
 * seed's draws fall on other devices than in bench trip.
 *@ measure meas tran dout_v FIND v(dout) AT=165n
 *@ threshold 0.5*vdd

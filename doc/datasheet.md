@@ -162,8 +162,8 @@ The read current by read, from the same run (records/datasheet/read_current.csv,
 10 cycles averaged): the largest is a verify read of word 15 (16 cells of 5 kOhm), 228.9 uA in
 the schedule's first pass and 196.2 uA in its second; the normal reads of word 15 take 183.2
 and 187.0 uA, and the reads of word 0 (16 cells of 1 GOhm) 166.5-173.9 uA. The row's 184.3 uA is
-their mean over the eight reads; the reference's four replica paths draw about 5.8 uA more than
-one (3 I_ref, N72).
+their mean over the eight reads; the reference's four replica paths draw about 5.6 uA more than
+one (bench supply's macro 104.7 uA against 99.1 uA in the run of 6ef97a0, N72).
 
 ## 6. Curves
 
@@ -247,7 +247,7 @@ change, design note N55; 0 route violations in bench seq_flow).
 - Reading only: programming (the oxide's breakdown) is not part of this macro; the benches
   write the pattern as oxide resistors.
 - The verify trip holds 60-160 kOhm at 3 sigma in the column bench, over 30 samples a corner and
-  over 120 at ss and sf (62.15 and 155.82 kOhm, about 3.5 % and 2.6 % inside the limits), and the
+  over 120 at ss and sf (62.15 and 155.82 kOhm, 3.6 % and 2.6 % inside the limits), and the
   core reads as the column within 2 % (bench core_verify, nominal); the stretch window 80-125 kOhm
   is missed, out of reach for an untrimmed poly reference (design review R10).
 - The normal trip moves up to 8 % with the column's previous read (1.9-2.7 MOhm nominal, design

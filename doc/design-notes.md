@@ -624,39 +624,39 @@ the first of them.
 
 **N72. The verify window's low end missed over draws that R_ref was not centred on.** Row
 verify_trip_ends takes the trip after a "1" over 120 draws at ss and at sf, from bench trip_ends:
-bench trip's column with the reference after the column in the deck, so that a seed's draws fall
-on other devices than bench trip's. On the circuit of e326742 (`signoff sim signoff/otptrim.toml
+bench trip's column with the reference after the column in the deck, so that a seed's draws fall on
+other devices than bench trip's. On the circuit of e326742 (`signoff sim signoff/otptrim.toml
 trip_ends --corner ss,sf`, commit 5f4674e) it missed: ss 58.68 kOhm at 3 sigma (mean 81.34, sigma
-7.55 kOhm, 9.3 %), sf 156.61 kOhm (mean 118.91, sigma 12.57, 10.6 %). Cause: R_ref had been
-centred (N64) on the 30 samples that verify_trip judges, and the two ends of the larger set stand
-2.669 apart against the window's 2.667, so no length holds both. Attempt 1, R_ref alone at
-85.67 um (the same 120 draws on an edited netlist): 59.41 and 158.68 kOhm, the low end still
-missed. Where the spread comes from (ss, schematic slice, 40 draws, the kit's mismatch switched off
-in one block at a time): 10.2 % in all; off in otp_refgen 6.9 %, in otp_sa 7.7 %, in otp_clamp
+7.55 kOhm, 9.3 %), sf 156.61 kOhm (mean 118.91, sigma 12.57, 10.6 %). Cause: R_ref had been centred
+(N64) on the 30 samples that verify_trip judges, and the two ends of the larger set stand 2.669
+apart against the window's 2.667, so no length holds both. Attempt 1, R_ref alone at 85.67 um (the
+same 120 draws on an edited netlist): 59.41 and 158.68 kOhm, the low end still missed. Where the
+spread comes from (ss, schematic slice, seeds 101-140, the kit's mismatch switched off in one block
+at a time by a subcircuit parameter MC_MM_SWITCH=0 on an edited copy of the run's netlist, bench
+trip_ends run by hand on it): 10.2 % in all; off in otp_refgen 6.9 %, in otp_sa 7.7 %, in otp_clamp
 8.8 %, in otp_cell 10.3 %. The reference's share rests on one replica path of minimum unit devices.
 Fix: four replica paths (MRCLn, MRCSn, MRATn, MRBTn, each into its own RREFn) whose currents add in
 a fold input of four 4 / 4 um units (MP1A-D, 1:1 into MP2A-D): one path's mismatch counts a quarter,
 and nominally nothing moves (bench margin at tt: i_ref_n 0.11963 against 0.11962 uA; trip_ends
-94.707 against 94.723 kOhm). A single 16 / 4 um input in place of the four units moved I_ref by
-13.5 % (a size the kit models apart, by all signs; not analysed further): the fold input is
-four units of the output's size. On
-the extracted slice, the row's 120 draws, edited netlists: sigma 8.4 % (ss) and 10.0 % (sf) with
-four paths, 8.2 and 9.9 % with eight, 8.0 and 9.8 % with the reference's mismatch off; four are
-drawn, the rest is the slice's (the latch's offset and the column clamp). R_ref is 85.5 um,
-centred on 120 other draws of bench trip_ends (`--seed 3`): 60.99 and 157.38 kOhm at 3 sigma.
-On the row's own draws, in .ci/run of 2fe3b2f: 62.15 kOhm (ss, mean 82.15, sigma 6.67) and
-155.82 kOhm (sf, mean 120.10, sigma 11.91), 3.6 % and 2.6 % of room; verify_trip's 30 samples
-64.11 (ss) and 150.25 kOhm (sf). The same run: the four paths draw 5.6 uA more (bench supply's
-macro 104.7 against 99.1 uA at tt; read current 184.3 uA); VREFN's warm-up slack 76.3 ns at sf
-(51.5 before); warmup_vbld's slack -2.51 ns at sf and met elsewhere (-3.55 to +5.55 ns before,
-missed at four corners; why it moved was not analysed); every other row met as before.
-The read decision at fs, 125 C, res high (a listed miss) with the same draws on both circuits (the
-old reference rebuilt inside the new one's devices, paths 2-4 and MP1B-D cut off, RREF1 at
-84.5 um, so every slice keeps its draw): 1.98 V 1.71 and 1.54 sigma before, 1.55 and 1.51 after;
-1.62 V: one slice reads a 1 GOhm cell as 1 in both runs on both. At 1.98 V the change is -9 %
-and -2 %, within a tenth; R_ref's 1.2 % less I_ref takes about as much off D at 0.5 x, and each
-group's reference draws anew (the two parts were not separated). The previous run's figures
-(2.08 and 1.85) are other draws: the new devices shift every slice's draw. Bench trip_ends searches
-a 40-250 kOhm bracket: 9.2 middle steps a run in that CI run against 10.8 over 20 kOhm-1 MOhm
-(24 draws compared, the trips alike within the search's 0.5 %); its 240 runs cost 44.1
+94.707 against 94.723 kOhm). A single 16 / 4 um input in place of the four units moved I_ref by 13.5
+% (a size the kit models apart, by all signs; not analysed further): the fold input is four units of
+the output's size. On the extracted slice, the row's 120 draws, edited netlists: sigma 8.4 % (ss)
+and 10.0 % (sf) with four paths, 8.2 and 9.9 % with eight, 8.0 and 9.8 % with the reference's
+mismatch off; four are drawn, the rest is the slice's (the latch's offset and the column clamp).
+R_ref is 85.5 um, centred on 120 other draws of bench trip_ends (`--seed 3`): 60.99 and 157.38 kOhm
+at 3 sigma. On the row's own draws, in .ci/run of 2fe3b2f: 62.15 kOhm (ss, mean 82.15, sigma 6.67)
+and 155.82 kOhm (sf, mean 120.10, sigma 11.91), 3.6 % and 2.6 % of room; verify_trip's 30 samples
+64.11 (ss) and 150.25 kOhm (sf), after a "0" 64.15 and 150.50 (so trip_ends takes one history). The
+same run: the four paths draw 5.6 uA more (bench supply's macro 104.7 against 99.1 uA at tt; read
+current 184.3 uA); VREFN's warm-up slack 76.3 ns at sf (51.5 before); warmup_vbld's slack -2.51 ns
+at sf and met elsewhere (-3.55 to +5.55 ns before, missed at four corners; why it moved was not
+analysed); every other row met as before. The read decision at fs, 125 C, res high (a listed miss)
+with the same draws on both circuits (the old reference rebuilt inside the new one's devices, paths
+2-4 and MP1B-D cut off, RREF1 at 84.5 um, so every slice keeps its draw): 1.98 V 1.71 and 1.54 sigma
+before, 1.55 and 1.51 after; 1.62 V: one slice reads a 1 GOhm cell as 1 in both runs on both. At
+1.98 V the change is -9 % and -2 %, within a tenth; R_ref's 1.2 % less I_ref takes about as much off
+D at 0.5 x, and each group's reference draws anew (the two parts were not separated). The previous
+run's figures (2.08 and 1.85) are other draws: the new devices shift every slice's draw. Bench
+trip_ends searches a 40-250 kOhm bracket: 9.2 middle steps a run in that CI run against 10.8 over 20
+kOhm-1 MOhm (24 draws compared, the trips alike within the search's 0.5 %); its 240 runs cost 44.1
 core-minutes there (README, CI cost).
