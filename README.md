@@ -158,7 +158,9 @@ fault caught by lvs), `SIGNOFF OPEN` for otptrim (39 of 40 rows met, its three f
 records/faults.txt; warmup_vbld missed at sf and listed in signoff/pending) and `SIGNOFF OPEN` for
 otp_decision (margin_leak_xing met; decision_margin and read_1g_after1_xing missed and listed).
 The circuit is that of 6ef97a0 with the reference of N72 (four replica paths, R_ref 85.5 um); the
-slice is unchanged. The commits after 2fe3b2f change the docs and records only.
+slice is unchanged. The commits after 2fe3b2f change docs, records, comments and the planted
+faults' headers and context; `.ci/run` in a clean clone of 020d358 (the same conditions) exited 0
+in 2425 s with the same verdicts, rows and figures, the three faults caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
